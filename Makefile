@@ -1,0 +1,86 @@
+# anshift library build
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+TEMPLATE := hd
+SITE := unithd
+SYMMETRY := X Y
+CELLS := anshift_tspcdff_1
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF := signoff run signoff/anshift.toml
+
+.PHONY: library test venv unit schematic techfile fold layout views publish signoff pending clean
+.DELETE_ON_ERROR:
+
+# Build every drawn cell and its views
+library: venv techfile views
+
+# Run the unit tests, build, sign off and print the open items, timing each stage
+STAGES := venv unit schematic library signoff pending
+test:
+	@for stage in $(STAGES); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$stage || exit 1; \
+		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+
+# Make the Python environment
+venv: $(VENV)/ready
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# Run the unit tests
+unit: venv
+	$(PY) -m pytest -q tests
+
+# Simulate each schematic before layout
+schematic: venv
+	$(PY) -m anshift schematic-check $(CELLS)
+
+# Write the lclayout technology file
+techfile: venv
+	$(PY) -m anshift techfile --template $(TEMPLATE)
+
+# Write the lclayout input views
+fold: $(addprefix fold-,$(CELLS))
+fold-%: venv
+	$(PY) -m anshift fold $* --template $(TEMPLATE)
+
+# Lay out and finish each cell
+layout: $(addprefix layout-,$(CELLS))
+layout-%: fold-% techfile
+	$(PY) -m anshift synthesize $* --template $(TEMPLATE)
+	$(PY) -m anshift finish $* --template $(TEMPLATE)
+
+# Write the CDL, .mag and LEF views
+views: $(addprefix views-,$(CELLS))
+views-%: layout-%
+	$(PY) -m anshift cdl $*
+	CELL=$* SITE=$(SITE) SYMMETRY="$(SYMMETRY)" $(MAGIC) tech/magic/views.tcl < /dev/null > build/views-$*.log 2>&1 \
+		|| { tail -20 build/views-$*.log; exit 1; }
+	tail -1 build/views-$*.log
+
+# Copy the views just built over the committed ones
+publish:
+	mkdir -p views/cdl views/lef views/mag views/lclayout/$(TEMPLATE) tech/lclayout
+	cp build/views/cdl/*.cdl views/cdl/
+	cp build/views/lef/*.lef views/lef/
+	cp build/views/mag/*.mag views/mag/
+	cp build/views/lclayout/$(TEMPLATE)/*.sp views/lclayout/$(TEMPLATE)/
+	cp build/tech/lclayout/$(TEMPLATE).py tech/lclayout/
+
+# Run the whole sign-off
+signoff:
+	$(SIGNOFF)
+
+# Print the open items
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+"""anshift: sequential standard cells for SKY130."""
+
+__version__ = "0.1.0"

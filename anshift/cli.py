@@ -1,0 +1,82 @@
+"""Command line of anshift."""
+
+import argparse
+import pathlib
+import sys
+
+from anshift import netlist, rules
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def _techfile(args):
+    from anshift import techfile
+    techfile.main(args.template, ROOT, rules_path=args.rules)
+
+
+def _fold(args):
+    from anshift import fold
+    for cell in args.cells:
+        fold.main(cell, args.template, ROOT)
+
+
+def _synthesize(args):
+    from anshift import synthesize
+    for cell in args.cells:
+        synthesize.main(cell, args.template, ROOT)
+
+
+def _finish(args):
+    from anshift import finish
+    for cell in args.cells:
+        finish.main(cell, args.template, ROOT)
+
+
+def _cdl(args):
+    from anshift import views
+    views.write_cdl(args.cell, ROOT, name=args.name)
+
+
+def _schematic_check(args):
+    from anshift import schematic_check
+    return schematic_check.main(args.cells)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="anshift", description="Make SKY130 sequential standard cells.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    # Technology file
+    command = commands.add_parser("techfile", help="write the lclayout technology file of a template")
+    command.add_argument("--template", default="hd")
+    command.add_argument("--rules", default=str(rules.RULES_PATH))
+    command.set_defaults(run=_techfile)
+
+    # Per-cell steps
+    for name, run, text in (
+            ("fold", _fold, "write the lclayout input view"),
+            ("synthesize", _synthesize, "lay the cell out (lclayout, else the gdstk generator)"),
+            ("finish", _finish, "add implants, wells, rails, markers and pins")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("cells", nargs="+")
+        command.add_argument("--template", default="hd")
+        command.set_defaults(run=run)
+
+    # CDL view
+    command = commands.add_parser("cdl", help="write the CDL view of a cell")
+    command.add_argument("cell")
+    command.add_argument("--name", help="subcircuit name of the view, for a retargeted cell")
+    command.set_defaults(run=_cdl)
+
+    # Schematic simulation
+    command = commands.add_parser("schematic-check", help="simulate the schematic before layout")
+    command.add_argument("cells", nargs="+")
+    command.set_defaults(run=_schematic_check)
+
+    args = parser.parse_args(argv)
+    try:
+        result = args.run(args)
+    except (netlist.NetlistError, rules.RuleError) as error:
+        print(f"anshift {args.command}: {error}", file=sys.stderr)
+        return 1
+    return result or 0

@@ -1,0 +1,124 @@
+Review findings
+===============
+
+This page gives you each fault in "anshift architecture" that "Design review of the architecture" and issue 4, "Cases from a second review of the plan", found, with its fix and the test or run that covers it.
+Where the part that will carry a test is not built yet, the table says so and names that part, and it claims no result for it.
+
+Design review
+-------------
+
+The first issue built anshift_tspcdff_1 in the hd template. The last column says what covers each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 6 28 33
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 1
+     - The retarget equivalence check compared netlists from ``signoff extract`` that still hold Magic's wiring capacitors, and netgen reports property errors when only those differ. Every correct retarget would fail, and the drop_finger fault could not show as caught.
+     - high
+     - Remove wiring R and C from both netlists before netgen and compare devices, nets and total W and L only (anshift architecture, Checks).
+     - Not built yet. The retarget equivalence check will carry a clean hd and dh pair of anshift_tspcdff_1 that must pass and the drop_finger fault that must fail.
+   * - 2
+     - Read literally, the VGS range flags every off transistor whose source sits above its gate, such as a pass gate or the upper nFET of a stack. No correct cell could pass, the kit's included.
+     - high
+     - Bound VDS, VGS and VGD by 1.95 V in magnitude and keep VBS as stated. Count samples with VGS of the wrong sign in the report and list them as a miss (anshift architecture, Checks).
+     - Not built yet. The model validity scan will carry an off stacked nFET with its source at 0.8 V that passes, a 1.96 V stimulus that is flagged and a 1.95 V one that is not.
+   * - 3
+     - Clock edges couple floating nodes above the supply (2.12 V in the kit's dfxtp_1 at tt), so a zero bound on every terminal fails even the kit. The versus bench also scanned the kit cell, whose special_nfet_01v8 devices have no row in the table.
+     - high
+     - Scan anshift instances only. Allow no sample out of range on ports and supplies and at most 100 mV beyond it on internal terminals. Treat an unknown model as an error. Check the TSPC schematic for coupling before layout (anshift architecture, Checks and Risks).
+     - Not built yet for the scan. The model validity scan will carry the validity rows of the retention, pulse and versus benches and a test with an unknown model that must fail. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages of the schematic at tt and ss. The schematic reader and fold step refuse unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_fold.py).
+   * - 4
+     - One ngspice process per measurement pays the 7.7 s model load each time, about 14 h for the 15,600 measurements of 18 cells at 2 corners on 2 cores.
+     - high
+     - One process per cell and corner with a .control loop, many cell copies per transient and a 10 ps maximum step. Time the stage on two cores before more cells are added (anshift architecture, Characterisation).
+     - Not built yet. The characteriser will record the stage's time on a clean clone with two cores, and CI must stay under 60 min.
+   * - 5
+     - lclayout draws every gate alike, so the raw layout carries no HVTP or LVTN. A cell with pfet_01v8_hvt then extracts as pfet_01v8 and fails LVS.
+     - high
+     - One threshold flavour per polarity per cell, and the finish step covers the band with the marker the schematic names. Mixed flavours wait for a cell that needs them (anshift architecture, Synthesis).
+     - The schematic reader and fold step refuse mixed threshold flavours in one band (tests/test_fold.py). The finish step covers the pMOS band of anshift_tspcdff_1 with HVTP, and signoff's lvs check of that pfet_01v8_hvt cell covers the finding.
+   * - 6
+     - Magic writes LEF pins in its own port order, which differs from the order of the .subckt line, and signoff requires the two to agree. No step knew the schematic's order.
+     - medium
+     - The views script tech/magic/views.tcl numbers Magic's ports in the .subckt order before ``lef write`` (anshift architecture, Views).
+     - signoff's lef and lvs checks of anshift_tspcdff_1.
+   * - 7
+     - The pending row ``anshift:drc:anshift_tspcdff_1*`` matched both the hd and the dh cell. A planted 0.05 um met1 sliver in the hd cell showed as open and the run exited 0.
+     - medium
+     - One pair of rows per cell and check (``CELL`` and ``CELL/*``), each removed when that cell is drawn (anshift architecture, Specification).
+     - The first issue removed the hd rows of anshift_tspcdff_1 for drc, abutment, lvs, pex, lef and original, and the run still ends OPEN, not FAIL.
+   * - 8
+     - Retention was judged at tt and ss only, yet ff at 100 C leaks most. A textbook TSPC held about 4.7 times shorter at ff than at tt, so a cell passing at tt could fail at ff unseen.
+     - medium
+     - Bound retention at 500 ns at 100 C at tt and ss until ff is characterised, and keep ff as a pending row (anshift architecture, Specification).
+     - Not built yet. The retention bench will carry the retention rows of every TSPC cell. The pending row ``next:corner:ff`` stands for the missing corner.
+   * - 9
+     - Area goals were the kit's areas cut to one decimal, which ruled out a cell of the kit's own size by one site (spdff_1 at most 20.0 um2 against 20.0192).
+     - medium
+     - Bounds at whole sites of 1.2512 um2 with a sliver of slack (anshift architecture, Specification).
+     - The specification's bounds are whole sites. signoff's goals check reads anshift_tspcdff_1.area_um2.
+   * - 10
+     - Some dh goals were tighter than the hd bound allows. A plat_1 of 11 hd sites needs at least 6 dh sites (15.014 um2) against a 15.0 um2 bound.
+     - medium
+     - A dh cell may be as large as its kit counterpart or half its hd bound rounded up to a dh site plus one dh site, whichever is larger (anshift architecture, Specification).
+     - The specification's dh bounds follow this rule. signoff's goals check judges each dh cell once it is drawn, and none is drawn yet.
+   * - 11
+     - The validity scan's raw files had no budget. A 9 ns run at 10 ps writes 0.7 MB, some 11 GB over the characterisation, and one 10 us retention run at 10 ps writes 0.74 GB.
+     - medium
+     - Each worker scans its raw file and deletes it. Retention runs use a 1 ns maximum step after the last edge (anshift architecture, Characterisation).
+     - Not built yet. The characteriser will record the size of build/ after a full CI run.
+
+Second review
+-------------
+
+Each case names the part that must follow the rule and the pending row that stands for it until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 35 12 38
+
+   * - #
+     - title
+     - case
+     - status
+     - rule
+   * - 1
+     - hold overwritten by the pulsed latch
+     - anshift_plat4_1 stays open for its whole internal pulse (100 to 500 ps after CLK), so a D edge at 300 ps passes the clock-to-Q test and is then written through, and the bank keeps the old value. The true hold time is near 500 ps.
+     - not built yet
+     - In the characteriser, a hold or setup candidate passes only if clock-to-Q grows by less than 10 % and Q keeps the captured value, with no second transition, from the close of the pulse to the next active clock edge. Pending row ``review:hold_overwrite``.
+   * - 2
+     - retention with D held
+     - A TSPC bench that keeps D at its captured value keeps X driven, so Y leaks only through an off nMOS. When D changes after the edge, as it does in use, X floats, leaks up through the off clocked pMOS and turns on Y's pull-down, so Q flips much sooner.
+     - not built yet (the retention bench)
+
+       The schematic probe of anshift_tspcdff_1 simulates this case.
+
+       Schematic probe: see doc/schematic.md
+     - The retention bench takes the worst case over both clock phases, both stored values and both D levels, including D changed just after the hold time and kept there while the clock is stopped. Pending row ``review:retention_d_change``.
+   * - 3
+     - no closing edge at GATE
+     - The Liberty view of anshift_pulsegen_1 models only the rising output edge, so timing analysis checks nothing against the edge that closes a latch. Treated as a clock buffer, GATE closes at half the clock period and late D passes as time borrowing long after the latch has shut.
+     - not built yet
+     - The pulse generator's Liberty view models both output edges as launched by the rising CLK, with the measured pulse width between them. An OpenSTA test makes both late and early D at a pulsed latch violate. Pending row ``review:pulse_closing_edge``.
+   * - 4
+     - retention of the pulsed latches
+     - You may stop the clock of plat_1, plat_2 or plat4_1, yet only the TSPC cells and spdff_1 have retention rows. A latch drawn without its keeper passes every row and loses its bit with the clock gated for microseconds.
+     - not built yet
+     - The pulsed latches are static cells and hold their state with the clock stopped for 10,000 ns at 100 C, as spdff_1 does. The project's configuration adds this row for plat_1, plat_2 and plat4_1 in both templates, each pending until its bench and cell exist.
+   * - 5
+     - pulse margin without mismatch
+     - Only plat_1_pulse_margin is judged over mismatch samples. A plat4_1 sample with a fast delay chain and a weak latch can have a margin of 10 % while its nominal row passes.
+     - not built yet
+     - The project's configuration adds, for each of the other five pulse-margin rows, a row with 30 mismatch samples on the same figure, pending until its bench and cell exist. The bench measures the pulse and the minimum write pulse on the same sample.
+   * - 6
+     - clock energy at the CLK pin
+     - The kit flip-flop charges its clocked gates from VPWR, but a TSPC cell's clocked gates load the CLK pin and draw from the clock driver. With 20 fJ and a 2 fF pin for the kit against 15 fJ and a 6 fF pin for TSPC, the ratio is 0.75 from the supply alone and 1.30 with each pin's C V squared.
+     - not built yet
+     - The versus bench adds the energy delivered into the CLK pin in each cycle to each cell's supply energy. The figure is the worse ratio of D held at 0 and D held at 1, since D at 1 avoids the toggling of the precharged node. The limits stay. Pending row ``review:clock_pin_energy``.

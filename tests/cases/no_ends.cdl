@@ -1,0 +1,3 @@
+* Subcircuit that never ends
+.subckt test_inv_1 A VGND VNB VPB VPWR Y
+MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1

@@ -1,0 +1,5 @@
+* Inverter with a pFET just under the least length
+.subckt test_inv_1 A VGND VNB VPB VPWR Y
+MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+MP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.14 m=1
+.ends
