@@ -40,6 +40,7 @@ unit: venv
 # Simulate each schematic before layout
 schematic: venv
 	$(PY) -m anshift schematic-check $(CELLS)
+	$(PY) -m anshift schematic-check $(CELLS) --retention
 
 # Write the lclayout technology file
 techfile: venv

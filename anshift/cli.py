@@ -39,7 +39,8 @@ def _cdl(args):
 
 def _schematic_check(args):
     from anshift import schematic_check
-    return schematic_check.main(args.cells)
+    options = ["--retention"] if args.retention else []
+    return max(schematic_check.main([cell] + options) for cell in args.cells)
 
 
 def main(argv=None):
@@ -71,6 +72,7 @@ def main(argv=None):
     # Schematic simulation
     command = commands.add_parser("schematic-check", help="simulate the schematic before layout")
     command.add_argument("cells", nargs="+")
+    command.add_argument("--retention", action="store_true", help="run the retention probe")
     command.set_defaults(run=_schematic_check)
 
     args = parser.parse_args(argv)

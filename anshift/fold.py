@@ -11,22 +11,8 @@ GROUND = "VGND"
 BODY_PORTS = ("VPB", "VNB")
 
 
-def flavours(circuit):
-    """Return the single model of each polarity, refusing a mixed band."""
-    found = {}
-    for device in circuit.devices:
-        found.setdefault(device.polarity, set()).add(device.model)
-    for polarity, models in found.items():
-        if len(models) > 1:
-            raise netlist.NetlistError(
-                f"{circuit.name} mixes {' and '.join(sorted(models))} in one band; use one flavour per polarity")
-    return {polarity: models.pop() for polarity, models in found.items()}
-
-
 def lclayout_view(circuit, template):
     """Return the text of the lclayout input view."""
-    flavours(circuit)
-
     # Drop body ports, which no device reaches once bodies are tied
     ports = [port for port in circuit.ports if port not in BODY_PORTS]
     lines = [

@@ -4,17 +4,18 @@ import dataclasses
 import pathlib
 import re
 
-ALLOWED_MODELS = (
-    "sky130_fd_pr__nfet_01v8",
-    "sky130_fd_pr__nfet_01v8_lvt",
-    "sky130_fd_pr__pfet_01v8",
-    "sky130_fd_pr__pfet_01v8_hvt",
-)
+# Four device types, one flavour per polarity in a cell
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": "n",
+    "sky130_fd_pr__nfet_01v8_lvt": "n",
+    "sky130_fd_pr__pfet_01v8": "p",
+    "sky130_fd_pr__pfet_01v8_hvt": "p",
+}
+ALLOWED_MODELS = tuple(MODELS)
+BODY = {"n": "VNB", "p": "VPB"}
 MIN_WIDTH_UM = 0.42
 MIN_LENGTH_UM = 0.15
-
-# Round sizes to the 5 nm grid before comparing
-GRID_UM = 0.005
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class NetlistError(Exception):
@@ -34,7 +35,11 @@ class Device:
 
     @property
     def polarity(self):
-        return "n" if "__nfet" in self.model else "p"
+        return MODELS[self.model]
+
+    @property
+    def nets(self):
+        return [self.drain, self.gate, self.source, self.body]
 
 
 @dataclasses.dataclass
@@ -43,60 +48,137 @@ class Subcircuit:
     ports: list
     devices: list
 
-
-def _logical_lines(text, path):
-    """Join continuation lines and drop comments."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*") or line.startswith("$"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}:{number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-            continue
-        lines.append((number, line))
-    return lines
+    @property
+    def internal_nets(self):
+        nets = []
+        for device in self.devices:
+            nets += [net for net in device.nets if net not in self.ports and net not in nets]
+        return nets
 
 
-def _size(value, key, path, number):
-    """Read a size in microns, with an optional u suffix."""
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u?)", value)
-    if not match:
-        raise NetlistError(f"{path}:{number}: {key}={value} is not a size in microns")
-    return float(match.group(1))
+def logical_lines(text):
+    """Return (line number, line) pairs with continuations joined and comments dropped."""
+    joined = []
+    for number, line in enumerate(text.split("\n"), 1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if not joined:
+                raise NetlistError(f"line {number}: a continuation with no line before it")
+            joined[-1][1] += " " + stripped[1:].strip()
+        elif stripped and not stripped.startswith("*"):
+            joined.append([number, stripped])
+    return [(number, line) for number, line in joined]
 
 
-def _device(line, path, number):
+def _size(word, number):
+    """Read a size in um written without a unit."""
+    if not re.fullmatch(NUMBER, word):
+        raise NetlistError(f"line {number}: size '{word}' is not a plain number of um")
+    return float(word)
+
+
+def _device(words, number):
     """Parse one M line."""
-    words = line.split()
-    if len(words) < 6:
-        raise NetlistError(f"{path}:{number}: a device needs drain, gate, source, body and model")
-    name, drain, gate, source, body, model = words[:6]
-    params = {}
-    for word in words[6:]:
-        if "=" not in word:
-            raise NetlistError(f"{path}:{number}: can't read {word!r}")
-        key, value = word.split("=", 1)
-        params[key.lower()] = value
-    if model not in ALLOWED_MODELS:
-        raise NetlistError(f"{path}:{number}: device {name} has model {model}, which is not one of {', '.join(ALLOWED_MODELS)}")
-    for key in ("w", "l"):
-        if key not in params:
-            raise NetlistError(f"{path}:{number}: device {name} has no {key}")
-    for key in params:
-        if key in ("w", "l"):
-            continue
-        if key in ("m", "mult", "nf") and params[key] != "1":
-            raise NetlistError(f"{path}:{number}: device {name} has {key}={params[key]}; write parallel devices instead")
-    width = _size(params["w"], "w", path, number)
-    length = _size(params["l"], "l", path, number)
-    if round(width / GRID_UM) < round(MIN_WIDTH_UM / GRID_UM):
-        raise NetlistError(f"{path}:{number}: device {name} has w={width} um, under the {MIN_WIDTH_UM} um least width")
-    if round(length / GRID_UM) < round(MIN_LENGTH_UM / GRID_UM):
-        raise NetlistError(f"{path}:{number}: device {name} has l={length} um, under the {MIN_LENGTH_UM} um least length")
-    return Device(name, drain, gate, source, body, model, width, length)
+    name = words[0]
+    positional = [word for word in words[1:] if "=" not in word]
+    values = {key.lower(): value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+    if len(positional) != 5:
+        raise NetlistError(f"line {number}: {name} needs drain, gate, source, body and a model, "
+                           f"found {len(positional)} words")
+    model = positional[4]
+    if model not in MODELS:
+        raise NetlistError(f"line {number}: {name} has model {model}, which is not one of {', '.join(MODELS)}")
+    if set(values) - {"w", "l", "m"} or not {"w", "l"} <= set(values):
+        raise NetlistError(f"line {number}: {name} must give w, l and m=1 only, "
+                           f"found {', '.join(sorted(values)) or 'none'}")
+    if values.get("m", "1") != "1":
+        raise NetlistError(f"line {number}: {name} has m={values['m']}, and only m=1 is allowed")
+    return Device(name, *positional[:4], model, _size(values["w"], number), _size(values["l"], number))
+
+
+def check(circuit):
+    """Apply the library's device and connection rules to a subcircuit."""
+    if not circuit.devices:
+        raise NetlistError(f"{circuit.name} has no devices")
+    names = [device.name.lower() for device in circuit.devices]
+    if len(set(names)) != len(names):
+        raise NetlistError(f"{circuit.name} names a device twice")
+
+    # Check sizes and bodies
+    for device in circuit.devices:
+        if device.width < MIN_WIDTH_UM - 1e-9:
+            raise NetlistError(f"{device.name} has w={device.width:g} um, under the {MIN_WIDTH_UM} um least width")
+        if abs(device.width * 100 - round(device.width * 100)) > 1e-6:
+            raise NetlistError(f"{device.name} has w={device.width:g} um, off the 0.01 um grid")
+        if device.length < MIN_LENGTH_UM - 1e-9:
+            raise NetlistError(f"{device.name} has l={device.length:g} um, under the {MIN_LENGTH_UM} um least length")
+        if device.body != BODY[device.polarity]:
+            raise NetlistError(f"{device.name}: body {device.body} must be {BODY[device.polarity]}")
+
+    # Check one flavour per polarity
+    for polarity in "np":
+        flavours = sorted({device.model for device in circuit.devices if device.polarity == polarity})
+        if len(flavours) > 1:
+            raise NetlistError(f"{circuit.name} mixes {' and '.join(flavours)} in one band; "
+                               "use one flavour per polarity")
+
+    # Check net names and connections
+    counts = {}
+    for device in circuit.devices:
+        for net in device.nets:
+            counts[net] = counts.get(net, 0) + 1
+    for net in circuit.internal_nets:
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", net):
+            raise NetlistError(f"internal net {net} must be a lowercase name")
+        if counts[net] < 2:
+            raise NetlistError(f"internal net {net} reaches one terminal only")
+    unused = [port for port in circuit.ports if port not in counts]
+    if unused:
+        raise NetlistError(f"{circuit.name} does not use port {' '.join(unused)}")
+
+
+def parse(text, cell=None):
+    """Read one subcircuit of M devices, written the kit's CDL way, and apply the library's rules."""
+    if not text.startswith("*"):
+        raise NetlistError("line 1: the file must begin with a title comment")
+
+    # Collect subcircuits
+    circuits = {}
+    current = None
+    for number, line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"line {number}: .subckt inside {current.name}")
+            if len(words) < 3:
+                raise NetlistError(f"line {number}: .subckt needs a name and ports")
+            if words[1] in circuits:
+                raise NetlistError(f"line {number}: a second .subckt {words[1]}")
+            current = Subcircuit(words[1], words[2:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"line {number}: .ends with no open .subckt")
+            circuits[current.name] = current
+            current = None
+        elif current is not None and keyword[0] == "m":
+            current.devices.append(_device(words, number))
+        else:
+            raise NetlistError(f"line {number}: cannot read '{line[:60]}'")
+    if current is not None:
+        raise NetlistError(f".subckt {current.name} has no .ends")
+    if not circuits:
+        raise NetlistError("no .subckt found")
+
+    # Pick the cell
+    if cell is None:
+        if len(circuits) != 1:
+            raise NetlistError(f"{len(circuits)} subcircuits, and no cell named")
+        cell = next(iter(circuits))
+    if cell not in circuits:
+        raise NetlistError(f"no subcircuit {cell}")
+    check(circuits[cell])
+    return circuits[cell]
 
 
 def read(path, cell=None):
@@ -105,48 +187,8 @@ def read(path, cell=None):
     if not path.is_file():
         raise NetlistError(f"schematic {path} does not exist")
     try:
-        text = path.read_text()
+        return parse(path.read_text(), cell)
     except UnicodeDecodeError as error:
-        raise NetlistError(f"schematic {path} is not text: {error}") from error
-
-    # Collect subcircuits
-    circuits = {}
-    current = None
-    for number, line in _logical_lines(text, path):
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            if current is not None:
-                raise NetlistError(f"{path}:{number}: .subckt inside {current.name}")
-            words = line.split()
-            if len(words) < 3:
-                raise NetlistError(f"{path}:{number}: .subckt needs a name and ports")
-            current = Subcircuit(words[1], words[2:], [])
-        elif word == ".ends":
-            if current is None:
-                raise NetlistError(f"{path}:{number}: .ends with no .subckt")
-            circuits[current.name] = current
-            current = None
-        elif word.startswith("m"):
-            if current is None:
-                raise NetlistError(f"{path}:{number}: device outside a subcircuit")
-            current.devices.append(_device(line, path, number))
-        elif word in (".end", ".global"):
-            continue
-        else:
-            raise NetlistError(f"{path}:{number}: can't read {line!r}")
-    if current is not None:
-        raise NetlistError(f"{path}: subcircuit {current.name} has no .ends")
-    if not circuits:
-        raise NetlistError(f"{path}: no subcircuit")
-
-    # Pick the cell
-    if cell is None:
-        if len(circuits) != 1:
-            raise NetlistError(f"{path}: several subcircuits, name one")
-        cell = next(iter(circuits))
-    if cell not in circuits:
-        raise NetlistError(f"{path}: no subcircuit {cell}")
-    circuit = circuits[cell]
-    if not circuit.devices:
-        raise NetlistError(f"{path}: subcircuit {cell} has no devices")
-    return circuit
+        raise NetlistError(f"schematic {path} is not text: {error}") from None
+    except NetlistError as error:
+        raise NetlistError(f"{path.name}: {error}") from None

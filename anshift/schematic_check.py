@@ -1,0 +1,445 @@
+"""Schematic check of a flip-flop"""
+
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from anshift import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+TRAN_BENCH = ROOT / "benches" / "schematic" / "tspcdff_tran.sp"
+FLIP_FLOP_PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+# Corners, supply in V and temperature in C
+CORNERS = {"tt": (1.8, 25), "ss": (1.6, 100)}
+
+# Limits that the validity scan puts on internal terminals, in V
+PFET_SOURCE_OVER_BODY = 0.2
+NFET_SOURCE_UNDER_BODY = 0.4
+TERMINAL_SWING = 2.05
+
+# Diffusion length per channel terminal, in um from the gate
+CONTACTED_DIFFUSION = 0.27
+SHARED_DIFFUSION = 0.105
+
+# Retention probe: name, clock stopped high, value captured
+RETENTION_CASES = [("high1", True, 1), ("high0", True, 0), ("low1", False, 1), ("low0", False, 0)]
+RETENTION_TEMPERATURE = 100
+RETENTION_START = 25e-9
+RETENTION_WINDOW = 2e-6
+RETENTION_BOUND = 500e-9
+
+UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_subckt(cell):
+    """Write the cell as X instances of the kit's model subcircuits, sizes in um, with estimated diffusion.
+
+    A net between exactly two channel terminals and nothing else is taken as an uncontacted diffusion shared by a
+    series pair, half of the 0.21 um poly space on each side. Every other channel terminal gets a contacted diffusion.
+    """
+    channel, other = {}, set(cell.ports)
+    for device in cell.devices:
+        for net in (device.drain, device.source):
+            channel[net] = channel.get(net, 0) + 1
+        other.add(device.gate)
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        sizes = []
+        for key, net in (("d", device.drain), ("s", device.source)):
+            extent = SHARED_DIFFUSION if channel[net] == 2 and net not in other else CONTACTED_DIFFUSION
+            sizes += [f"a{key}={device.width * extent:.4g}", f"p{key}={2 * (device.width + extent):.4g}"]
+        lines.append(f"X{device.name} {' '.join(device.nets)} {device.model} w={device.width:g} l={device.length:g} "
+                     + " ".join(sizes))
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+# Bench
+
+@dataclasses.dataclass
+class Bench:
+    edges: list  # times in s where CLK rises through half supply
+    expected: list  # D, 0 or 1, at each edge
+    nets: dict  # the bench net on each port of Xdut
+
+
+def spice_number(word):
+    """Read a SPICE number with an optional scale; {vdd} reads as None."""
+    if word.lower() == "{vdd}":
+        return None
+    match = re.fullmatch(rf"({netlist.NUMBER})(meg|[tgkmunpf])?s?", word.lower())
+    if not match:
+        raise netlist.NetlistError(f"cannot read '{word}' as a number")
+    return float(match[1]) * UNITS.get(match[2] or "", 1)
+
+
+def source_arguments(lines, name, function):
+    """Return the words inside function(...) on the line of source name."""
+    for number, line in lines:
+        if line.split()[0].lower() == name.lower():
+            match = re.search(rf"{function}\s*\((.*)\)", line, re.I)
+            if not match:
+                raise netlist.NetlistError(f"line {number}: {name} is not a {function} source")
+            return match[1].split()
+    raise netlist.NetlistError(f"the bench has no source {name}")
+
+
+def parse_bench(text):
+    """Read the capture edges from Vclk, the expected values from Vd, the stop time and the nets of Xdut."""
+    lines = netlist.logical_lines(text)
+
+    # Read the clock
+    words = source_arguments(lines, "Vclk", "pulse")
+    if len(words) != 7:
+        raise netlist.NetlistError(f"Vclk needs all seven pulse values, found {len(words)}")
+    low, high, delay, rise, _, _, period = (spice_number(word) for word in words)
+    if low != 0 or high is not None:
+        raise netlist.NetlistError("Vclk must swing from 0 to {vdd}")
+
+    # Read the stop time and list the edges with a whole period after them
+    tran = [line.split() for _, line in lines if line.lower().startswith(".tran")]
+    if len(tran) != 1 or len(tran[0]) < 3:
+        raise netlist.NetlistError("the bench needs one .tran with a stop time")
+    stop = spice_number(tran[0][2])
+    edges = []
+    while delay + rise / 2 + (len(edges) + 1) * period <= stop + 1e-15:
+        edges.append(delay + rise / 2 + len(edges) * period)
+    if len(edges) < 2:
+        raise netlist.NetlistError("the bench needs at least two whole clock periods")
+
+    # Read the data and sample it at each edge
+    words = source_arguments(lines, "Vd", "pwl")
+    if len(words) < 2 or len(words) % 2:
+        raise netlist.NetlistError("Vd needs pairs of time and level")
+    levels = [spice_number(word) for word in words[1::2]]
+    if any(level not in (None, 0) for level in levels):
+        raise netlist.NetlistError("Vd levels must be 0 or {vdd}")
+    points = [(spice_number(time), 0 if level == 0 else 1) for time, level in zip(words[::2], levels)]
+    expected = [level_at(points, edge) for edge in edges]
+
+    # Read the nets on the cell's ports
+    instance = [line.split() for _, line in lines if line.split()[0].lower() == "xdut"]
+    if len(instance) != 1 or len(instance[0]) != len(FLIP_FLOP_PORTS) + 2:
+        raise netlist.NetlistError(f"the bench needs one Xdut with {len(FLIP_FLOP_PORTS)} nets and a subcircuit")
+    nets = dict(zip(FLIP_FLOP_PORTS, (net.lower() for net in instance[0][1:-1])))
+    return Bench(edges, expected, nets)
+
+
+def level_at(points, time):
+    """The level of a piecewise-linear 0 or 1 source at a time where it is not moving."""
+    level = points[0][1]
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if start <= time <= end and before != after:
+            raise netlist.NetlistError(f"Vd is moving at the edge at {time * 1e9:g} ns")
+        if end <= time:
+            level = after
+    return level
+
+
+def node(bench, net):
+    """The bench node of a cell net: a port's bench net or the inner node of Xdut."""
+    return bench.nets[net] if net in bench.nets else f"xdut.{net}"
+
+
+def terminal_pairs(cell):
+    """Each pair of nets that is a device's drain and source, gate and source, or gate and drain, once."""
+    pairs = []
+    for device in cell.devices:
+        for pair in ((device.drain, device.source), (device.gate, device.source), (device.gate, device.drain)):
+            if pair[0] != pair[1] and pair not in pairs and pair[::-1] not in pairs:
+                pairs.append(pair)
+    return pairs
+
+
+def tran_control(cell, bench):
+    """The .control block: run, then measure every value that the report needs."""
+    lines = [".control", "set num_threads=1", "run", "let half = vdd / 2"]
+
+    # Measure node extremes
+    for net in cell.ports + cell.internal_nets:
+        lines += [f"meas tran hi_{net.lower()} max v({node(bench, net)})",
+                  f"meas tran lo_{net.lower()} min v({node(bench, net)})"]
+
+    # Measure differences between the terminals of each device
+    for first, second in terminal_pairs(cell):
+        vector = f"{first.lower()}_{second.lower()}"
+        lines += [f"let {vector} = v({node(bench, first)}) - v({node(bench, second)})",
+                  f"meas tran hi_{vector} max {vector}", f"meas tran lo_{vector} min {vector}"]
+
+    # Measure Q at the end of each clock phase, and clock to Q where Q changes
+    period = bench.edges[1] - bench.edges[0]
+    for index, edge in enumerate(bench.edges):
+        lines += [f"meas tran qhigh_{index} find v(q) at={edge + period / 2 - 0.1e-9:.6g}",
+                  f"meas tran qlow_{index} find v(q) at={edge + period - 0.1e-9:.6g}"]
+        if changes(bench, index):
+            start = f"{edge - 0.1e-9:.6g}"
+            lines.append(f"meas tran tcq_{index} trig v(clk) val=$&half td={start} rise=1 "
+                         f"targ v(q) val=$&half td={start} cross=1")
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+def changes(bench, index):
+    return index > 0 and bench.expected[index] != bench.expected[index - 1]
+
+
+def retention_body(cell):
+    """Four copies of the cell: clock stopped high or low after capturing 1 or 0, D turned over just after the edge.
+
+    Each copy captures the opposite value at 5 ns and the kept value at 15 ns, and D turns over at 15.5 ns. The clock
+    of a low copy falls at 20 ns. Q is judged from 25 ns to the end of the window.
+    """
+    lines = ["* supplies", "Vpwr vpwr 0 {vdd}", "Vgnd vgnd 0 0", ""]
+    for name, stop_high, bit in RETENTION_CASES:
+        clock = "0 0 4.975n 0 5.025n {vdd} 9.975n {vdd} 10.025n 0 14.975n 0 15.025n {vdd}"
+        if not stop_high:
+            clock += " 19.975n {vdd} 20.025n 0"
+        other, kept = ("0", "{vdd}") if bit else ("{vdd}", "0")
+        data = f"0 {other} 10n {other} 10.05n {kept} 15.5n {kept} 15.55n {other}"
+        lines += [f"* clock stopped {'high' if stop_high else 'low'}, {bit} captured",
+                  f"Vclk_{name} clk_{name} 0 pwl({clock})", f"Vd_{name} d_{name} 0 pwl({data})",
+                  f"X{name} clk_{name} d_{name} vgnd vgnd vpwr vpwr q_{name} {cell.name}",
+                  f"Cload_{name} q_{name} 0 5f", ""]
+
+    # Keep the sources' corners as breakpoints under a 1 ns maximum step
+    end = RETENTION_START + RETENTION_WINDOW
+    lines += [f".tran 10p {end:.6g} 0 1n", "", ".control", "set num_threads=1", "run", "let tenth = vdd / 10"]
+
+    # Measure when Q has moved by a tenth of the supply, and the inner nodes at both ends of the window
+    for name, _, bit in RETENTION_CASES:
+        lines += [f"meas tran q0_{name} find v(q_{name}) at={RETENTION_START:.6g}",
+                  f"let edge_{name} = q0_{name} {'-' if bit else '+'} tenth",
+                  f"meas tran hold_{name} when v(q_{name})=$&edge_{name} td={RETENTION_START:.6g} cross=1",
+                  f"meas tran qend_{name} find v(q_{name}) at={end:.6g}"]
+        for net in cell.internal_nets:
+            lines += [f"meas tran {net}0_{name} find v(x{name}.{net}) at={RETENTION_START:.6g}",
+                      f"meas tran {net}end_{name} find v(x{name}.{net}) at={end:.6g}"]
+    return "\n".join(lines + [".endc", ""])
+
+
+# ngspice
+
+def deck(title, corner, vdd, temperature, cell, body):
+    """A whole deck: title, models, corner, cell and the bench body."""
+    return "\n".join([f"* {title}", f".lib sky130.lib.spice {corner}", f".temp {temperature}",
+                      f".param vdd={vdd}", f".csparam vdd={vdd}", "", spice_subckt(cell), body, ".end", ""])
+
+
+def start_ngspice(folder, name, text):
+    """Write a deck and its start-up file, and start ngspice on it in batch."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise netlist.NetlistError("PDK_ROOT is not set")
+    models = Path(pdk) / "sky130A" / "libs.tech" / "combined"
+    if not (models / "sky130.lib.spice").is_file():
+        raise netlist.NetlistError(f"no combined models under {models}")
+
+    # Point ngspice at the models, so that the deck names no machine path
+    folder.mkdir(parents=True, exist_ok=True)
+    init = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath {models} )"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=os.environ | {"OMP_NUM_THREADS": "1"})
+
+
+ERROR = re.compile(r"^\s*(error\b(?!: measure)|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                   r"could not find a valid modelname|unable to open|no such vector|unknown subckt", re.I)
+
+
+def read_log(path, returncode):
+    """Return the measured values and their times from an ngspice log, and the measures that failed."""
+    text = path.read_text(errors="replace")
+    problems = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    if returncode:
+        problems.append(f"exit code {returncode}")
+    if problems:
+        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        raise netlist.NetlistError(f"ngspice failed, see {shown}: " + "; ".join(problems[:3]))
+    values, times = {}, {}
+    for match in re.finditer(rf"(?m)^(\w+)\s*=\s*({netlist.NUMBER})(?:\s+at=\s*({netlist.NUMBER}))?", text):
+        values[match[1].lower()] = float(match[2])
+        if match[3]:
+            times[match[1].lower()] = float(match[3])
+    failed = [name.lower() for name in re.findall(r"(?m)^\s*meas\w*\s+\w+\s+(\w+)\b.*failed!", text)]
+    return values, times, failed
+
+
+def run_decks(decks, folder):
+    """Run (name, text) decks, two ngspice processes at a time, and return {name: read_log result}."""
+    codes, waiting, running = {}, list(decks), []
+    while waiting or running:
+        while waiting and len(running) < 2:
+            name, text = waiting.pop(0)
+            print(f"schematic-check: ngspice {name} started", flush=True)
+            running.append((name, start_ngspice(folder, name, text)))
+        name, process = running.pop(0)
+        codes[name] = process.wait()
+        print(f"schematic-check: ngspice {name} ended with exit code {codes[name]}", flush=True)
+
+    # Read the logs once every process has ended
+    return {name: read_log(folder / f"{name}.log", code) for name, code in codes.items()}
+
+
+# Judgement
+
+def judge_tran(cell, bench, vdd, values, times, failed):
+    """Return the report's lines for one corner and the faults found."""
+    faults = [f"measure {name} failed" for name in failed]
+
+    def value(name):
+        if name not in values:
+            if name not in failed:
+                faults.append(f"measure {name} missing")
+            return float("nan")
+        return values[name]
+
+    # Judge Q after every edge
+    lines = ["| edge (ns) | D captured | Q at end of high phase (V) | Q at end of low phase (V) | clock to Q (ps) |",
+             "|---|---|---|---|---|"]
+    delays = {0: [], 1: []}
+    for index, (edge, bit) in enumerate(zip(bench.edges, bench.expected)):
+        seen = [value(f"qhigh_{index}"), value(f"qlow_{index}")]
+        for level in seen:
+            if not (level >= 0.9 * vdd if bit else level <= 0.1 * vdd):
+                faults.append(f"Q is {level:.3f} V after the edge at {edge * 1e9:g} ns, expected {bit}")
+        delay = ""
+        if changes(bench, index):
+            delays[bit].append(value(f"tcq_{index}") * 1e12)
+            delay = f"{delays[bit][-1]:.0f}"
+        lines.append(f"| {edge * 1e9:g} | {bit} | {seen[0]:.3f} | {seen[1]:.3f} | {delay} |")
+    lines += [""] + [f"Clock to Q, Q {'rising' if bit else 'falling'}: {min(found):.0f} to {max(found):.0f} ps."
+                     for bit, found in sorted(delays.items(), reverse=True) if found]
+
+    # Report node extremes
+    lines += ["", "| node | kind | lowest (V) | at (ns) | highest (V) | at (ns) |", "|---|---|---|---|---|---|"]
+    for net in cell.ports + cell.internal_nets:
+        low, high = f"lo_{net.lower()}", f"hi_{net.lower()}"
+        kind = "port" if net in cell.ports else "internal"
+        lines.append(f"| {net} | {kind} | {value(low):.3f} | {times.get(low, float('nan')) * 1e9:.2f} "
+                     f"| {value(high):.3f} | {times.get(high, float('nan')) * 1e9:.2f} |")
+
+    # Judge every device's terminals, with the bodies on the rails
+    swings = {}
+    for first, second in terminal_pairs(cell):
+        vector = f"{first.lower()}_{second.lower()}"
+        swings[first, second] = swings[second, first] = max(abs(value(f"hi_{vector}")), abs(value(f"lo_{vector}")))
+    lines += ["", f"Limits: a pFET's source at most {PFET_SOURCE_OVER_BODY} V over its body, an nFET's at most "
+              f"{NFET_SOURCE_UNDER_BODY} V under it, and at most {TERMINAL_SWING} V between any two of its terminals.",
+              "", "| device | source beyond body (V) | largest of abs VDS, VGS, VGD (V) |", "|---|---|---|"]
+    for device in cell.devices:
+        channel = (device.drain, device.source)
+        if device.polarity == "p":
+            beyond, limit = max(value(f"hi_{net.lower()}") for net in channel) - vdd, PFET_SOURCE_OVER_BODY
+        else:
+            beyond, limit = -min(value(f"lo_{net.lower()}") for net in channel), NFET_SOURCE_UNDER_BODY
+        pairs = [(device.drain, device.source), (device.gate, device.source), (device.gate, device.drain)]
+        swing = max(swings.get(pair, 0.0) for pair in pairs)
+        if beyond > limit:
+            faults.append(f"{device.name}: source {beyond:.3f} V beyond its body, over {limit} V")
+        if swing > TERMINAL_SWING:
+            faults.append(f"{device.name}: {swing:.3f} V between terminals, over {TERMINAL_SWING} V")
+        lines.append(f"| {device.name} | {beyond:.3f} | {swing:.3f} |")
+    return lines, faults
+
+
+def judge_retention(cell, values, failed):
+    """Return the report's lines for one corner and the faults found."""
+    nets = cell.internal_nets
+    lines = ["| clock stopped | captured | Q at start (V) | Q at end (V) | Q within 10 % for (ns) | "
+             + " | ".join(f"{net} start, end (V)" for net in nets) + " |",
+             "|---|---|---|---|---|" + "---|" * len(nets)]
+    faults = []
+    for name, stop_high, bit in RETENTION_CASES:
+        needed = [f"q0_{name}", f"qend_{name}"] + [f"{net}{when}_{name}" for net in nets for when in ("0", "end")]
+        missing = [key for key in needed if key not in values]
+        if missing:
+            faults.append(f"measure {', '.join(missing)} missing")
+            continue
+
+        # Take a failed crossing as Q holding through the window
+        if f"hold_{name}" in values:
+            hold = values[f"hold_{name}"] - RETENTION_START
+            shown = f"{hold * 1e9:.0f}"
+            if hold < RETENTION_BOUND:
+                faults.append(f"clock stopped {'high' if stop_high else 'low'} with {bit}: Q held {shown} ns, "
+                              f"under {RETENTION_BOUND * 1e9:.0f} ns")
+        elif f"hold_{name}" in failed:
+            shown = f"more than {RETENTION_WINDOW * 1e9:.0f}"
+        else:
+            faults.append(f"measure hold_{name} missing")
+            continue
+        inner = " | ".join(f"{values[f'{net}0_{name}']:.3f}, {values[f'{net}end_{name}']:.3f}" for net in nets)
+        lines.append(f"| {'high' if stop_high else 'low'} | {bit} | {values[f'q0_{name}']:.3f} | "
+                     f"{values[f'qend_{name}']:.3f} | {shown} | {inner} |")
+    return lines, faults
+
+
+# Command
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="anshift schematic-check",
+                                     description="Simulate a flip-flop schematic at tt and ss before layout.")
+    parser.add_argument("cell", help="cell name, read from cells/CELL.cdl")
+    parser.add_argument("--retention", action="store_true", help="run the retention probe instead of the transient bench")
+    parser.add_argument("--schematic", type=Path, help="read this CDL file in place of cells/CELL.cdl")
+    arguments = parser.parse_args(argv)
+    command = f"anshift schematic-check {arguments.cell}" + " --retention" * arguments.retention
+
+    # Read the schematic and the bench, and run one ngspice process per corner
+    try:
+        cell = netlist.read(arguments.schematic or ROOT / "cells" / f"{arguments.cell}.cdl", arguments.cell)
+        print(f"schematic-check: read {cell.name}, {len(cell.devices)} devices", flush=True)
+        if cell.ports != FLIP_FLOP_PORTS:
+            raise netlist.NetlistError(f"no bench for ports {' '.join(cell.ports)}, only for {' '.join(FLIP_FLOP_PORTS)}")
+        if arguments.retention:
+            temperatures = {corner: RETENTION_TEMPERATURE for corner in CORNERS}
+            body = retention_body(cell)
+        else:
+            temperatures = {corner: temperature for corner, (_, temperature) in CORNERS.items()}
+            if not TRAN_BENCH.is_file():
+                raise netlist.NetlistError(f"no bench at {TRAN_BENCH.relative_to(ROOT)}")
+            text = TRAN_BENCH.read_text()
+            bench = parse_bench(text)
+            body = text.split("\n", 1)[1].replace("anshift_tspcdff_1", cell.name) + tran_control(cell, bench)
+        kind = "retention" if arguments.retention else "tran"
+        decks = [(f"{kind}_{corner}", deck(f"{cell.name} {kind} at {corner}", corner, vdd, temperatures[corner], cell, body))
+                 for corner, (vdd, _) in CORNERS.items()]
+        results = run_decks(decks, ROOT / "build" / "schematic" / cell.name)
+    except netlist.NetlistError as error:
+        print(f"schematic-check: error: {error}", file=sys.stderr)
+        return 2
+
+    # Judge each corner
+    report = [f"# Made by {command}", ""]
+    if not arguments.retention:
+        report += [f"Bench: benches/schematic/{TRAN_BENCH.name}. Diffusion areas are estimated, and wires are not "
+                   "modelled.", ""]
+    faults = []
+    for corner, (vdd, _) in CORNERS.items():
+        values, times, failed = results[f"{kind}_{corner}"]
+        if arguments.retention:
+            lines, found = judge_retention(cell, values, failed)
+        else:
+            lines, found = judge_tran(cell, bench, vdd, values, times, failed)
+        report += [f"## {corner}, {vdd} V, {temperatures[corner]} C", "", *lines, ""]
+        faults += [f"{corner}: {fault}" for fault in found]
+        print(f"schematic-check: {corner}: {len(found)} faults", flush=True)
+
+    # Write the report
+    name = f"{cell.name}_retention.txt" if arguments.retention else f"{cell.name}.txt"
+    report += ["## Result", "", *(faults or ["No faults."]), ""]
+    (ROOT / "build" / "schematic" / name).write_text("\n".join(report))
+    for fault in faults:
+        print(f"schematic-check: FAIL {fault}", flush=True)
+    print(f"schematic-check: {'FAIL' if faults else 'PASS'}, report in build/schematic/{name}", flush=True)
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
