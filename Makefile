@@ -57,6 +57,11 @@ layout-%: fold-% techfile
 	$(PY) -m anshift synthesize $* --template $(TEMPLATE)
 	$(PY) -m anshift finish $* --template $(TEMPLATE)
 
+# Try lclayout on one cell, outside the build
+lclayout-trial-%: fold-% techfile
+	$(VENV)/bin/lclayout --output-dir build/lclayout/$* --tech build/tech/lclayout/$(TEMPLATE).py \
+		--netlist build/views/lclayout/$(TEMPLATE)/$*.sp --cell $*
+
 # Write the CDL, .mag and LEF views
 views: $(addprefix views-,$(CELLS))
 views-%: layout-%

@@ -4,7 +4,7 @@
 * clocked p-latch, x is D inverted while CLK is low
 MP1 a D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1
 MP2 x CLK a VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1
-MN1 x D VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
+MN1 x D VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
 * hold a at VPWR while y is low, so that D rising during CLK high cannot lift it
 MP3 a y VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1
 * precharged stage, y is x inverted while CLK is high

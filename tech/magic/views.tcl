@@ -36,13 +36,23 @@ gds read build/gds/$cell.gds
 load $cell
 select top cell
 
+# List the layout's ports
+set found {}
+set number [port first]
+while {$number != -1} {
+    lappend found [port $number name]
+    set number [port $number next]
+}
+
 # Number the ports in the schematic's order
+# Check each name first, because port NAME index raises no error for a missing port.
 set index 1
 foreach name $ports {
-    if {[catch {port $name index $index}]} {
+    if {[lsearch -exact $found $name] < 0} {
         puts stderr "views: the layout of $cell has no port $name"
         exit 1
     }
+    port $name index $index
     if {![info exists direction($name)]} {
         puts stderr "views: build/views/cdl/$cell.cdl gives no direction for $name"
         exit 1

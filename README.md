@@ -51,3 +51,12 @@ The rule table tech/sky130_rules.toml holds every number that the generators dra
 
 ## Generators
 
+The synthesis step lays a cell out with anshift's own generator in gdstk (anshift/generator.py). It orders the transistors along Euler trails of the nMOS and pMOS graphs so that diffusion is shared, lines up gates of one net in columns, and routes nets on poly, li1 and met1 with a maze router that rips up and reroutes. The finish step (anshift/finish.py) adds implants, npc, the n-well, the threshold marker, the rails, areaid.standardc, the prBoundary and the pins.
+
+lclayout 0.0.18 was tried first, with the technology file written from the rule table, and did not give a usable cell.
+
+| cell | generator | lclayout result |
+|---|---|---|
+| anshift_tspcdff_1 | gdstk | `Failed to route: reached maximum iterations (1000)`, then `failed to create layout`, after 7 min. A two-transistor inverter failed the same way in 20 s. |
+
+lclayout keeps a diffusion contact 200 nm from poly in a square box, so with the kit's 130 nm gate extension a 0.42 um device has no contact row that the router may use. It also spaces the 330 nm li1 pads that li.5 asks for as if they were 170 nm wires. A trial technology file with a 160 nm gate extension, no li1 enclosure of licon and a 60 nm met1 enclosure of mcon did route the flip-flop, but Magic still found li.5, met1.2, li.6, poly.2 and diff/tap.3 errors in what lclayout drew. `make lclayout-trial-CELL` runs lclayout on a cell again with the technology file of the rule table.

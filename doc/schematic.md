@@ -8,7 +8,7 @@ anshift_tspcdff_1 is a rising-edge D flip-flop with a true single-phase clock. I
 |---|---|---|---|
 | MP1 | a, D, VPWR | 0.42 | first stage, data pMOS at the rail |
 | MP2 | x, CLK, a | 0.42 | first stage, clocked pMOS next to x |
-| MN1 | x, D, VGND | 0.55 | first stage pull-down |
+| MN1 | x, D, VGND | 0.65 | first stage pull-down |
 | MP3 | a, y, VPWR | 0.42 | holds a at VPWR while y is low |
 | MP4 | y, CLK, VPWR | 0.42 | precharges y |
 | MN2 | y, x, b | 0.65 | evaluation, data device next to y |
@@ -32,9 +32,9 @@ Clock edges couple the floating nodes of a textbook TSPC flip-flop above VPWR an
 | MP3 on node a | Without it, D rising while CLK is high lifted a to 2.145 V at tt. With it, a peaks at 1.901 V. |
 | MN2 above MN3 | With the clocked device next to y, node b fell to between -0.43 and -0.53 V at the falling clock edge. |
 | MN4 above MN5 | It keeps node c above -0.05 V. |
-| MP5 keeper | Without it, MN2 saw 2.09 V between gate and drain at tt. With it, 2.015 V, and y is static while Q is 1 and CLK is high. It slows Q falling from about 178 ps to 238 ps at tt. |
+| MP5 keeper | Without it, MN2 saw 2.09 V between gate and drain at tt. With it, 2.015 V, and y is static while Q is 1 and CLK is high. It slows Q falling from about 178 ps to about 240 ps at tt. |
 
-The figures without a device or with another order come from runs of the same check on trial schematics that are not kept.
+The figures without a device or with another order come from runs of the same check on trial schematics that are not kept. MN1 was first 0.55 um wide. Widening it to 0.65 um leaves only the two clocked nMOS at 0.42 um, which saves a width step in the nMOS diffusion, and moved no figure below by more than 10 mV or 5 ps.
 
 ## Simulation before layout
 
@@ -46,15 +46,15 @@ The transient bench (benches/schematic/tspcdff_tran.sp) clocks the cell at 100 M
 |---|---|---|
 | captures correct, of 12 | 12 | 12 |
 | clock to Q, Q rising (ps) | 103 | 157 |
-| clock to Q, Q falling (ps) | 238 | 417 |
-| highest internal node (V) | x, 1.975 | x, 1.782 |
-| lowest internal node (V) | x, -0.233 | x, -0.247 |
-| largest voltage across a device (V) | 2.015, MN2 | 1.81 |
+| clock to Q, Q falling (ps) | 236 | 414 |
+| highest internal node (V) | x, 1.970 | x, 1.775 |
+| lowest internal node (V) | x, -0.240 | x, -0.249 |
+| largest voltage across a device (V) | 2.016, MN2 | 1.812 |
 
-The check fails a pFET whose source rises more than 0.2 V over VPWR, an nFET whose source falls more than 0.4 V under VGND, and any device with more than 2.05 V between two terminals. These are the model validity bounds of the plan for an internal terminal. The schematic meets them, but the highest node at tt lies 0.175 V over VPWR, close to the bound.
+The check fails a pFET whose source rises more than 0.2 V over VPWR, an nFET whose source falls more than 0.4 V under VGND, and any device with more than 2.05 V between two terminals. These are the model validity bounds of the plan for an internal terminal. The schematic meets them, but the highest node at tt lies 0.170 V over VPWR, close to the bound.
 
 ## Retention probe
 
-The retention probe runs at 100 C at tt and ss. It stops the clock high or low after capturing 1 or 0, turns D over 0.5 ns after the last edge, and watches Q for 2 us with a 1 ns maximum step. In all eight cases Q stayed within 10 % of the supply for the whole window. With the clock stopped high after a 1, node x crept from -0.195 to -0.090 V at tt while y stayed at 1.800 V, held by MP5.
+The retention probe runs at 100 C at tt and ss. It stops the clock high or low after capturing 1 or 0, turns D over 0.5 ns after the last edge, and watches Q for 2 us with a 1 ns maximum step. In all eight cases Q stayed within 10 % of the supply for the whole window. With the clock stopped high after a 1, node x crept from -0.204 to -0.086 V at tt while y stayed at 1.800 V, held by MP5.
 
 The probe is not the retention bench of the specification, which is not built yet.
