@@ -32,7 +32,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - Clock edges couple floating nodes above the supply (2.12 V in the kit's dfxtp_1 at tt), so a zero bound on every terminal fails even the kit. The versus bench also scanned the kit cell, whose special_nfet_01v8 devices have no row in the table.
      - high
      - Scan anshift instances only. Allow no sample out of range on ports and supplies and at most 100 mV beyond it on internal terminals. Treat an unknown model as an error. Check the TSPC schematic for coupling before layout (anshift architecture, Checks and Risks).
-     - Not built yet for the scan. The model validity scan will carry the validity rows of the retention, pulse and versus benches and a test with an unknown model that must fail. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages of the schematic at tt and ss. The schematic reader and fold step refuse unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_fold.py).
+     - Not built yet for the scan. The model validity scan will carry the validity rows of the retention, pulse and versus benches and a test with an unknown model that must fail. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages of the schematic at tt and ss. The schematic reader refuses unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_netlist.py).
    * - 4
      - One ngspice process per measurement pays the 7.7 s model load each time, about 14 h for the 15,600 measurements of 18 cells at 2 corners on 2 cores.
      - high
@@ -42,7 +42,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - lclayout draws every gate alike, so the raw layout carries no HVTP or LVTN. A cell with pfet_01v8_hvt then extracts as pfet_01v8 and fails LVS.
      - high
      - One threshold flavour per polarity per cell, and the finish step covers the band with the marker the schematic names. Mixed flavours wait for a cell that needs them (anshift architecture, Synthesis).
-     - The schematic reader and fold step refuse mixed threshold flavours in one band (tests/test_fold.py). The finish step covers the pMOS band of anshift_tspcdff_1 with HVTP, and signoff's lvs check of that pfet_01v8_hvt cell covers the finding.
+     - The schematic reader refuses mixed threshold flavours in one band (tests/test_netlist.py). The finish step covers the pMOS band of anshift_tspcdff_1 with HVTP, and signoff's lvs check of that pfet_01v8_hvt cell covers the finding.
    * - 6
      - Magic writes LEF pins in its own port order, which differs from the order of the .subckt line, and signoff requires the two to agree. No step knew the schematic's order.
      - medium
@@ -98,9 +98,7 @@ Each case names the part that must follow the rule and the pending row that stan
      - A TSPC bench that keeps D at its captured value keeps X driven, so Y leaks only through an off nMOS. When D changes after the edge, as it does in use, X floats, leaks up through the off clocked pMOS and turns on Y's pull-down, so Q flips much sooner.
      - not built yet (the retention bench)
 
-       The schematic probe of anshift_tspcdff_1 simulates this case.
-
-       Schematic probe: see doc/schematic.md
+       The retention probe of ``anshift schematic-check`` runs this case on the schematic of anshift_tspcdff_1, with D turned over 0.5 ns after the last edge. Q held for the whole 2 us window at 100 C at tt and ss. Layout parasitics are not in that run.
      - The retention bench takes the worst case over both clock phases, both stored values and both D levels, including D changed just after the hold time and kept there while the clock is stopped. Pending row ``review:retention_d_change``.
    * - 3
      - no closing edge at GATE

@@ -1,0 +1,144 @@
+"""Finish a raw layout into a library cell."""
+
+import json
+import pathlib
+
+import gdstk
+
+from anshift import generator, netlist, rules
+
+# Draw only what the raw layout lacks; these layers come from it unchanged
+RAW_LAYERS = ("diff", "poly", "licon", "li1", "mcon", "met1")
+VT_MARKERS = {
+    "sky130_fd_pr__pfet_01v8_hvt": "hvtp",
+    "sky130_fd_pr__nfet_01v8_lvt": "lvtn",
+}
+
+
+def _box(x0, y0, x1, y1, layer):
+    number, datatype = layer
+    return gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype)
+
+
+def _npc(geometry, licons, layer):
+    """Return npc over poly contacts as rectangles, merging any two closer than the npc spacing.
+
+    Each group of contacts gets one bounding rectangle, so no notch or sliver is left.
+    """
+    g = geometry
+    grow = g.rule("npc_enclosure_licon") / 1000
+    spacing = g.rule("npc_spacing") / 1000 - 1e-6
+    boxes = [[x0 - grow, y0 - grow, x1 + grow, y1 + grow] for (x0, y0), (x1, y1) in licons]
+    merged = True
+    while merged:
+        merged = False
+        for a in range(len(boxes)):
+            for b in range(a + 1, len(boxes)):
+                first, second = boxes[a], boxes[b]
+                gap_x = max(second[0] - first[2], first[0] - second[2])
+                gap_y = max(second[1] - first[3], first[1] - second[3])
+                if gap_x < spacing and gap_y < spacing:
+                    boxes[a] = [min(first[0], second[0]), min(first[1], second[1]),
+                                max(first[2], second[2]), max(first[3], second[3])]
+                    del boxes[b]
+                    merged = True
+                    break
+            if merged:
+                break
+    number, datatype = layer
+    return [gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype) for x0, y0, x1, y1 in boxes]
+
+
+def finish(circuit, raw_cell, record, geometry):
+    """Return the finished gdstk cell."""
+    g = geometry
+    layers = g.layers
+    width = round(record["width_um"] * 1000)
+    height = g.height
+    top = gdstk.Cell(circuit.name)
+
+    # Copy the drawn layers
+    wanted = {layers[name] for name in RAW_LAYERS}
+    licons = []
+    poly = [p for p in raw_cell.polygons if (p.layer, p.datatype) == layers["poly"]]
+    for polygon in raw_cell.polygons:
+        if (polygon.layer, polygon.datatype) not in wanted:
+            raise generator.LayoutError(f"raw layout of {circuit.name} holds layer {polygon.layer}/{polygon.datatype}")
+        top.add(polygon.copy())
+        if (polygon.layer, polygon.datatype) == layers["licon"] and gdstk.boolean([polygon], poly, "and"):
+            licons.append(polygon.bounding_box())
+
+    # Implants, well and threshold markers
+    extension = g.nwell_extension
+    top.add(_box(0, -extension, width, g.nsdm_top, layers["nsdm"]))
+    top.add(_box(0, g.psdm_bottom, width, height + extension, layers["psdm"]))
+    top.add(_box(-extension, g.nwell_bottom, width + extension, height + extension, layers["nwell"]))
+    top.add(*_npc(g, licons, layers["npc"]))
+    models = generator.flavours(circuit)
+    for polarity, model in models.items():
+        marker = VT_MARKERS.get(model)
+        if marker is None:
+            continue
+        enclosure = g.rule("vt_enclosure_gate")
+        if polarity == "p":
+            top.add(_box(0, g.p_bottom_min - enclosure, width, height, layers[marker]))
+        else:
+            top.add(_box(0, 0, width, g.n_top_max + enclosure, layers[marker]))
+
+    # Rails
+    for layer, rect, net in generator.rail_shapes(g, width):
+        top.add(_box(rect.x0, rect.y0, rect.x1, rect.y1, layers[layer]))
+
+    # Cell markers
+    top.add(_box(0, 0, width, height, layers["areaid_standardc"]))
+    top.add(_box(0, 0, width, height, layers["prboundary"]))
+
+    # Signal pins on li1
+    for pin in record["pins"]:
+        x0, y0, x1, y1 = (round(value * 1000) for value in pin["box"])
+        top.add(_box(x0, y0, x1, y1, layers["li1_pin"]))
+        number, texttype = layers["li1_label"]
+        top.add(gdstk.Label(pin["net"], ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=number, texttype=texttype))
+    missing = [port for port in circuit.ports if port not in {pin["net"] for pin in record["pins"]}
+               and port not in (generator.SUPPLY, generator.GROUND) and port not in generator.BODIES]
+    if missing:
+        raise generator.LayoutError(f"raw layout of {circuit.name} has no pin for {', '.join(missing)}")
+
+    # Rail and body pins
+    x = g.track_x0
+    half = g.mcon_half
+    rail = g.rail_width // 2
+    for net, y in ((generator.GROUND, 0), (generator.SUPPLY, height)):
+        top.add(_box(0, y - rail, width, y + rail, layers["met1_pin"]))
+        number, texttype = layers["met1_label"]
+        top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
+    top.add(_box(x - half, height - half, x + half, height + half, layers["nwell_pin"]))
+    number, texttype = layers["nwell_label"]
+    top.add(gdstk.Label("VPB", (x / 1000, height / 1000), layer=number, texttype=texttype))
+    top.add(_box(0, 0, width, g.nwell_bottom, layers["pwell_pin"]))
+    number, texttype = layers["pwell_label"]
+    top.add(gdstk.Label("VNB", (x / 1000, 0), layer=number, texttype=texttype))
+    return top
+
+
+def main(cell, template, root):
+    """Write build/gds/CELL.gds from the raw layout and its pin file."""
+    root = pathlib.Path(root)
+    circuit = netlist.read(root / "cells" / f"{cell}.cdl", cell)
+    geometry = generator.Geometry(rules.load(), template)
+    gds_path, pins_path = generator.raw_paths(cell, template, root)
+    if not gds_path.is_file() or not pins_path.is_file():
+        raise generator.LayoutError(f"{cell} has no raw layout under {gds_path.parent.relative_to(root)}")
+    record = json.loads(pins_path.read_text())
+    raw = gdstk.read_gds(str(gds_path))
+    cells = {c.name: c for c in raw.cells}
+    if cell not in cells:
+        raise generator.LayoutError(f"{gds_path.name} holds no cell {cell}")
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(finish(circuit, cells[cell], record, geometry))
+    out = root / "build" / "gds" / f"{cell}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    print(f"finish: wrote {out.relative_to(root)}")
+    return out

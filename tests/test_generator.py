@@ -1,0 +1,114 @@
+"""Layout generator tests."""
+
+import json
+import pathlib
+import shutil
+
+import pytest
+
+from anshift import generator, netlist, rules
+
+CASES = pathlib.Path(__file__).parent / "cases"
+FLIP_FLOP = pathlib.Path(__file__).resolve().parent.parent / "cells" / "anshift_tspcdff_1.cdl"
+
+NAND2 = """* Two-input NAND for the generator tests
+.subckt test_nand2_1 A B VGND VNB VPB VPWR Y
+MN1 Y A m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+MN2 m B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+MP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1
+MP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1
+.ends
+"""
+
+CHAIN = """* Inverter chain for the generator tests
+.subckt test_chain_1 A VGND VNB VPB VPWR Y
+MN1 m A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+MP1 m A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1
+MN2 Y m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+MP2 Y m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def geometry():
+    return generator.Geometry(rules.load(), "hd")
+
+
+def write_case(folder, cell, text):
+    path = folder / "cells" / f"{cell}.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def strips_of(circuit, geometry, polarity):
+    edges = [f for f in generator.fingers(circuit, geometry) if f.polarity == polarity]
+    return generator.trail_covers(edges)[0]
+
+
+@pytest.mark.parametrize("cell, text", [("test_nand2_1", NAND2), ("test_chain_1", CHAIN)])
+def test_euler_order_shares_diffusion(tmp_path, geometry, cell, text):
+    circuit = netlist.read(write_case(tmp_path, cell, text), cell)
+    for polarity in "np":
+        strips = strips_of(circuit, geometry, polarity)
+        print(f"{cell} {polarity}:", [nets for nets, devices in strips])
+        assert len(strips) == 1, "both devices sit on one diffusion strip"
+        nets, devices = strips[0]
+        assert len(devices) == 2
+        shared = nets[1]
+        assert all(shared in (d.drain, d.source) for d in devices)
+
+
+def test_nand2_routes(tmp_path, geometry):
+    write_case(tmp_path, "test_nand2_1", NAND2)
+    print("laying out a NAND2")
+    path = generator.generate("test_nand2_1", "hd", tmp_path)
+    record = json.loads(path.with_name("test_nand2_1.pins.json").read_text())
+    print(record)
+    assert sorted(pin["net"] for pin in record["pins"]) == ["A", "B", "Y"]
+
+
+def test_stubs_share_columns_only_where_they_keep_apart(geometry):
+    def finger(polarity, width):
+        return generator.Finger(f"M{polarity}", polarity, "d", "g", "s", width, 150)
+
+    print("checking gate stub clearance by width")
+    assert generator._stubs_clear(geometry, finger("n", 650), finger("p", 420))
+    assert generator._stubs_clear(geometry, finger("n", 420), finger("p", 420))
+    assert not generator._stubs_clear(geometry, finger("n", 650), finger("p", 1000))
+    assert not generator._stubs_clear(geometry, finger("n", 420), finger("p", 1000))
+
+
+def test_flip_flop_fits_twelve_sites(tmp_path, geometry):
+    if not FLIP_FLOP.is_file():
+        pytest.fail(f"{FLIP_FLOP} is missing")
+    cell = "anshift_tspcdff_1"
+    (tmp_path / "cells").mkdir()
+    shutil.copy(FLIP_FLOP, tmp_path / "cells" / f"{cell}.cdl")
+    print("laying out the flip-flop")
+    path = generator.generate(cell, "hd", tmp_path)
+    record = json.loads(path.with_name(f"{cell}.pins.json").read_text())
+    width = round(record["width_um"] * 1000)
+    print(f"width {width} nm")
+    assert width % geometry.site == 0
+    assert width <= 12 * geometry.site
+
+    # Each pin holds an li1 track point
+    for pin in record["pins"]:
+        x0, y0, x1, y1 = (round(v * 1000) for v in pin["box"])
+        x, y = (x0 + x1) // 2, (y0 + y1) // 2
+        assert (x - geometry.track_x0) % geometry.track_x_pitch == 0
+        assert (y - geometry.track_y0) % geometry.track_y_pitch == 0
+
+
+@pytest.mark.parametrize("name, words", [
+    ("unknown_device.cdl", "which is not one of"),
+    ("narrow.cdl", "under the 0.42 um least width"),
+])
+def test_bad_schematic_is_refused(tmp_path, name, words):
+    shutil.copytree(CASES, tmp_path / "cells")
+    shutil.copy(CASES / name, tmp_path / "cells" / "test_inv_1.cdl")
+    print(f"generating from tests/cases/{name}")
+    with pytest.raises(netlist.NetlistError, match=words.replace(".", r"\.")):
+        generator.generate("test_inv_1", "hd", tmp_path)
