@@ -7,6 +7,8 @@ TEMPLATE := hd
 SITE := unithd
 SYMMETRY := X Y
 CELLS := anshift_tspcdff_1
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff run signoff/anshift.toml
 
@@ -79,9 +81,10 @@ publish:
 	cp build/views/lclayout/$(TEMPLATE)/*.sp views/lclayout/$(TEMPLATE)/
 	cp build/tech/lclayout/$(TEMPLATE).py tech/lclayout/
 
-# Run the whole sign-off
+# Run the whole sign-off, keeping its output
 signoff:
-	$(SIGNOFF)
+	mkdir -p build
+	$(SIGNOFF) | tee build/signoff.log
 
 # Print the open items
 pending:

@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import sys
 
-from anshift import netlist, rules
+from anshift import generator, netlist, rules
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -78,7 +78,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result = args.run(args)
-    except (netlist.NetlistError, rules.RuleError) as error:
+    except (netlist.NetlistError, rules.RuleError, generator.LayoutError) as error:
         print(f"anshift {args.command}: {error}", file=sys.stderr)
         return 1
     return result or 0

@@ -74,7 +74,8 @@ def finish(circuit, raw_cell, record, geometry):
     top.add(_box(0, g.psdm_bottom, width, height + extension, layers["psdm"]))
     top.add(_box(-extension, g.nwell_bottom, width + extension, height + extension, layers["nwell"]))
     top.add(*_npc(g, licons, layers["npc"]))
-    models = generator.flavours(circuit)
+    # The schematic reader has refused a band that mixes flavours
+    models = {device.polarity: device.model for device in circuit.devices}
     for polarity, model in models.items():
         marker = VT_MARKERS.get(model)
         if marker is None:

@@ -172,17 +172,6 @@ def rail_shapes(geometry, width):
 
 # Devices
 
-def flavours(circuit):
-    """Return the one model of each polarity, refusing a band that mixes them."""
-    found = {}
-    for device in circuit.devices:
-        found.setdefault(device.polarity, set()).add(device.model)
-    for polarity, models in found.items():
-        if len(models) > 1:
-            raise LayoutError(f"{circuit.name} mixes {' and '.join(sorted(models))} in one band")
-    return {polarity: models.pop() for polarity, models in found.items()}
-
-
 def fingers(circuit, geometry):
     """Split each device into fingers no wider than its band."""
     result = []
@@ -1098,7 +1087,6 @@ def _route_orders(layout):
 def build(circuit, geometry):
     """Place and route a circuit; return the finished Layout."""
     g = geometry
-    flavours(circuit)
     all_fingers = fingers(circuit, g)
     edges_n = [f for f in all_fingers if f.polarity == "n"]
     edges_p = [f for f in all_fingers if f.polarity == "p"]
