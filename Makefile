@@ -37,7 +37,7 @@ $(VENV)/ready: pyproject.toml
 
 # Run the unit tests
 unit: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest tests
 
 # Simulate each schematic before layout
 schematic: venv

@@ -26,6 +26,10 @@ TERMINAL_SWING = 2.05
 CONTACTED_DIFFUSION = 0.27
 SHARED_DIFFUSION = 0.105
 
+# Waveform file of the transient bench, and how far its clock to Q may lie from the measured one
+WAVES = "waves.txt"
+WAVE_AGREEMENT = 2e-12
+
 # Retention probe: name, clock stopped high, value captured
 RETENTION_CASES = [("high1", True, 1), ("high0", True, 0), ("low1", False, 1), ("low0", False, 0)]
 RETENTION_TEMPERATURE = 100
@@ -158,7 +162,7 @@ def terminal_pairs(cell):
 
 def tran_control(cell, bench):
     """The .control block: run, then measure every value that the report needs."""
-    lines = [".control", "set num_threads=1", "run", "let half = vdd / 2"]
+    lines = [".control", "set num_threads=1", "run", "let half = vdd / 2", f"wrdata {WAVES} v(clk) v(q)"]
 
     # Measure node extremes
     for net in cell.ports + cell.internal_nets:
@@ -271,24 +275,65 @@ def read_log(path, returncode):
 
 
 def run_decks(decks, folder):
-    """Run (name, text) decks, two ngspice processes at a time, and return {name: read_log result}."""
+    """Run (name, text) decks, two ngspice processes at a time, each in its own folder, and return {name: read_log result}."""
     codes, waiting, running = {}, list(decks), []
     while waiting or running:
         while waiting and len(running) < 2:
             name, text = waiting.pop(0)
             print(f"schematic-check: ngspice {name} started", flush=True)
-            running.append((name, start_ngspice(folder, name, text)))
+            running.append((name, start_ngspice(folder / name, name, text)))
         name, process = running.pop(0)
         codes[name] = process.wait()
         print(f"schematic-check: ngspice {name} ended with exit code {codes[name]}", flush=True)
 
     # Read the logs once every process has ended
-    return {name: read_log(folder / f"{name}.log", code) for name, code in codes.items()}
+    return {name: read_log(folder / name / f"{name}.log", code) for name, code in codes.items()}
 
 
 # Judgement
 
-def judge_tran(cell, bench, vdd, values, times, failed):
+def read_waves(path):
+    """Read time, CLK and Q from an ngspice wrdata file of v(clk) and v(q)."""
+    if not path.is_file():
+        raise netlist.NetlistError(f"no waveform file {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise netlist.NetlistError(f"{path.name}:{number}: expected 4 columns, found {len(words)}")
+        time, clock, _, q = (float(word) for word in words)
+        rows.append((time, clock, q))
+    if len(rows) < 2:
+        raise netlist.NetlistError(f"{path.name} holds no waveform")
+    return rows
+
+
+def crossing(rows, column, level, start, rising):
+    """Return the first time after start where a column crosses level in the given sense, or None."""
+    for (time_0, *values_0), (time_1, *values_1) in zip(rows, rows[1:]):
+        before, after = values_0[column], values_1[column]
+        if time_1 <= start:
+            continue
+        if (before < level <= after) if rising else (before > level >= after):
+            return time_0 + (level - before) * (time_1 - time_0) / (after - before)
+    return None
+
+
+def waveform_delays(rows, bench, vdd):
+    """Return clock to Q at each edge where Q changes, found from the waveform alone."""
+    delays = {}
+    for index, edge in enumerate(bench.edges):
+        if not changes(bench, index):
+            continue
+        clock = crossing(rows, 0, vdd / 2, edge - 0.1e-9, rising=True)
+        q = crossing(rows, 1, vdd / 2, clock, rising=bool(bench.expected[index])) if clock is not None else None
+        delays[index] = None if q is None else q - clock
+    return delays
+
+
+def judge_tran(cell, bench, vdd, values, times, failed, waves):
     """Return the report's lines for one corner and the faults found."""
     faults = [f"measure {name} failed" for name in failed]
 
@@ -312,6 +357,14 @@ def judge_tran(cell, bench, vdd, values, times, failed):
         if changes(bench, index):
             delays[bit].append(value(f"tcq_{index}") * 1e12)
             delay = f"{delays[bit][-1]:.0f}"
+
+            # Compare with the waveform, which catches a measure on the wrong edge or sense
+            found = waves.get(index)
+            if found is None:
+                faults.append(f"the waveform shows no Q {'rise' if bit else 'fall'} after the edge at {edge * 1e9:g} ns")
+            elif not abs(found - value(f"tcq_{index}")) <= WAVE_AGREEMENT:
+                faults.append(f"clock to Q after the edge at {edge * 1e9:g} ns is {delays[bit][-1]:.1f} ps measured "
+                              f"and {found * 1e12:.1f} ps from the waveform")
         lines.append(f"| {edge * 1e9:g} | {bit} | {seen[0]:.3f} | {seen[1]:.3f} | {delay} |")
     lines += [""] + [f"Clock to Q, Q {'rising' if bit else 'falling'}: {min(found):.0f} to {max(found):.0f} ps."
                      for bit, found in sorted(delays.items(), reverse=True) if found]
@@ -348,7 +401,7 @@ def judge_tran(cell, bench, vdd, values, times, failed):
     return lines, faults
 
 
-def judge_retention(cell, values, failed):
+def judge_retention(cell, vdd, values, failed):
     """Return the report's lines for one corner and the faults found."""
     nets = cell.internal_nets
     lines = ["| clock stopped | captured | Q at start (V) | Q at end (V) | Q within 10 % for (ns) | "
@@ -362,7 +415,7 @@ def judge_retention(cell, values, failed):
             faults.append(f"measure {', '.join(missing)} missing")
             continue
 
-        # Take a failed crossing as Q holding through the window
+        # Take a failed crossing as Q holding through the window, once Q at its end confirms it
         if f"hold_{name}" in values:
             hold = values[f"hold_{name}"] - RETENTION_START
             shown = f"{hold * 1e9:.0f}"
@@ -371,6 +424,9 @@ def judge_retention(cell, values, failed):
                               f"under {RETENTION_BOUND * 1e9:.0f} ns")
         elif f"hold_{name}" in failed:
             shown = f"more than {RETENTION_WINDOW * 1e9:.0f}"
+            if abs(values[f"qend_{name}"] - values[f"q0_{name}"]) >= vdd / 10:
+                faults.append(f"clock stopped {'high' if stop_high else 'low'} with {bit}: Q found no crossing "
+                              f"but moved from {values[f'q0_{name}']:.3f} to {values[f'qend_{name}']:.3f} V")
         else:
             faults.append(f"measure hold_{name} missing")
             continue
@@ -424,9 +480,14 @@ def main(argv=None):
     for corner, (vdd, _) in CORNERS.items():
         values, times, failed = results[f"{kind}_{corner}"]
         if arguments.retention:
-            lines, found = judge_retention(cell, values, failed)
+            lines, found = judge_retention(cell, vdd, values, failed)
         else:
-            lines, found = judge_tran(cell, bench, vdd, values, times, failed)
+            try:
+                rows = read_waves(ROOT / "build" / "schematic" / cell.name / f"{kind}_{corner}" / WAVES)
+            except netlist.NetlistError as error:
+                print(f"schematic-check: error: {error}", file=sys.stderr)
+                return 2
+            lines, found = judge_tran(cell, bench, vdd, values, times, failed, waveform_delays(rows, bench, vdd))
         report += [f"## {corner}, {vdd} V, {temperatures[corner]} C", "", *lines, ""]
         faults += [f"{corner}: {fault}" for fault in found]
         print(f"schematic-check: {corner}: {len(found)} faults", flush=True)

@@ -1,8 +1,8 @@
-"""Tests of the schematic check's readers"""
+"""Tests of the schematic check"""
 
 import pytest
 
-from anshift import schematic_check
+from anshift import netlist, schematic_check
 from anshift.netlist import NetlistError
 from anshift.schematic_check import parse_bench
 
@@ -47,3 +47,152 @@ def test_failed_run_raises(tmp_path):
     values, times, failed = schematic_check.read_log(log, 0)
     assert values["hi_x"] == pytest.approx(1.970831) and times["hi_x"] == pytest.approx(1.05e-7)
     assert failed == ["tcq_1"]
+
+
+# Judging a run, on an inverter with made-up measures
+INVERTER = """* inverter
+.subckt inv A VGND VNB VPB VPWR Y
+MN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+MP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=1
+.ends inv
+"""
+VDD = 1.8
+
+
+def nominal_run():
+    """Return a cell, a two-edge bench and measures that pass."""
+    cell = netlist.parse(INVERTER)
+    bench = schematic_check.Bench([5e-9, 15e-9], [0, 1], {})
+    values = {"qhigh_0": 0.0, "qlow_0": 0.0, "qhigh_1": VDD, "qlow_1": VDD, "tcq_1": 1e-10}
+    for net in cell.ports:
+        level = VDD if net in ("VPWR", "VPB") else 0.0
+        values[f"hi_{net.lower()}"] = VDD if net in ("A", "Y") else level
+        values[f"lo_{net.lower()}"] = level if net not in ("A", "Y") else 0.0
+    for first, second in schematic_check.terminal_pairs(cell):
+        values[f"hi_{first.lower()}_{second.lower()}"] = VDD
+        values[f"lo_{first.lower()}_{second.lower()}"] = -VDD
+    return cell, bench, values
+
+
+def faults_of(values, failed=(), waves=None):
+    cell, bench, _ = nominal_run()
+    waves = {1: 1e-10} if waves is None else waves
+    return schematic_check.judge_tran(cell, bench, VDD, values, {}, list(failed), waves)[1]
+
+
+def test_nominal_run_passes():
+    print("judging a run that meets every limit")
+    assert faults_of(nominal_run()[2]) == []
+
+
+@pytest.mark.parametrize("key, inside, outside, words", [
+    ("hi_y", VDD + 0.199, VDD + 0.201, "MP1: source"),
+    ("hi_vpwr", VDD + 0.199, VDD + 0.201, "MP1: source"),
+    ("lo_y", -0.399, -0.401, "MN1: source"),
+    ("lo_vgnd", -0.399, -0.401, "MN1: source"),
+    ("hi_y_vgnd", 2.049, 2.051, "MN1: 2.051 V between terminals"),
+    ("lo_y_vgnd", -2.049, -2.051, "MN1: 2.051 V between terminals"),
+    ("qlow_1", 0.9 * VDD + 0.001, 0.9 * VDD - 0.001, "expected 1"),
+    ("qhigh_0", 0.1 * VDD - 0.001, 0.1 * VDD + 0.001, "expected 0"),
+])
+def test_limit_is_judged_on_both_sides(key, inside, outside, words):
+    print(f"judging {key} at {inside:.3f} and at {outside:.3f}")
+    values = nominal_run()[2]
+    values[key] = inside
+    assert faults_of(values) == []
+    values[key] = outside
+    assert any(words in fault for fault in faults_of(values))
+
+
+def test_missing_or_failed_measure_fails():
+    print("judging a run with one measure missing and one failed")
+    values = nominal_run()[2]
+    del values["hi_a_y"]
+    assert faults_of(values) == ["measure hi_a_y missing"]
+    values = nominal_run()[2]
+    del values["tcq_1"]
+    assert faults_of(values, ["tcq_1"])[0] == "measure tcq_1 failed"
+
+
+RETENTION_CELL = """* one internal node
+.subckt inv A VGND VNB VPB VPWR Y
+MN1 n A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+MN2 Y A n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+MP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=1
+.ends inv
+"""
+
+
+def retention_values(hold_ns):
+    """Return retention measures where every case holds for hold_ns, or finds no crossing."""
+    values = {}
+    for name, _, bit in schematic_check.RETENTION_CASES:
+        values[f"q0_{name}"] = values[f"qend_{name}"] = VDD * bit
+        values[f"n0_{name}"] = values[f"nend_{name}"] = 0.0
+        if hold_ns is not None:
+            values[f"hold_{name}"] = schematic_check.RETENTION_START + hold_ns * 1e-9
+    return values
+
+
+def test_retention_bound_is_judged_on_both_sides():
+    cell = netlist.parse(RETENTION_CELL)
+    print("judging retention of 501 ns and of 499 ns")
+    assert schematic_check.judge_retention(cell, VDD, retention_values(501), [])[1] == []
+    faults = schematic_check.judge_retention(cell, VDD, retention_values(499), [])[1]
+    assert len(faults) == 4 and "under 500 ns" in faults[0]
+
+
+def test_retention_without_crossing_needs_q_in_place():
+    cell = netlist.parse(RETENTION_CELL)
+    failed = [f"hold_{name}" for name, _, _ in schematic_check.RETENTION_CASES]
+    print("judging retention where no crossing was found")
+    assert schematic_check.judge_retention(cell, VDD, retention_values(None), failed)[1] == []
+    values = retention_values(None)
+    values["qend_high1"] = 0.5 * VDD
+    faults = schematic_check.judge_retention(cell, VDD, values, failed)[1]
+    assert faults == ["clock stopped high with 1: Q found no crossing but moved from 1.800 to 0.900 V"]
+    print("judging retention with the crossing measure missing")
+    faults = schematic_check.judge_retention(cell, VDD, retention_values(None), [])[1]
+    assert faults[0] == "measure hold_high1 missing"
+
+
+def test_clock_to_q_must_agree_with_the_waveform():
+    print("judging clock to Q 1.9 ps and 2.1 ps away from the waveform's")
+    values = nominal_run()[2]
+    assert faults_of(values, waves={1: 1e-10 + 1.9e-12}) == []
+    assert "from the waveform" in faults_of(values, waves={1: 1e-10 + 2.1e-12})[0]
+    print("judging a waveform with no Q edge")
+    assert "shows no Q rise" in faults_of(values, waves={1: None})[0]
+
+
+def ramp_rows(q_rises):
+    """Return a waveform where CLK rises at 5 ns and Q moves at 5.1 ns, 10 ps a row."""
+    rows = []
+    for step in range(1001):
+        time = step * 1e-11
+        clock = VDD * min(max((time - 4.975e-9) / 50e-12, 0), 1)
+        moved = min(max((time - 5.075e-9) / 50e-12, 0), 1)
+        rows.append((time, clock, VDD * (moved if q_rises else 1 - moved)))
+    return rows
+
+
+def test_waveform_delay_follows_the_edge_sense():
+    print("finding a 100 ps clock to Q on made-up waveforms, with Q rising and with Q falling")
+    rising = schematic_check.Bench([4e-9, 5e-9], [0, 1], {})
+    falling = schematic_check.Bench([4e-9, 5e-9], [1, 0], {})
+    assert schematic_check.waveform_delays(ramp_rows(True), rising, VDD)[1] == pytest.approx(1e-10, abs=1e-13)
+    assert schematic_check.waveform_delays(ramp_rows(False), falling, VDD)[1] == pytest.approx(1e-10, abs=1e-13)
+    print("finding none where Q moves the other way")
+    assert schematic_check.waveform_delays(ramp_rows(False), rising, VDD)[1] is None
+    assert schematic_check.waveform_delays(ramp_rows(True), falling, VDD)[1] is None
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    print("reading a waveform file with a short row")
+    path.write_text(" 0 0 0 0\n 1e-12 0 1e-12\n")
+    with pytest.raises(NetlistError, match="expected 4 columns"):
+        schematic_check.read_waves(path)
+    print("reading a missing waveform file")
+    with pytest.raises(NetlistError, match="no waveform file"):
+        schematic_check.read_waves(tmp_path / "none.txt")

@@ -4,11 +4,11 @@ anshift is a library of sequential standard cells for SKY130 and the Python tool
 
 ## Cells
 
-| cell | function | template | generator | state |
-|---|---|---|---|---|
-| anshift_tspcdff_1 | rising-edge D flip-flop, true single-phase clock | hd | see below | drawn, signed off for drc, abutment, lvs, pex, lef and original |
+| cell | function | template | size | generator | sign-off |
+|---|---|---|---|---|---|
+| anshift_tspcdff_1 | rising-edge D flip-flop, true single-phase clock | hd | 12 sites, 5.52 by 2.72 um | gdstk | drc, abutment, lvs, pex, lef, original and the area goal pass. logic waits for Liberty. |
 
-The other cells of the plan (anshift_tspcdff_2, _4, anshift_tspcdffr_1, anshift_spdff_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and every dh version) are not drawn yet. signoff/pending lists each of them.
+doc/schematic.md describes the flip-flop's circuit and its simulation before layout. The other cells of the plan (anshift_tspcdff_2, _4, anshift_tspcdffr_1, anshift_spdff_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and every dh version) are not drawn yet. signoff/pending lists each of them.
 
 ### Ports of anshift_tspcdff_1
 

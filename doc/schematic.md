@@ -51,7 +51,7 @@ The transient bench (benches/schematic/tspcdff_tran.sp) clocks the cell at 100 M
 | lowest internal node (V) | x, -0.240 | x, -0.249 |
 | largest voltage across a device (V) | 2.016, MN2 | 1.812 |
 
-The check fails a pFET whose source rises more than 0.2 V over VPWR, an nFET whose source falls more than 0.4 V under VGND, and any device with more than 2.05 V between two terminals. These are the model validity bounds of the plan for an internal terminal. The schematic meets them, but the highest node at tt lies 0.170 V over VPWR, close to the bound.
+The check finds each clock-to-Q twice, with ngspice's `meas` and from the CLK and Q waveforms that the run writes, and fails where the two differ by more than 2 ps. It fails a pFET whose source rises more than 0.2 V over VPWR, an nFET whose source falls more than 0.4 V under VGND, and any device with more than 2.05 V between two terminals. These are the model validity bounds of the plan for an internal terminal. The schematic meets them, but the highest node at tt lies 0.170 V over VPWR, close to the bound.
 
 ## Retention probe
 
