@@ -36,4 +36,4 @@ The layout step (about 55 s of one core) does not gain from more cores, which is
 | lef | 2.5 | rebuilt | 0.2 |
 | original | 1.9 | goals | 0.0 |
 
-The checks with no layout, Liberty, bench or block to judge fail at once, so their times are not yet a guide. The plan's estimate for the whole library is about 50 minutes on two cores, most of it characterisation, and none of that stage is built.
+The checks with no layout, Liberty, bench or block to judge fail at once, so their times are not yet a guide. The stage estimates of the plan add up to 48 minutes on two cores for the whole library, 20 of them for characterisation, which is not built.
