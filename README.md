@@ -44,8 +44,9 @@ Only SIGNOFF PASS on the last line of signoff's output is signed off. SIGNOFF OP
 | synthesis | `anshift synthesize CELL` | build/raw/hd/CELL.gds |
 | finish | `anshift finish CELL` | build/gds/CELL.gds |
 | views | `anshift cdl CELL`, tech/magic/views.tcl | build/views/cdl, build/views/mag, build/views/lef |
+| Verilog model | source | views/verilog/CELL.v, functional only until the characteriser writes its timing |
 
-Every step writes under build/. After a change that moves a view, run `make publish` to copy the views just built over the committed ones in views/ and tech/, and commit them. The sign-off's rebuilt check fails when a committed view differs from the one just built.
+Each Make target works on every drawn cell, or on one cell as `make views-anshift_tspcdff_1`. Every step writes under build/. After a change that moves a view, run `make publish` to copy the views just built over the committed ones in views/ and tech/, and commit them. The sign-off's rebuilt check fails when a committed view differs from the one just built.
 
 The rule table tech/sky130_rules.toml holds every number that the generators draw with, each with its kit rule.
 
