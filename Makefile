@@ -12,14 +12,14 @@ SHELL := bash
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff run signoff/anshift.toml
 
-.PHONY: library test venv unit schematic techfile fold layout views publish signoff pending clean
+.PHONY: library test venv unit schematic extracted techfile fold layout views publish signoff pending clean
 .DELETE_ON_ERROR:
 
 # Build every drawn cell and its views
 library: venv techfile views
 
 # Run the unit tests, build, sign off and print the open items, timing each stage
-STAGES := venv unit schematic library signoff pending
+STAGES := venv unit schematic library extracted signoff pending
 test:
 	@for stage in $(STAGES); do \
 		start=$$(date +%s); \
@@ -43,6 +43,12 @@ unit: venv
 schematic: venv
 	$(PY) -m anshift schematic-check $(CELLS)
 	$(PY) -m anshift schematic-check $(CELLS) --retention
+
+# Simulate each extracted layout with the schematic's benches
+extracted: venv
+	signoff extract signoff/anshift.toml $(CELLS)
+	$(PY) -m anshift schematic-check $(CELLS) --extracted
+	$(PY) -m anshift schematic-check $(CELLS) --extracted --retention
 
 # Write the lclayout technology file
 techfile: venv

@@ -39,7 +39,7 @@ def _cdl(args):
 
 def _schematic_check(args):
     from anshift import schematic_check
-    options = ["--retention"] if args.retention else []
+    options = ["--retention"] * args.retention + ["--extracted"] * args.extracted
     return max(schematic_check.main([cell] + options) for cell in args.cells)
 
 
@@ -70,9 +70,10 @@ def main(argv=None):
     command.set_defaults(run=_cdl)
 
     # Schematic simulation
-    command = commands.add_parser("schematic-check", help="simulate the schematic before layout")
+    command = commands.add_parser("schematic-check", help="simulate the schematic, or the extracted netlist")
     command.add_argument("cells", nargs="+")
     command.add_argument("--retention", action="store_true", help="run the retention probe")
+    command.add_argument("--extracted", action="store_true", help="simulate the netlist from signoff extract")
     command.set_defaults(run=_schematic_check)
 
     args = parser.parse_args(argv)

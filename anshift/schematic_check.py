@@ -227,10 +227,27 @@ def retention_body(cell):
 
 # ngspice
 
-def deck(title, corner, vdd, temperature, cell, body):
+def deck(title, corner, vdd, temperature, subckt, body):
     """A whole deck: title, models, corner, cell and the bench body."""
     return "\n".join([f"* {title}", f".lib sky130.lib.spice {corner}", f".temp {temperature}",
-                      f".param vdd={vdd}", f".csparam vdd={vdd}", "", spice_subckt(cell), body, ".end", ""])
+                      f".param vdd={vdd}", f".csparam vdd={vdd}", "", subckt, body, ".end", ""])
+
+
+def extracted_subckt(cell, path):
+    """Return the extracted netlist's text, once its ports and inner nets are the schematic's."""
+    if not path.is_file():
+        raise netlist.NetlistError(f"no extracted netlist at {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    text = path.read_text()
+    headers = [line.split() for line in text.split("\n") if line.lower().startswith(".subckt")]
+    if len(headers) != 1 or headers[0][1] != cell.name or headers[0][2:] != cell.ports:
+        raise netlist.NetlistError(f"{path.name} must hold one .subckt {cell.name} {' '.join(cell.ports)}")
+    if not re.search(r"(?im)^\.ends\b", text):
+        raise netlist.NetlistError(f"{path.name} has no .ends")
+    names = set(re.findall(r"[\w#]+", text))
+    missing = [net for net in cell.internal_nets if net not in names]
+    if missing:
+        raise netlist.NetlistError(f"{path.name} lacks the schematic's nets {' '.join(missing)}")
+    return text
 
 
 def start_ngspice(folder, name, text):
@@ -436,6 +453,26 @@ def judge_retention(cell, vdd, values, failed):
     return lines, faults
 
 
+# Listed misses
+
+PENDING = ROOT / "signoff" / "pending"
+
+
+def verdict(faults, key, pending_text):
+    """Return the exit code and a line for the run, given the pending list.
+
+    A run with faults passes only where the pending list holds its row, and a row under which nothing fails is an error.
+    """
+    keys = {line.split()[0] for line in pending_text.split("\n") if line.strip() and not line.startswith("#")}
+    if faults and key in keys:
+        return 0, f"FAIL, a listed miss ({key} in signoff/pending)"
+    if faults:
+        return 1, "FAIL"
+    if key in keys:
+        return 1, f"PASS, but signoff/pending still lists {key}; remove the row"
+    return 0, "PASS"
+
+
 # Command
 
 def main(argv=None):
@@ -444,8 +481,11 @@ def main(argv=None):
     parser.add_argument("cell", help="cell name, read from cells/CELL.cdl")
     parser.add_argument("--retention", action="store_true", help="run the retention probe instead of the transient bench")
     parser.add_argument("--schematic", type=Path, help="read this CDL file in place of cells/CELL.cdl")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate build/extracted/CELL.spice from signoff extract in place of the schematic")
     arguments = parser.parse_args(argv)
-    command = f"anshift schematic-check {arguments.cell}" + " --retention" * arguments.retention
+    command = (f"anshift schematic-check {arguments.cell}" + " --retention" * arguments.retention
+               + " --extracted" * arguments.extracted)
 
     # Read the schematic and the bench, and run one ngspice process per corner
     try:
@@ -464,7 +504,12 @@ def main(argv=None):
             bench = parse_bench(text)
             body = text.split("\n", 1)[1].replace("anshift_tspcdff_1", cell.name) + tran_control(cell, bench)
         kind = "retention" if arguments.retention else "tran"
-        decks = [(f"{kind}_{corner}", deck(f"{cell.name} {kind} at {corner}", corner, vdd, temperatures[corner], cell, body))
+        if arguments.extracted:
+            kind = f"extracted_{kind}"
+            subckt = extracted_subckt(cell, ROOT / "build" / "extracted" / f"{cell.name}.spice")
+        else:
+            subckt = spice_subckt(cell)
+        decks = [(f"{kind}_{corner}", deck(f"{cell.name} {kind} at {corner}", corner, vdd, temperatures[corner], subckt, body))
                  for corner, (vdd, _) in CORNERS.items()]
         results = run_decks(decks, ROOT / "build" / "schematic" / cell.name)
     except netlist.NetlistError as error:
@@ -473,9 +518,12 @@ def main(argv=None):
 
     # Judge each corner
     report = [f"# Made by {command}", ""]
+    if arguments.extracted:
+        report += [f"Netlist: build/extracted/{cell.name}.spice from signoff extract, with wiring capacitance.", ""]
+    else:
+        report += ["Netlist: the schematic, with estimated diffusion areas and no wiring.", ""]
     if not arguments.retention:
-        report += [f"Bench: benches/schematic/{TRAN_BENCH.name}. Diffusion areas are estimated, and wires are not "
-                   "modelled.", ""]
+        report += [f"Bench: benches/schematic/{TRAN_BENCH.name}.", ""]
     faults = []
     for corner, (vdd, _) in CORNERS.items():
         values, times, failed = results[f"{kind}_{corner}"]
@@ -493,13 +541,17 @@ def main(argv=None):
         print(f"schematic-check: {corner}: {len(found)} faults", flush=True)
 
     # Write the report
-    name = f"{cell.name}_retention.txt" if arguments.retention else f"{cell.name}.txt"
+    name = f"{cell.name}{'_extracted' * arguments.extracted}{'_retention' * arguments.retention}.txt"
     report += ["## Result", "", *(faults or ["No faults."]), ""]
     (ROOT / "build" / "schematic" / name).write_text("\n".join(report))
     for fault in faults:
         print(f"schematic-check: FAIL {fault}", flush=True)
-    print(f"schematic-check: {'FAIL' if faults else 'PASS'}, report in build/schematic/{name}", flush=True)
-    return 1 if faults else 0
+    if not PENDING.is_file():
+        print(f"schematic-check: error: no pending list at {PENDING.relative_to(ROOT)}", file=sys.stderr)
+        return 2
+    code, summary = verdict(faults, f"misses:tests:{kind}_{cell.name}", PENDING.read_text())
+    print(f"schematic-check: {summary}, report in build/schematic/{name}", flush=True)
+    return code
 
 
 if __name__ == "__main__":

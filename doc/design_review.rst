@@ -32,7 +32,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - Clock edges couple floating nodes above the supply (2.12 V in the kit's dfxtp_1 at tt), so a zero bound on every terminal fails even the kit. The versus bench also scanned the kit cell, whose special_nfet_01v8 devices have no row in the table.
      - high
      - Scan anshift instances only. Allow no sample out of range on ports and supplies and at most 100 mV beyond it on internal terminals. Treat an unknown model as an error. Check the TSPC schematic for coupling before layout (anshift architecture, Checks and Risks).
-     - Not built yet for the scan. The model validity scan will carry the validity rows of the retention, pulse and versus benches and a test with an unknown model that must fail. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages of the schematic at tt and ss. The schematic reader refuses unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_netlist.py).
+     - Not built yet for the scan. The model validity scan will carry the validity rows of the retention, pulse and versus benches and a test with an unknown model that must fail. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages at tt and ss, of the schematic and of the extracted layout. The schematic of anshift_tspcdff_1 meets the internal bounds, and its extracted layout does not, which the pending list holds as the miss ``misses:tests:extracted_tran_anshift_tspcdff_1``. The schematic reader refuses unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_netlist.py).
    * - 4
      - One ngspice process per measurement pays the 7.7 s model load each time, about 14 h for the 15,600 measurements of 18 cells at 2 corners on 2 cores.
      - high

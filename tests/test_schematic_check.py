@@ -196,3 +196,16 @@ def test_garbled_waveform_fails(tmp_path):
     print("reading a missing waveform file")
     with pytest.raises(NetlistError, match="no waveform file"):
         schematic_check.read_waves(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("faults, listed, code", [
+    (["tt: MN1: 2.051 V between terminals"], True, 0),
+    (["tt: MN1: 2.051 V between terminals"], False, 1),
+    ([], True, 1),
+    ([], False, 0),
+])
+def test_fault_passes_only_as_a_listed_miss(faults, listed, code):
+    key = "misses:tests:extracted_tran_test_inv_1"
+    pending = "# Misses\n" + (f"{key}    a reason\n" if listed else "misses:tests:other    a reason\n")
+    print(f"judging {len(faults)} faults with the row {'listed' if listed else 'not listed'}")
+    assert schematic_check.verdict(faults, key, pending)[0] == code

@@ -27,7 +27,7 @@ You need Python 3.11, the kit under `$PDK_ROOT` (sky130A), and these tools on PA
 | command | what it does |
 |---|---|
 | `make library` | makes the Python environment in `.venv`, writes the technology file, lays out every drawn cell and writes its views |
-| `make test` | runs the unit tests, simulates each schematic, builds the library, runs `signoff run signoff/anshift.toml` and prints signoff/pending |
+| `make test` | runs the unit tests, simulates each schematic, builds the library, simulates each extracted layout, runs `signoff run signoff/anshift.toml` and prints signoff/pending |
 
 `make test` prints the time of each stage. `.ci/run` installs what is missing and runs `make test`.
 
@@ -44,6 +44,7 @@ Only SIGNOFF PASS on the last line of signoff's output is signed off. SIGNOFF OP
 | synthesis | `anshift synthesize CELL` | build/raw/hd/CELL.gds |
 | finish | `anshift finish CELL` | build/gds/CELL.gds |
 | views | `anshift cdl CELL`, tech/magic/views.tcl | build/views/cdl, build/views/mag, build/views/lef |
+| check after layout | `signoff extract`, `anshift schematic-check CELL --extracted` | build/extracted/CELL.spice, build/schematic/CELL_extracted.txt |
 | Verilog model | source | views/verilog/CELL.v, functional only until the characteriser writes its timing |
 
 Each Make target works on every drawn cell, or on one cell as `make views-anshift_tspcdff_1`. Every step writes under build/. After a change that moves a view, run `make publish` to copy the views just built over the committed ones in views/ and tech/, and commit them. The sign-off's rebuilt check fails when a committed view differs from the one just built.

@@ -53,8 +53,24 @@ The transient bench (benches/schematic/tspcdff_tran.sp) clocks the cell at 100 M
 
 The check finds each clock-to-Q twice, with ngspice's `meas` and from the CLK and Q waveforms that the run writes, and fails where the two differ by more than 2 ps. It fails a pFET whose source rises more than 0.2 V over VPWR, an nFET whose source falls more than 0.4 V under VGND, and any device with more than 2.05 V between two terminals. These are the model validity bounds of the plan for an internal terminal. The schematic meets them, but the highest node at tt lies 0.170 V over VPWR, close to the bound.
 
+## Simulation after layout
+
+`make extracted` runs `signoff extract` on the finished layout and then the same two runs on build/extracted/anshift_tspcdff_1.spice, which holds Magic's wiring capacitance and keeps the schematic's net names. The reports are build/schematic/anshift_tspcdff_1_extracted.txt and build/schematic/anshift_tspcdff_1_extracted_retention.txt.
+
+| figure | tt | ss |
+|---|---|---|
+| captures correct, of 12 | 12 | 12 |
+| clock to Q, Q rising (ps) | 133 | 209 |
+| clock to Q, Q falling (ps) | 314 | 551 |
+| highest internal node (V) | qb, 2.052 | qb, 1.835 |
+| lowest internal node (V) | y, -0.335 | y, -0.315 |
+| pFET source over VPWR, worst (V) | 0.252, MP6 | 0.235, MP6 |
+| largest voltage across a device (V) | 2.135, MP3 to MP6 | 1.915 |
+
+The extracted cell captures every value, but it breaks the bounds that the schematic meets. CLK's wiring couples 0.37 fF into x, 0.32 fF into y and 0.20 fF into qb, so the clock edges lift qb and x above VPWR and pull y below VGND further than in the schematic. At tt, MP6's source sits 0.252 V over its body against 0.2 V, and the pFETs on y see 2.135 V against 2.05 V. At ss, MP2 and MP6 break the source bound by 30 to 35 mV. The failing transient run is kept as the listed miss misses:tests:extracted_tran_anshift_tspcdff_1, and the model validity rows of the specification will judge the same nodes once their benches exist. The extracted retention run passes, with Q held past the 2 us window in all eight cases.
+
 ## Retention probe
 
-The retention probe runs at 100 C at tt and ss. It stops the clock high or low after capturing 1 or 0, turns D over 0.5 ns after the last edge, and watches Q for 2 us with a 1 ns maximum step. In all eight cases Q stayed within 10 % of the supply for the whole window. With the clock stopped high after a 1, node x crept from -0.204 to -0.086 V at tt while y stayed at 1.800 V, held by MP5.
+On the schematic, the retention probe runs at 100 C at tt and ss. It stops the clock high or low after capturing 1 or 0, turns D over 0.5 ns after the last edge, and watches Q for 2 us with a 1 ns maximum step. In all eight cases Q stayed within 10 % of the supply for the whole window. With the clock stopped high after a 1, node x crept from -0.204 to -0.086 V at tt while y stayed at 1.800 V, held by MP5.
 
 The probe is not the retention bench of the specification, which is not built yet.
