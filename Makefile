@@ -97,5 +97,6 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Remove every build product
 clean:
 	rm -rf build
