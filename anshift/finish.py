@@ -4,6 +4,7 @@ import json
 import pathlib
 
 import gdstk
+import klayout.db as kdb
 
 from anshift import generator, netlist, rules
 
@@ -20,33 +21,80 @@ def _box(x0, y0, x1, y1, layer):
     return gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype)
 
 
-def _npc(geometry, licons, layer):
-    """Return npc over poly contacts as rectangles, merging any two closer than the npc spacing.
+def _gaps(first, second):
+    return max(second[0] - first[2], first[0] - second[2]), max(second[1] - first[3], first[1] - second[3])
 
-    Each group of contacts gets one bounding rectangle, so no notch or sliver is left.
+
+def _bridges(first, second):
+    """Return the shapes that may join two npc boxes, fullest first, each as a list of rectangles.
+
+    The first is the pair's bounding box. The other two are L shapes, each box stretched
+    along one axis to meet the other, which leave one corner of the bounding box open.
+    """
+    hull = [min(first[0], second[0]), min(first[1], second[1]), max(first[2], second[2]), max(first[3], second[3])]
+    shapes = [[hull]]
+    for along, across in ((first, second), (second, first)):
+        horizontal = [hull[0], along[1], hull[2], along[3]]
+        vertical = [across[0], hull[1], across[2], hull[3]]
+        shapes.append([horizontal, vertical])
+    return shapes
+
+
+def _npc(geometry, licons, diffusion_licons, layer):
+    """Return npc over poly contacts, joining boxes closer than the npc spacing clear of diffusion contacts.
+
+    Each close pair takes the fullest bridge that keeps the licon.4 spacing to every diffusion
+    contact. Joining pairs rather than growing one bounding box keeps a chain of contacts at
+    different heights from covering the diffusion contacts between them. The result is checked
+    for width, spacing and overlap with KLayout before it is drawn.
     """
     g = geometry
     grow = g.rule("npc_enclosure_licon") / 1000
-    spacing = g.rule("npc_spacing") / 1000 - 1e-6
-    boxes = [[x0 - grow, y0 - grow, x1 + grow, y1 + grow] for (x0, y0), (x1, y1) in licons]
-    merged = True
-    while merged:
-        merged = False
-        for a in range(len(boxes)):
-            for b in range(a + 1, len(boxes)):
-                first, second = boxes[a], boxes[b]
-                gap_x = max(second[0] - first[2], first[0] - second[2])
-                gap_y = max(second[1] - first[3], first[1] - second[3])
-                if gap_x < spacing and gap_y < spacing:
-                    boxes[a] = [min(first[0], second[0]), min(first[1], second[1]),
-                                max(first[2], second[2]), max(first[3], second[3])]
-                    del boxes[b]
-                    merged = True
+    spacing = g.rule("npc_spacing") / 1000
+    keep = g.rule("npc_spacing_diff_licon") / 1000
+    boxes = sorted([x0 - grow, y0 - grow, x1 + grow, y1 + grow] for (x0, y0), (x1, y1) in licons)
+    keepout = [gdstk.rectangle((x0 - keep, y0 - keep), (x1 + keep, y1 + keep))
+               for (x0, y0), (x1, y1) in diffusion_licons]
+
+    # Bridge each close pair
+    shapes = [gdstk.rectangle(box[:2], box[2:]) for box in boxes]
+    for a, first in enumerate(boxes):
+        for second in boxes[a + 1:]:
+            gap_x, gap_y = _gaps(first, second)
+            if gap_x >= spacing - 1e-6 or gap_y >= spacing - 1e-6 or (gap_x < 0 and gap_y < 0):
+                continue
+            for bridge in _bridges(first, second):
+                pieces = [gdstk.rectangle(rect[:2], rect[2:]) for rect in bridge]
+                if not gdstk.boolean(pieces, keepout, "and", precision=1e-4):
+                    shapes.extend(pieces)
                     break
-            if merged:
-                break
+            else:
+                raise generator.LayoutError(
+                    f"npc boxes at ({first[0]:.3f}, {first[1]:.3f}) and ({second[0]:.3f}, {second[1]:.3f}) "
+                    "can't be joined clear of diffusion contacts")
     number, datatype = layer
-    return [gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype) for x0, y0, x1, y1 in boxes]
+    merged = gdstk.boolean(shapes, [], "or", precision=1e-4, layer=number, datatype=datatype)
+    _check_npc(geometry, merged, keepout)
+    return merged
+
+
+def _check_npc(geometry, polygons, keepout):
+    """Refuse npc under its width or spacing, or over a diffusion contact's keep-out."""
+    g = geometry
+    region = kdb.Region()
+    for polygon in polygons:
+        region.insert(kdb.Polygon([kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+    blocked = kdb.Region()
+    for polygon in keepout:
+        blocked.insert(kdb.Polygon([kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+    width = g.rule("npc_width")
+    spacing = g.rule("npc_spacing")
+    for name, errors in (("npc.1 width", region.width_check(width, False, kdb.Metrics.Euclidian)),
+                         ("npc.2 spacing", region.space_check(spacing, False, kdb.Metrics.Euclidian)),
+                         ("licon.4 spacing to a diffusion contact", (region & blocked).edges())):
+        if not errors.is_empty():
+            box = errors.bbox()
+            raise generator.LayoutError(f"npc breaks {name} near ({box.left / 1000:.3f}, {box.bottom / 1000:.3f})")
 
 
 def finish(circuit, raw_cell, record, geometry):
@@ -60,20 +108,22 @@ def finish(circuit, raw_cell, record, geometry):
     # Copy the drawn layers
     wanted = {layers[name] for name in RAW_LAYERS}
     licons = []
+    diffusion_licons = []
     poly = [p for p in raw_cell.polygons if (p.layer, p.datatype) == layers["poly"]]
     for polygon in raw_cell.polygons:
         if (polygon.layer, polygon.datatype) not in wanted:
             raise generator.LayoutError(f"raw layout of {circuit.name} holds layer {polygon.layer}/{polygon.datatype}")
         top.add(polygon.copy())
-        if (polygon.layer, polygon.datatype) == layers["licon"] and gdstk.boolean([polygon], poly, "and"):
-            licons.append(polygon.bounding_box())
+        if (polygon.layer, polygon.datatype) == layers["licon"]:
+            on_poly = gdstk.boolean([polygon], poly, "and")
+            (licons if on_poly else diffusion_licons).append(polygon.bounding_box())
 
     # Implants, well and threshold markers
     extension = g.nwell_extension
     top.add(_box(0, -extension, width, g.nsdm_top, layers["nsdm"]))
     top.add(_box(0, g.psdm_bottom, width, height + extension, layers["psdm"]))
     top.add(_box(-extension, g.nwell_bottom, width + extension, height + extension, layers["nwell"]))
-    top.add(*_npc(g, licons, layers["npc"]))
+    top.add(*_npc(g, licons, diffusion_licons, layers["npc"]))
     # The schematic reader has refused a band that mixes flavours
     models = {device.polarity: device.model for device in circuit.devices}
     for polarity, model in models.items():

@@ -1,0 +1,90 @@
+"""Finish step tests."""
+
+import gdstk
+import pytest
+
+from anshift import finish, generator, rules
+
+NPC = (95, 20)
+
+
+@pytest.fixture(scope="module")
+def geometry():
+    return generator.Geometry(rules.load(), "hd")
+
+
+def contact(x, y):
+    """Return a 0.17 um contact's corners centred at (x, y) um."""
+    return ((x - 0.085, y - 0.085), (x + 0.085, y + 0.085))
+
+
+def covered(polygons, box):
+    (x0, y0), (x1, y1) = box
+    return bool(gdstk.boolean(polygons, [gdstk.rectangle((x0, y0), (x1, y1))], "and", precision=1e-4))
+
+
+def test_npc_joins_contacts_at_different_heights_clear_of_diffusion(geometry):
+    # Two poly contacts one gate apart at different heights, a diffusion contact above the first
+    poly_contacts = [contact(0.69, 1.06), contact(1.15, 1.40)]
+    diffusion = [contact(0.46, 1.66)]
+    print("npc: poly contacts at 1.06 and 1.40 um, a diffusion contact at (0.46, 1.66) um")
+    polygons = finish._npc(geometry, poly_contacts, diffusion, NPC)
+    keep = 0.09
+    (x0, y0), (x1, y1) = diffusion[0]
+    print(f"npc: {len(polygons)} polygon(s), bounding box {gdstk.Polygon(polygons[0].points).bounding_box()}")
+    assert len(polygons) == 1, "the close pair is joined"
+    assert not covered(polygons, ((x0 - keep, y0 - keep), (x1 + keep, y1 + keep)))
+    for box in poly_contacts:
+        (x0, y0), (x1, y1) = box
+        assert covered(polygons, ((x0 - 0.1, y0 - 0.1), (x1 + 0.1, y1 + 0.1)))
+
+
+def test_npc_bounding_box_is_kept_where_it_is_clear(geometry):
+    poly_contacts = [contact(0.69, 1.06), contact(1.15, 1.40)]
+    print("npc: the same pair with no diffusion contact near")
+    polygons = finish._npc(geometry, poly_contacts, [contact(0.46, 2.40)], NPC)
+    box = polygons[0].bounding_box()
+    print(f"npc: {box}")
+    assert len(polygons) == 1 and len(polygons[0].points) == 4
+
+
+def test_npc_pair_that_cannot_be_joined_fails(geometry):
+    # A diffusion contact between the two boxes leaves no clear bridge
+    poly_contacts = [contact(0.69, 1.06), contact(1.15, 1.40)]
+    print("npc: a diffusion contact at (0.92, 1.66) um blocks every bridge")
+    with pytest.raises(generator.LayoutError, match="can't be joined clear of diffusion contacts"):
+        finish._npc(geometry, poly_contacts, [contact(0.92, 1.66)], NPC)
+
+
+@pytest.mark.parametrize("width, passes", [(0.27, True), (0.265, False)])
+def test_npc_width_limit(geometry, width, passes):
+    print(f"npc: a box {width} um wide")
+    polygon = gdstk.rectangle((0, 0), (width, 1.0))
+    if passes:
+        finish._check_npc(geometry, [polygon], [])
+    else:
+        with pytest.raises(generator.LayoutError, match="npc.1 width"):
+            finish._check_npc(geometry, [polygon], [])
+
+
+@pytest.mark.parametrize("gap, passes", [(0.27, True), (0.265, False)])
+def test_npc_spacing_limit(geometry, gap, passes):
+    print(f"npc: two boxes {gap} um apart")
+    polygons = [gdstk.rectangle((0, 0), (0.4, 0.4)), gdstk.rectangle((0.4 + gap, 0), (0.8 + gap, 0.4))]
+    if passes:
+        finish._check_npc(geometry, polygons, [])
+    else:
+        with pytest.raises(generator.LayoutError, match="npc.2 spacing"):
+            finish._check_npc(geometry, polygons, [])
+
+
+@pytest.mark.parametrize("gap, passes", [(0.0, True), (-0.005, False)])
+def test_npc_keepout_limit(geometry, gap, passes):
+    print(f"npc: a box {gap} um from a diffusion contact's keep-out")
+    keepout = [gdstk.rectangle((0.4 + gap, 0), (0.8, 0.4))]
+    polygon = gdstk.rectangle((0, 0), (0.4, 0.4))
+    if passes:
+        finish._check_npc(geometry, [polygon], keepout)
+    else:
+        with pytest.raises(generator.LayoutError, match="licon.4"):
+            finish._check_npc(geometry, [polygon], keepout)
