@@ -1,5 +1,6 @@
 """Finish a raw layout into a library cell."""
 
+import dataclasses
 import json
 import pathlib
 
@@ -19,6 +20,15 @@ VT_MARKERS = {
 def _box(x0, y0, x1, y1, layer):
     number, datatype = layer
     return gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype)
+
+
+def _tiers(geometry, x0, x1, y0, y1, layer):
+    """Return a band given in a tier's own frame, drawn in every tier and merged."""
+    g = geometry
+    boxes = [gdstk.rectangle((x0 / 1000, low / 1000), (x1 / 1000, high / 1000))
+             for low, high in (g.tier_span(tier, y0, y1) for tier in range(g.tiers))]
+    number, datatype = layer
+    return gdstk.boolean(boxes, [], "or", precision=1e-4, layer=number, datatype=datatype)
 
 
 def _gaps(first, second):
@@ -120,9 +130,9 @@ def finish(circuit, raw_cell, record, geometry):
 
     # Implants, well and threshold markers
     extension = g.nwell_extension
-    top.add(_box(0, -extension, width, g.nsdm_top, layers["nsdm"]))
-    top.add(_box(0, g.psdm_bottom, width, height + extension, layers["psdm"]))
-    top.add(_box(-extension, g.nwell_bottom, width + extension, height + extension, layers["nwell"]))
+    top.add(*_tiers(g, 0, width, -extension, g.nsdm_top, layers["nsdm"]))
+    top.add(*_tiers(g, 0, width, g.psdm_bottom, g.tier_height + extension, layers["psdm"]))
+    top.add(*_tiers(g, -extension, width + extension, g.nwell_bottom, g.tier_height + extension, layers["nwell"]))
     top.add(*_npc(g, licons, diffusion_licons, layers["npc"]))
     # The schematic reader has refused a band that mixes flavours
     models = {device.polarity: device.model for device in circuit.devices}
@@ -132,9 +142,9 @@ def finish(circuit, raw_cell, record, geometry):
             continue
         enclosure = g.rule("vt_enclosure_gate")
         if polarity == "p":
-            top.add(_box(0, g.p_bottom_min - enclosure, width, height, layers[marker]))
+            top.add(*_tiers(g, 0, width, g.p_bottom_min - enclosure, g.tier_height, layers[marker]))
         else:
-            top.add(_box(0, 0, width, g.n_top_max + enclosure, layers[marker]))
+            top.add(*_tiers(g, 0, width, 0, g.n_top_max + enclosure, layers[marker]))
 
     # Rails
     for layer, rect, net in generator.rail_shapes(g, width):
@@ -155,27 +165,39 @@ def finish(circuit, raw_cell, record, geometry):
     if missing:
         raise generator.LayoutError(f"raw layout of {circuit.name} has no pin for {', '.join(missing)}")
 
-    # Rail and body pins
+    # Rail pins
     x = g.track_x0
     half = g.mcon_half
     rail = g.rail_width // 2
-    for net, y in ((generator.GROUND, 0), (generator.SUPPLY, height)):
+    for net, y, with_li1 in g.rail_ys():
         top.add(_box(0, y - rail, width, y + rail, layers["met1_pin"]))
         number, texttype = layers["met1_label"]
         top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=texttype))
-    top.add(_box(x - half, height - half, x + half, height + half, layers["nwell_pin"]))
-    number, texttype = layers["nwell_label"]
-    top.add(gdstk.Label("VPB", (x / 1000, height / 1000), layer=number, texttype=texttype))
-    top.add(_box(0, 0, width, g.nwell_bottom, layers["pwell_pin"]))
-    number, texttype = layers["pwell_label"]
-    top.add(gdstk.Label("VNB", (x / 1000, 0), layer=number, texttype=texttype))
+
+    # Well pins at each VPWR rail, substrate pins at each VGND rail
+    for net, y, with_li1 in g.rail_ys():
+        if net == generator.SUPPLY:
+            top.add(_box(x - half, y - half, x + half, y + half, layers["nwell_pin"]))
+            number, texttype = layers["nwell_label"]
+            top.add(gdstk.Label("VPB", (x / 1000, y / 1000), layer=number, texttype=texttype))
+    for tier in range(g.tiers):
+        y0, y1 = g.tier_span(tier, 0, g.nwell_bottom)
+        top.add(_box(0, y0, width, y1, layers["pwell_pin"]))
+        number, texttype = layers["pwell_label"]
+        edge = y0 if tier % 2 == 0 else y1
+        top.add(gdstk.Label("VNB", (x / 1000, edge / 1000), layer=number, texttype=texttype))
     return top
 
 
-def main(cell, template, root):
-    """Write build/gds/CELL.gds from the raw layout and its pin file."""
+def main(cell, template, root, schematic=None):
+    """Write build/gds/CELL.gds from the raw layout and its pin file.
+
+    A retargeted cell names the schematic it shares, whose subcircuit takes the cell's name.
+    """
     root = pathlib.Path(root)
-    circuit = netlist.read(root / "cells" / f"{cell}.cdl", cell)
+    schematic = schematic or cell
+    circuit = netlist.read(root / "cells" / f"{schematic}.cdl", schematic)
+    circuit = dataclasses.replace(circuit, name=cell)
     geometry = generator.Geometry(rules.load(), template)
     gds_path, pins_path = generator.raw_paths(cell, template, root)
     if not gds_path.is_file() or not pins_path.is_file():

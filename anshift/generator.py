@@ -88,6 +88,11 @@ class Geometry:
 
         # Template
         self.height = template["height_nm"]
+        self.tier_height = template["tier_height_nm"]
+        self.tiers = self.height // self.tier_height
+        self.rails = list(template["rails"])
+        if self.tiers * self.tier_height != self.height or len(self.rails) != self.tiers + 1:
+            raise LayoutError(f"template {template_name}: height, tier height and rails disagree")
         self.site = template["site_width_nm"]
         self.track_x0 = template["li_track_x0_nm"]
         self.track_x_pitch = template["li_track_x_pitch_nm"]
@@ -113,7 +118,7 @@ class Geometry:
 
         # Diffusion bands
         self.n_bottom = _snap_up(rule("poly_spacing") / 2) + rule("poly_extension_gate")
-        self.p_top = self.height - self.n_bottom
+        self.p_top = self.tier_height - self.n_bottom
         self.nsdm_top = template["nsdm_top_nm"]
         self.psdm_bottom = template["psdm_bottom_nm"]
         implant = rule("implant_enclosure_diff")
@@ -143,6 +148,18 @@ class Geometry:
     def y(self, index):
         return index * self.step_y
 
+    def tier_span(self, tier, y0, y1):
+        """Map a span in a tier's own frame to the cell; odd tiers are mirrored."""
+        base = tier * self.tier_height
+        if tier % 2:
+            return base + self.tier_height - y1, base + self.tier_height - y0
+        return base + y0, base + y1
+
+    def rail_ys(self):
+        """Return each rail's (net, y, li1 under it); only the outer rails carry li1."""
+        last = len(self.rails) - 1
+        return [(net, k * self.tier_height, k in (0, last)) for k, net in enumerate(self.rails)]
+
     def is_pin_point(self, i, j):
         return ((self.x(i) - self.track_x0) % self.track_x_pitch == 0
                 and (self.y(j) - self.track_y0) % self.track_y_pitch == 0)
@@ -160,9 +177,11 @@ def rail_shapes(geometry, width):
     """Return the rails' li1, mcon and met1 shapes as (layer, rect, net)."""
     g = geometry
     shapes = []
-    for net, y in ((GROUND, 0), (SUPPLY, g.height)):
-        shapes.append(("li1", Rect(0, y - g.li_half, width, y + g.li_half), net))
+    for net, y, with_li1 in g.rail_ys():
         shapes.append(("met1", Rect(0, y - g.rail_width // 2, width, y + g.rail_width // 2), net))
+        if not with_li1:
+            continue
+        shapes.append(("li1", Rect(0, y - g.li_half, width, y + g.li_half), net))
         x = g.track_x0
         while x + g.mcon_half <= width:
             shapes.append(("mcon", Rect(x - g.mcon_half, y - g.mcon_half, x + g.mcon_half, y + g.mcon_half), net))
@@ -828,7 +847,7 @@ class Router:
 class Layout:
     """One cell's drawn shapes, terminals and pins."""
 
-    def __init__(self, geometry, circuit, placement):
+    def __init__(self, geometry, circuit, placement, rails=True):
         self.g = geometry
         self.circuit = circuit
         self.placement = placement
@@ -836,8 +855,9 @@ class Layout:
         self.shapes = Shapes()
         self.terminals = {}
         self.pins = {}
-        for layer, rect, net in rail_shapes(geometry, self.width):
-            self.shapes.add(layer, rect, net)
+        if rails:
+            for layer, rect, net in rail_shapes(geometry, self.width):
+                self.shapes.add(layer, rect, net)
 
     def add(self, layer, rect, net):
         self.shapes.add(layer, rect, net)
@@ -905,7 +925,7 @@ class Layout:
         if net not in (SUPPLY, GROUND):
             li_end = g.rule("li_enclosure_licon_end")
             low = max(low, g.li_half + g.spacing["li1"] + li_end)
-            high = min(high, g.height - g.li_half - g.spacing["li1"] - li_end)
+            high = min(high, g.tier_height - g.li_half - g.spacing["li1"] - li_end)
         count = (high - low - g.licon) // pitch + 1
         if count < 1:
             raise LayoutError(f"no room for a contact on {net} at x = {x / 1000} um")
@@ -923,10 +943,10 @@ class Layout:
         elif net == SUPPLY:
             if polarity != "p":
                 raise LayoutError(f"an nMOS source on {SUPPLY} is not supported")
-            stub = Rect(stub.x0, stub.y0, stub.x1, g.height)
+            stub = Rect(stub.x0, stub.y0, stub.x1, g.tier_height)
         self.add("li1", stub, net)
         nodes = []
-        for j in range(1, g.height // g.step_y):
+        for j in range(1, g.tier_height // g.step_y):
             if g.y(j) - g.li_half < stub.y1 and g.y(j) + g.li_half > stub.y0:
                 nodes.append(("li1", index, j))
         if net not in (SUPPLY, GROUND):
@@ -946,7 +966,7 @@ class Layout:
             y1 = g.p_top + g.rule("poly_extension_gate")
             self.add("poly", Rect(x - length // 2, y0, x + length // 2, y1), n_device.gate)
             clearance = g.half_width["poly"] + g.rule("poly_spacing_diff")
-            nodes = [("poly", gate, j) for j in range(1, g.height // g.step_y)
+            nodes = [("poly", gate, j) for j in range(1, g.tier_height // g.step_y)
                      if g.y(j) - clearance >= n_top and g.y(j) + clearance <= p_bottom]
             self.terminal(n_device.gate, nodes)
             return
@@ -1145,7 +1165,7 @@ def _check_areas(layout):
 
 # Output
 
-def write(layout, cell, gds_path, pins_path):
+def write(layout, cell, gds_path, pins_path, command=None):
     """Write the raw GDS and the pin file."""
     g = layout.g
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -1178,7 +1198,7 @@ def write(layout, cell, gds_path, pins_path):
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(gds_path))
     record = {
-        "written_by": f"anshift synthesize {cell} --template {g.template_name}",
+        "written_by": command or f"anshift synthesize {cell} --template {g.template_name}",
         "cell": cell,
         "template": g.template_name,
         "width_um": layout.width / 1000,
@@ -1187,15 +1207,71 @@ def write(layout, cell, gds_path, pins_path):
     pins_path.write_text(json.dumps(record, indent=1) + "\n")
 
 
+def write_placement(path, command, cell, template, width, tiers, notes=None):
+    """Write a placement file: the cell's width and each tier's devices, nodes and joined gates."""
+    record = {"written_by": command, "cell": cell, "template": template, "width_nm": width}
+    record.update(notes or {})
+    record.update(devices=[], nodes=[], joined=[])
+    for tier, placement in enumerate(tiers):
+        for key, entries in placement_record(placement, tier).items():
+            record[key].extend(entries)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def placement_record(placement, tier=0):
+    """Return one tier's devices, nodes and joined gate columns as JSON-ready lists."""
+    devices = []
+    for finger, gate, left, right, left_node, right_node in placement.devices:
+        entry = dataclasses.asdict(finger)
+        entry.update(tier=tier, column=gate, left=left.name if left else None, right=right.name if right else None,
+                     left_node=left_node, right_node=right_node)
+        devices.append(entry)
+    nodes = [{"tier": tier, "polarity": polarity, "index": index, "net": net,
+              "neighbours": [finger.name for finger in neighbours]}
+             for (polarity, index), (net, neighbours) in sorted(placement.nodes.items())]
+    joined = [{"tier": tier, "column": column} for column in sorted(placement.joined)]
+    return {"devices": devices, "nodes": nodes, "joined": joined}
+
+
+def read_placement(record, tier=0):
+    """Return the Placement of one tier of a placement record."""
+    try:
+        fingers = {entry["name"]: Finger(*(entry[field.name] for field in dataclasses.fields(Finger)))
+                   for entry in record["devices"] if entry["tier"] == tier}
+        devices = []
+        gates = {}
+        for entry in record["devices"]:
+            if entry["tier"] != tier:
+                continue
+            finger = fingers[entry["name"]]
+            left = fingers[entry["left"]] if entry["left"] else None
+            right = fingers[entry["right"]] if entry["right"] else None
+            devices.append((finger, entry["column"], left, right, entry["left_node"], entry["right_node"]))
+            gates[(finger.polarity, entry["column"])] = finger
+        nodes = {(entry["polarity"], entry["index"]): (entry["net"], [fingers[name] for name in entry["neighbours"]])
+                 for entry in record["nodes"] if entry["tier"] == tier}
+        joined = {entry["column"] for entry in record["joined"] if entry["tier"] == tier}
+        width = record["width_nm"]
+    except (KeyError, TypeError) as error:
+        raise LayoutError(f"placement record can't be read: {error!r}") from None
+    return Placement(width, joined, devices, nodes, gates)
+
+
 def _is_rail(geometry, rect, width):
-    """Say whether a shape is one of the rails that finish draws."""
+    """Say whether a shape is one of the rails that finish draws, or lies in an outer rail's band."""
     half = geometry.rail_width // 2
-    return rect.y1 <= half or rect.y0 >= geometry.height - half or (rect.x0 <= 0 and rect.x1 >= width)
+    outer = [y for net, y, with_li1 in geometry.rail_ys() if with_li1]
+    return any(rect.y0 >= y - half and rect.y1 <= y + half for y in outer) or (rect.x0 <= 0 and rect.x1 >= width)
 
 
 def raw_paths(cell, template, root):
     folder = pathlib.Path(root) / "build" / "raw" / template
     return folder / f"{cell}.gds", folder / f"{cell}.pins.json"
+
+
+def placement_path(cell, template, root):
+    return pathlib.Path(root) / "build" / "raw" / template / f"{cell}.placement.json"
 
 
 def generate(cell, template, root, schematic=None):
@@ -1209,5 +1285,7 @@ def generate(cell, template, root, schematic=None):
     layout = build(circuit, geometry)
     gds_path, pins_path = raw_paths(cell, template, root)
     write(layout, cell, gds_path, pins_path)
+    write_placement(placement_path(cell, template, root), f"anshift synthesize {cell} --template {template}",
+                    cell, template, layout.width, [layout.placement])
     print(f"generator: wrote {gds_path.relative_to(root)}, {layout.width / 1000:.2f} um wide")
     return gds_path
