@@ -5,21 +5,26 @@ VENV := .venv
 PY := $(VENV)/bin/python
 TEMPLATE := hd
 SITE := unithd
+DH_SITE := anshift_dh
 SYMMETRY := X Y
 CELLS := anshift_tspcdff_1
+# hd cells that the retarget pass turns into a dh cell
+DH_CELLS := anshift_tspcdff_1
+DH := $(addsuffix _dh,$(DH_CELLS))
+DRAWN := $(CELLS) $(DH)
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff run signoff/anshift.toml
 
-.PHONY: library test venv unit schematic extracted techfile fold layout views publish signoff pending clean
+.PHONY: library test venv unit schematic extracted checks techfile site fold layout retarget views publish signoff pending clean
 .DELETE_ON_ERROR:
 
 # Build every drawn cell and its views
-library: venv techfile views
+library: venv techfile site views
 
 # Run the unit tests, build, sign off and print the open items, timing each stage
-STAGES := venv unit schematic library extracted signoff pending
+STAGES := venv unit schematic library extracted checks signoff pending
 test:
 	@for stage in $(STAGES); do \
 		start=$$(date +%s); \
@@ -46,13 +51,24 @@ schematic: venv
 
 # Simulate each extracted layout with the schematic's benches
 extracted: venv
-	signoff extract signoff/anshift.toml $(CELLS)
-	$(PY) -m anshift schematic-check $(CELLS) --extracted
-	$(PY) -m anshift schematic-check $(CELLS) --extracted --retention
+	signoff extract signoff/anshift.toml $(DRAWN)
+	$(PY) -m anshift schematic-check $(DRAWN) --extracted
+	$(PY) -m anshift schematic-check $(DRAWN) --extracted --retention
 
-# Write the lclayout technology file
+# Run the project's own checks on the extracted cells
+checks: venv
+	$(PY) -m anshift retarget-check $(DH_CELLS)
+	$(PY) -m anshift device-check $(DRAWN)
+	$(PY) -m anshift rail-check $(DH)
+
+# Write the lclayout technology files
 techfile: venv
-	$(PY) -m anshift techfile --template $(TEMPLATE)
+	$(PY) -m anshift techfile --template hd
+	$(PY) -m anshift techfile --template dh
+
+# Write the LEF of the dh site
+site: venv
+	$(PY) -m anshift site --template dh
 
 # Write the lclayout input views
 fold: $(addprefix fold-,$(CELLS))
@@ -65,13 +81,24 @@ layout-%: fold-% techfile
 	$(PY) -m anshift synthesize $* --template $(TEMPLATE)
 	$(PY) -m anshift finish $* --template $(TEMPLATE)
 
+# Lay out each dh cell from its hd placement
+retarget: $(addprefix retarget-,$(DH_CELLS))
+retarget-%: layout-%
+	$(PY) -m anshift retarget $*
+
 # Try lclayout on one cell, outside the build
 lclayout-trial-%: fold-% techfile
 	$(VENV)/bin/lclayout --output-dir build/lclayout/$* --tech build/tech/lclayout/$(TEMPLATE).py \
 		--netlist build/views/lclayout/$(TEMPLATE)/$*.sp --cell $*
 
 # Write the CDL, .mag and LEF views
-views: $(addprefix views-,$(CELLS))
+# A dh cell's CDL view is the shared schematic renamed. Make takes the rule with the shorter stem.
+views: $(addprefix views-,$(DRAWN))
+views-%_dh: retarget-%
+	$(PY) -m anshift cdl $* --name $*_dh
+	CELL=$*_dh SITE=$(DH_SITE) SYMMETRY="$(SYMMETRY)" $(MAGIC) tech/magic/views.tcl < /dev/null > build/views-$*_dh.log 2>&1 \
+		|| { tail -20 build/views-$*_dh.log; exit 1; }
+	tail -1 build/views-$*_dh.log
 views-%: layout-%
 	$(PY) -m anshift cdl $*
 	CELL=$* SITE=$(SITE) SYMMETRY="$(SYMMETRY)" $(MAGIC) tech/magic/views.tcl < /dev/null > build/views-$*.log 2>&1 \
@@ -80,12 +107,13 @@ views-%: layout-%
 
 # Copy the views just built over the committed ones
 publish:
-	mkdir -p views/cdl views/lef views/mag views/lclayout/$(TEMPLATE) tech/lclayout
+	mkdir -p views/cdl views/lef views/mag views/lclayout/$(TEMPLATE) tech/lclayout tech/lef
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
 	cp build/views/mag/*.mag views/mag/
 	cp build/views/lclayout/$(TEMPLATE)/*.sp views/lclayout/$(TEMPLATE)/
-	cp build/tech/lclayout/$(TEMPLATE).py tech/lclayout/
+	cp build/tech/lclayout/*.py tech/lclayout/
+	cp build/tech/lef/*.lef tech/lef/
 
 # Run the whole sign-off, keeping its output
 signoff:

@@ -1,6 +1,7 @@
 """Command line of anshift."""
 
 import argparse
+import importlib
 import pathlib
 import sys
 
@@ -12,6 +13,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 def _techfile(args):
     from anshift import techfile
     techfile.main(args.template, ROOT, rules_path=args.rules)
+
+
+def _site(args):
+    from anshift import techfile
+    techfile.write_site(args.template, ROOT, rules_path=args.rules)
 
 
 def _fold(args):
@@ -32,6 +38,12 @@ def _finish(args):
         finish.main(cell, args.template, ROOT)
 
 
+def _retarget(args):
+    from anshift import retarget
+    for cell in args.cells:
+        retarget.retarget(cell, ROOT)
+
+
 def _cdl(args):
     from anshift import views
     views.write_cdl(args.cell, ROOT, name=args.name)
@@ -40,7 +52,36 @@ def _cdl(args):
 def _schematic_check(args):
     from anshift import schematic_check
     options = ["--retention"] * args.retention + ["--extracted"] * args.extracted
-    return max(schematic_check.main([cell] + options) for cell in args.cells)
+    results = []
+    for cell in args.cells:
+
+        # Read a dh cell's schematic from its CDL view, which renames the shared schematic
+        shared = ["--schematic", str(ROOT / "build" / "views" / "cdl" / f"{cell}.cdl")] if cell.endswith("_dh") else []
+        results.append(schematic_check.main([cell] + shared + options))
+    return max(results)
+
+
+# Own checks: command, module, exception and help
+CHECKS = (
+    ("retarget-check", "retarget_check", "RetargetCheckError",
+     "prove with netgen and total W and L per model that CELL_dh holds the same circuit as CELL"),
+    ("device-check", "device_check", "DeviceCheckError",
+     "check that the extracted devices of CELL, and the markers over its gates, give only the four allowed types"),
+    ("rail-check", "rail_check", "RailCheckError", "check the met1 rails of a dh cell in its GDS and LEF"),
+)
+
+
+def _check(args):
+    module = importlib.import_module(f"anshift.{args.module}")
+    error = getattr(module, args.error)
+    failed = 0
+    for cell in args.cells:
+        try:
+            failed |= module.main(cell, ROOT)
+        except error as problem:
+            print(f"anshift {args.command}: {problem}", file=sys.stderr)
+            failed = 1
+    return failed
 
 
 def main(argv=None):
@@ -53,6 +94,12 @@ def main(argv=None):
     command.add_argument("--rules", default=str(rules.RULES_PATH))
     command.set_defaults(run=_techfile)
 
+    # Site of a template
+    command = commands.add_parser("site", help="write the LEF of a template's own site")
+    command.add_argument("--template", default="dh")
+    command.add_argument("--rules", default=str(rules.RULES_PATH))
+    command.set_defaults(run=_site)
+
     # Per-cell steps
     for name, run, text in (
             ("fold", _fold, "write the lclayout input view"),
@@ -62,6 +109,11 @@ def main(argv=None):
         command.add_argument("cells", nargs="+")
         command.add_argument("--template", default="hd")
         command.set_defaults(run=run)
+
+    # Double-height version
+    command = commands.add_parser("retarget", help="lay out CELL_dh from the hd placement of CELL")
+    command.add_argument("cells", nargs="+")
+    command.set_defaults(run=_retarget)
 
     # CDL view
     command = commands.add_parser("cdl", help="write the CDL view of a cell")
@@ -75,6 +127,12 @@ def main(argv=None):
     command.add_argument("--retention", action="store_true", help="run the retention probe")
     command.add_argument("--extracted", action="store_true", help="simulate the netlist from signoff extract")
     command.set_defaults(run=_schematic_check)
+
+    # Own checks
+    for name, module, error, text in CHECKS:
+        command = commands.add_parser(name, help=text)
+        command.add_argument("cells", nargs="+")
+        command.set_defaults(run=_check, module=module, error=error)
 
     args = parser.parse_args(argv)
     try:

@@ -263,6 +263,41 @@ def text(table, template_name, source):
     return "\n".join(lines) + "\n"
 
 
+def site_text(table, template_name, source):
+    """Return the LEF of a template's own site."""
+    template = rules.template(table, template_name)
+    name = template.get("site")
+    if not isinstance(name, str) or not name:
+        raise rules.RuleError(f"template.{template_name} names no site")
+    width = _whole(template.get("site_width_nm"), f"template.{template_name}.site_width_nm")
+    height = _whole(template.get("height_nm"), f"template.{template_name}.height_nm")
+    lines = [
+        f"# Written by anshift site --template {template_name} from {source}",
+        "VERSION 5.7 ;",
+        f"SITE {name}",
+        "  SYMMETRY Y ;",
+        "  CLASS CORE ;",
+        f"  SIZE {width / 1000:.3f} BY {height / 1000:.3f} ;",
+        f"END {name}",
+        "END LIBRARY",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_site(template, root, rules_path=rules.RULES_PATH):
+    """Write build/tech/lef/SITE.lef from the rule table."""
+    root = pathlib.Path(root)
+    rules_path = pathlib.Path(rules_path)
+    table = rules.load(rules_path)
+    content = site_text(table, template, _source_name(rules_path, root))
+    name = rules.template(table, template)["site"]
+    out = root / "build" / "tech" / "lef" / f"{name}.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(content)
+    print(f"site: wrote {out.relative_to(root)}")
+    return out
+
+
 def _source_name(rules_path, root):
     """Name the rule table without a machine path."""
     try:

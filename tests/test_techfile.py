@@ -19,12 +19,32 @@ def write_table(root, text):
     return path
 
 
-def test_committed_file_is_fresh(tmp_path):
-    print("techfile: writing hd into a scratch root")
+@pytest.mark.parametrize("template", ["hd", "dh"])
+def test_committed_file_is_fresh(tmp_path, template):
+    print(f"techfile: writing {template} into a scratch root")
     path = write_table(tmp_path, rules.RULES_PATH.read_text())
-    fresh = techfile.main("hd", tmp_path, rules_path=path).read_bytes()
-    print(f"techfile: comparing with {COMMITTED.relative_to(ROOT)}")
-    assert fresh == COMMITTED.read_bytes()
+    fresh = techfile.main(template, tmp_path, rules_path=path).read_bytes()
+    committed = ROOT / "tech" / "lclayout" / f"{template}.py"
+    print(f"techfile: comparing with {committed.relative_to(ROOT)}")
+    assert fresh == committed.read_bytes()
+
+
+def test_committed_site_is_fresh(tmp_path):
+    print("site: writing the dh site into a scratch root")
+    path = write_table(tmp_path, rules.RULES_PATH.read_text())
+    fresh = techfile.write_site("dh", tmp_path, rules_path=path).read_text()
+    committed = ROOT / "tech" / "lef" / "anshift_dh.lef"
+    print(f"site: comparing with {committed.relative_to(ROOT)}")
+    assert fresh == committed.read_text()
+    assert "SIZE 0.460 BY 5.440 ;" in fresh and "CLASS CORE ;" in fresh and "SYMMETRY Y ;" in fresh
+
+
+def test_template_without_site_fails(tmp_path):
+    print("site: the dh template with its site name taken out")
+    text = rules.RULES_PATH.read_text().replace('site = "anshift_dh"\n', "")
+    path = write_table(tmp_path, text)
+    with pytest.raises(rules.RuleError, match="names no site"):
+        techfile.write_site("dh", tmp_path, rules_path=path)
 
 
 def test_writing_twice_gives_the_same_bytes(tmp_path):
