@@ -321,16 +321,22 @@ def main(cell, root):
     markers = load_markers(root / MARKERS_PATH, layers, root)
     print(f"{NAME}: read {len(markers)} marker entries from {MARKERS_PATH}", flush=True)
 
-    # Check the extracted devices
-    devices = read_netlist(netlist_path, cell, root)
-    bad = [device for device in devices if device.model not in netlist.ALLOWED_MODELS]
-    print(f"{NAME}: {len(devices)} devices in {shown(netlist_path, root)}, {len(bad)} outside the four", flush=True)
-
     # Check the markers over the gates
+    # Judge the layout before reading the netlist, because signoff extract writes no netlist for a layout
+    # whose devices no longer match the schematic, and the markers that made them are still worth naming.
     gates = read_gates(layout_path, cell, layers, markers, root)
     failing = [gate for gate in gates if any(marker.fails for marker in gate.markers)]
     print(f"{NAME}: {len(gates)} gates in {shown(layout_path, root)}, {len(failing)} under a failing marker",
           flush=True)
+    for gate in failing:
+        marker = next(marker for marker in gate.markers if marker.fails)
+        print(f"{NAME}: {marker.label} {marker.numbers} over the {POLARITIES[gate.polarity]} at "
+              f"({gate.x:.3f}, {gate.y:.3f}) um, {marker.device}", flush=True)
+
+    # Check the extracted devices
+    devices = read_netlist(netlist_path, cell, root)
+    bad = [device for device in devices if device.model not in netlist.ALLOWED_MODELS]
+    print(f"{NAME}: {len(devices)} devices in {shown(netlist_path, root)}, {len(bad)} outside the four", flush=True)
 
     # Judge
     reasons = []
