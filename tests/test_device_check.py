@@ -6,11 +6,11 @@ import shutil
 import gdstk
 import pytest
 
-from anshift import device_check
+from anshift import device_check, finish, generator
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases" / "device_check"
-CELL = "anshift_tspcdff_1"
+CELL = "test_nand2_1"
 NWELL, DIFF, POLY = (64, 20), (65, 20), (66, 20)
 MARKERS = {"LVID": (81, 60), "HVI": (75, 20), "LVTN": (125, 44), "HVTP": (78, 44), "HVTR": (18, 20),
            "COREID": (81, 2)}
@@ -28,13 +28,23 @@ def project(tmp_path):
     return tmp_path
 
 
-def copy_cell(tmp_path):
-    """Copy the built hd cell, GDS and extracted netlist, into a scratch project."""
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Lay a NAND2 out with the generator and finish it; return its root."""
+    root = tmp_path_factory.mktemp("built")
+    (root / "cells").mkdir()
+    shutil.copy(CASES / f"{CELL}.cdl", root / "cells" / f"{CELL}.cdl")
+    print(f"laying {CELL} out for the device-set check tests")
+    generator.generate(CELL, "hd", root)
+    finish.main(CELL, "hd", root)
+    return root
+
+
+def copy_cell(tmp_path, built):
+    """Copy the laid-out NAND2 and its extracted netlist, written as Magic extracts it, into a scratch project."""
     root = project(tmp_path)
-    for folder, suffix in (("gds", "gds"), ("extracted", "spice")):
-        built = ROOT / "build" / folder / f"{CELL}.{suffix}"
-        assert built.is_file(), f"build/{folder}/{CELL}.{suffix} is missing; build the cell first"
-        shutil.copy(built, root / "build" / folder / built.name)
+    shutil.copy(built / "build" / "gds" / f"{CELL}.gds", root / "build" / "gds" / f"{CELL}.gds")
+    shutil.copy(CASES / f"{CELL}.spice", root / "build" / "extracted" / f"{CELL}.spice")
     return root
 
 
@@ -89,9 +99,9 @@ def centre(box):
 
 # Netlist
 
-def test_built_cell_passes(tmp_path, capsys):
-    root = copy_cell(tmp_path)
-    print(f"checking a copy of the built {CELL}")
+def test_built_cell_passes(built, tmp_path, capsys):
+    root = copy_cell(tmp_path, built)
+    print(f"checking a copy of {CELL} as the generator draws it")
     assert device_check.main(CELL, root) == 0
     assert capsys.readouterr().out.strip().endswith("devices: PASS")
     assert "result: PASS" in report(root)
@@ -163,8 +173,8 @@ def test_garbled_netlist_fails(tmp_path, old, new, message):
         device_check.main("inv", root)
 
 
-def test_missing_netlist_fails(tmp_path):
-    root = copy_cell(tmp_path)
+def test_missing_netlist_fails(built, tmp_path):
+    root = copy_cell(tmp_path, built)
     (root / "build" / "extracted" / f"{CELL}.spice").unlink()
     print("checking a cell without its extracted netlist")
     with pytest.raises(device_check.DeviceCheckError, match=f"build/extracted/{CELL}.spice does not exist"):
@@ -173,16 +183,16 @@ def test_missing_netlist_fails(tmp_path):
 
 # Layout
 
-def test_missing_layout_fails(tmp_path):
-    root = copy_cell(tmp_path)
+def test_missing_layout_fails(built, tmp_path):
+    root = copy_cell(tmp_path, built)
     (root / "build" / "gds" / f"{CELL}.gds").unlink()
     print("checking a cell without its GDS")
     with pytest.raises(device_check.DeviceCheckError, match=f"build/gds/{CELL}.gds does not exist"):
         device_check.main(CELL, root)
 
 
-def test_layout_without_the_cell_fails(tmp_path):
-    root = copy_cell(tmp_path)
+def test_layout_without_the_cell_fails(built, tmp_path):
+    root = copy_cell(tmp_path, built)
     draw_inverter(root, "other")
     (root / "build" / "gds" / "other.gds").replace(root / "build" / "gds" / f"{CELL}.gds")
     print(f"checking a GDS that holds cell other and not {CELL}")
@@ -190,8 +200,8 @@ def test_layout_without_the_cell_fails(tmp_path):
         device_check.main(CELL, root)
 
 
-def test_truncated_layout_fails(tmp_path):
-    root = copy_cell(tmp_path)
+def test_truncated_layout_fails(built, tmp_path):
+    root = copy_cell(tmp_path, built)
     path = root / "build" / "gds" / f"{CELL}.gds"
     path.write_bytes(path.read_bytes()[:len(path.read_bytes()) // 2])
     print("checking a GDS cut in half")
@@ -199,8 +209,8 @@ def test_truncated_layout_fails(tmp_path):
         device_check.main(CELL, root)
 
 
-def test_lvid_over_an_nfet_fails(tmp_path, capsys):
-    root = copy_cell(tmp_path)
+def test_lvid_over_an_nfet_fails(built, tmp_path, capsys):
+    root = copy_cell(tmp_path, built)
     (x0, y0), (x1, y1) = gate = gates(root)["n"][0]
     print(f"drawing LVID exactly over the nFET gate at {centre(gate)} um")
     draw_markers(root, [("LVID", (x0, y0, x1, y1))])
@@ -211,8 +221,8 @@ def test_lvid_over_an_nfet_fails(tmp_path, capsys):
     assert f"nFET  {x:>7} {y:>7}  sky130_fd_pr__nfet_01v8" in report(root)
 
 
-def test_lvid_in_a_subcell_fails(tmp_path):
-    root = copy_cell(tmp_path)
+def test_lvid_in_a_subcell_fails(built, tmp_path):
+    root = copy_cell(tmp_path, built)
     (x0, y0), (x1, y1) = gate = gates(root)["n"][0]
     print(f"placing a subcell whose LVID lies over the nFET gate at {centre(gate)} um")
     path = root / "build" / "gds" / f"{CELL}.gds"
@@ -240,16 +250,16 @@ def test_layout_without_gates_fails(tmp_path, capsys):
     ("sharing the right edge", 0.0, 0),
     ("5 nm right of the gate", 0.005, 0),
 ])
-def test_lvid_beside_an_nfet(tmp_path, where, shift, result):
-    root = copy_cell(tmp_path)
+def test_lvid_beside_an_nfet(built, tmp_path, where, shift, result):
+    root = copy_cell(tmp_path, built)
     (x0, y0), (x1, y1) = gates(root)["n"][0]
     print(f"drawing LVID {where}")
     draw_markers(root, [("LVID", (x1 + shift, y0, x1 + shift + 0.1, y1))])
     assert device_check.main(CELL, root) == result
 
 
-def test_lvid_on_the_end_of_an_nfet_passes(tmp_path):
-    root = copy_cell(tmp_path)
+def test_lvid_on_the_end_of_an_nfet_passes(built, tmp_path):
+    root = copy_cell(tmp_path, built)
     (x0, y0), (x1, y1) = gates(root)["n"][0]
     print("drawing LVID over the poly end cap, sharing the gate's top edge")
     draw_markers(root, [("LVID", (x0, y1, x1, y1 + 0.1))])
@@ -267,8 +277,8 @@ def test_lvid_on_the_end_of_an_nfet_passes(tmp_path):
     (["COREID"], "n", "sky130_fd_pr__special_nfet_latch", "FAIL"),
     (["LVID", "LVTN", "HVI"], "n", "sky130_fd_pr__nfet_03v3_nvt", "FAIL"),
 ])
-def test_marker_over_a_gate(tmp_path, names, polarity, device, result):
-    root = copy_cell(tmp_path)
+def test_marker_over_a_gate(built, tmp_path, names, polarity, device, result):
+    root = copy_cell(tmp_path, built)
     (x0, y0), (x1, y1) = gate = gates(root)[polarity][0]
     print(f"drawing {'+'.join(names)} over the {polarity}FET gate at {centre(gate)} um")
     draw_markers(root, [(name, (x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)) for name in names])
@@ -280,8 +290,8 @@ def test_marker_over_a_gate(tmp_path, names, polarity, device, result):
 
 
 @pytest.mark.parametrize("order", [(0, -1), (-1, 0)])
-def test_two_marked_gates_are_both_reported(tmp_path, capsys, order):
-    root = copy_cell(tmp_path)
+def test_two_marked_gates_are_both_reported(built, tmp_path, capsys, order):
+    root = copy_cell(tmp_path, built)
     marked = [gates(root)["n"][index] for index in order]
     print(f"drawing LVID over the nFET gates at {centre(marked[0])} and {centre(marked[1])} um, in that order")
     draw_markers(root, [("LVID", (x0, y0, x1, y1)) for (x0, y0), (x1, y1) in marked])
@@ -309,8 +319,8 @@ def test_two_marked_gates_are_both_reported(tmp_path, capsys, order):
     ("layer = 125", "layer = 126", "and the rule table as 125/44"),
     ("datatype = 60\nwith", "datatype = 61\nwith", "gives LVID as 81/61, and another entry as 81/60"),
 ])
-def test_bad_marker_table_fails(tmp_path, old, new, message):
-    root = copy_cell(tmp_path)
+def test_bad_marker_table_fails(built, tmp_path, old, new, message):
+    root = copy_cell(tmp_path, built)
     path = root / "tech" / "device_markers.toml"
     assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new))
@@ -319,16 +329,16 @@ def test_bad_marker_table_fails(tmp_path, old, new, message):
         device_check.main(CELL, root)
 
 
-def test_garbled_marker_table_fails(tmp_path):
-    root = copy_cell(tmp_path)
+def test_garbled_marker_table_fails(built, tmp_path):
+    root = copy_cell(tmp_path, built)
     shutil.copy(CASES / "garbled_markers.toml", root / "tech" / "device_markers.toml")
     print("checking with tests/cases/device_check/garbled_markers.toml")
     with pytest.raises(device_check.DeviceCheckError, match="can't be read"):
         device_check.main(CELL, root)
 
 
-def test_missing_marker_table_fails(tmp_path):
-    root = copy_cell(tmp_path)
+def test_missing_marker_table_fails(built, tmp_path):
+    root = copy_cell(tmp_path, built)
     (root / "tech" / "device_markers.toml").unlink()
     print("checking without a marker table")
     with pytest.raises(device_check.DeviceCheckError, match="tech/device_markers.toml does not exist"):
