@@ -22,7 +22,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - The retarget equivalence check compared netlists from ``signoff extract`` that still hold Magic's wiring capacitors, and netgen reports property errors when only those differ. Every correct retarget would fail, and the drop_finger fault could not show as caught.
      - high
      - Remove wiring R and C from both netlists before netgen and compare devices, nets and total W and L only (anshift architecture, Checks).
-     - Not built yet. The retarget equivalence check will carry a clean hd and dh pair of anshift_tspcdff_1 that must pass and the drop_finger fault that must fail.
+     - ``anshift retarget-check`` drops every C and R element before netgen. The clean pair anshift_tspcdff_1 and anshift_tspcdff_1_dh passes in ``make checks``, and tests/test_retarget_check.py passes a copy whose wiring capacitors differ by 10 %. signoff extract writes no netlist for a dh cell that no longer matches the schematic, so the drop_finger fault is caught by signoff's lvs and never reaches this check (pending row ``misses:drop_finger:retarget``). The narrow_finger fault, one finger 5 nm narrow, passes lvs and fails this check on total W.
    * - 2
      - Read literally, the VGS range flags every off transistor whose source sits above its gate, such as a pass gate or the upper nFET of a stack. No correct cell could pass, the kit's included.
      - high
@@ -52,7 +52,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - The pending row ``anshift:drc:anshift_tspcdff_1*`` matched both the hd and the dh cell. A planted 0.05 um met1 sliver in the hd cell showed as open and the run exited 0.
      - medium
      - One pair of rows per cell and check (``CELL`` and ``CELL/*``), each removed when that cell is drawn (anshift architecture, Specification).
-     - The first issue removed the hd rows of anshift_tspcdff_1 for drc, abutment, lvs, pex, lef and original, and the run still ends OPEN, not FAIL.
+     - The first issue removed the hd rows of anshift_tspcdff_1 for drc, abutment, lvs, pex, lef and original, and the run still ended OPEN, not FAIL. The second removed the rows of anshift_tspcdff_1_dh for the same checks once each passed, and kept the rows of every cell not yet drawn. The run still ends OPEN.
    * - 8
      - Retention was judged at tt and ss only, yet ff at 100 C leaks most. A textbook TSPC held about 4.7 times shorter at ff than at tt, so a cell passing at tt could fail at ff unseen.
      - medium
@@ -67,12 +67,32 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - Some dh goals were tighter than the hd bound allows. A plat_1 of 11 hd sites needs at least 6 dh sites (15.014 um2) against a 15.0 um2 bound.
      - medium
      - A dh cell may be as large as its kit counterpart or half its hd bound rounded up to a dh site plus one dh site, whichever is larger (anshift architecture, Specification).
-     - The specification's dh bounds follow this rule. signoff's goals check judges each dh cell once it is drawn, and none is drawn yet.
+     - The specification's dh bounds follow this rule. signoff's goals check judges each dh cell once it is drawn. anshift_tspcdff_1_dh is 8 dh sites, 20.019 um2 against its 20.020 um2 bound.
    * - 11
      - The validity scan's raw files had no budget. A 9 ns run at 10 ps writes 0.7 MB, some 11 GB over the characterisation, and one 10 us retention run at 10 ps writes 0.74 GB.
      - medium
      - Each worker scans its raw file and deletes it. Retention runs use a 1 ns maximum step after the last edge (anshift architecture, Characterisation).
      - Not built yet. The characteriser will record the size of build/ after a full CI run.
+
+Router and energy review
+------------------------
+
+Only R5 is covered so far. R1 (the race bench), R2 (the pulse bench), R3 (the clock energy check) and R4 (the CP-SAT router's budget and determinism) wait for the parts that carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 6 28 33
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R5
+     - Compacting the dh cell by rule spacings moves strips off the li1 track grid, and with the column order and tier split fixed a failed dh solve had no next step.
+     - medium
+     - Compact only in whole 0.46 um sites. On a failed dh route, try the next tier split, then one empty column at the cut, then fail and keep the placement file (anshift architecture, Retarget to double height).
+     - The retarget pass moves blocks in whole sites only (tests/test_retarget.py, test_compact_moves_whole_sites and test_compact_keeps_a_break_between_blocks). With every routing made to fail, it tries its three best splits and then the best one a site wider, fails, and keeps the placement file with four failures (test_failed_routing_tries_each_split_then_a_wider_one). The pass also ranks splits whose tiers are placed anew by the hd placer, which the plan does not name, because in a trial with splits in hd order only, none of anshift_tspcdff_1 routed within 8 sites.
 
 Second review
 -------------

@@ -69,6 +69,22 @@ The check finds each clock-to-Q twice, with ngspice's `meas` and from the CLK an
 
 The extracted cell captures every value, but it breaks the bounds that the schematic meets. CLK's wiring couples 0.37 fF into x, 0.32 fF into y and 0.20 fF into qb, so the clock edges lift qb and x above VPWR and pull y below VGND further than in the schematic. At tt, MP6's source sits 0.252 V over its body against 0.2 V, and the pFETs on y see 2.135 V against 2.05 V. At ss, MP2 and MP6 break the source bound by 30 to 35 mV. The failing transient run is kept as the listed miss misses:tests:extracted_tran_anshift_tspcdff_1, and the model validity rows of the specification will judge the same nodes once their benches exist. The extracted retention run passes, with Q held past the 2 us window in all eight cases.
 
+## Double-height version after layout
+
+anshift_tspcdff_1_dh shares the schematic, and `make extracted` runs the same two benches on build/extracted/anshift_tspcdff_1_dh.spice. The reports are build/schematic/anshift_tspcdff_1_dh_extracted.txt and build/schematic/anshift_tspcdff_1_dh_extracted_retention.txt.
+
+| figure | tt | ss |
+|---|---|---|
+| captures correct, of 12 | 12 | 12 |
+| clock to Q, Q rising (ps) | 139 | 218 |
+| clock to Q, Q falling (ps) | 322 | 566 |
+| highest internal node (V) | qb, 2.042 | qb, 1.826 |
+| lowest internal node (V) | y, -0.286 | x, -0.282 |
+| pFET source over VPWR, worst (V) | 0.242, MP6 | 0.226, MP6 |
+| largest voltage across a device (V) | 2.086, MP3 to MP6 | 1.868 |
+
+Its CLK wiring is 2.63 fF against 1.56 fF in the hd cell, because CLK crosses between the tiers. CLK couples 0.21 fF into x, 0.32 fF into y and 0.15 fF into qb. The cell breaks the same internal bounds as the hd cell, by a little less, and the failing run is the listed miss misses:tests:extracted_tran_anshift_tspcdff_1_dh. The extracted retention run passes in all eight cases.
+
 ## Retention probe
 
 On the schematic, the retention probe runs at 100 C at tt and ss. It stops the clock high or low after capturing 1 or 0, turns D over 0.5 ns after the last edge, and watches Q for 2 us with a 1 ns maximum step. In all eight cases Q stayed within 10 % of the supply for the whole window. With the clock stopped high after a 1, node x crept from -0.204 to -0.086 V at tt while y stayed at 1.800 V, held by MP5.
