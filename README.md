@@ -11,19 +11,6 @@ anshift is a library of sequential standard cells for SKY130 and the Python tool
 
 doc/schematic.md describes the flip-flop's circuit and its simulation before and after layout. The other cells of the plan (anshift_tspcdff_2, _4, anshift_tspcdffr_1, anshift_spdff_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and their dh versions) are not drawn yet. signoff/pending lists each of them.
 
-### Double-height template
-
-A dh cell spans two kit rows. It has VGND on both outer met1 rails and VPWR on the middle one, with li1 under the outer rails only. Its two tiers are hd tiers, the upper one mirrored about the middle rail, so the transistor bands run nMOS, pMOS, pMOS, nMOS from the bottom and one n-well band lies about the middle rail. Place a dh cell only on a row pair whose lowest rail is VGND, in R0 or MX.
-
-| property | value |
-|---|---|
-| site | anshift_dh, 0.46 by 5.44 um, CLASS CORE, SYMMETRY Y, in tech/lef/anshift_dh.lef |
-| rails | VGND at y = 0 and 5.44 um, VPWR at y = 2.72 um, each 0.48 um wide over the full width |
-| LEF | SITE anshift_dh, SYMMETRY X Y, VGND with both outer rails |
-| taps | none of its own; the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 in each of the two rows |
-
-The two VGND rails are one net that the rows above join, and signoff's configuration declares it so.
-
 ### Ports of anshift_tspcdff_1
 
 | pin | direction | use |
@@ -34,13 +21,28 @@ The two VGND rails are one net that the rows above join, and signoff's configura
 | VPWR, VGND | supply | met1 rails |
 | VPB, VNB | body | n-well and substrate, tied by the kit's tap cell |
 
+anshift_tspcdff_1_dh has the same ports in the same order, with VGND on both outer rails.
+
+### Double-height template
+
+A dh cell spans two kit rows. It has VGND on both outer met1 rails and VPWR on the middle one, with li1 under the outer rails only. Its two tiers are hd tiers, the upper one mirrored about the middle rail, so the transistor bands run nMOS, pMOS, pMOS, nMOS from the bottom and one n-well band lies about the middle rail. Place a dh cell only on a row pair whose lowest rail is VGND, in R0 or MX.
+
+| property | value |
+|---|---|
+| site | anshift_dh, 0.46 by 5.44 um, CLASS CORE, SYMMETRY Y, in tech/lef/anshift_dh.lef |
+| rails | VGND at y = 0 and 5.44 um, VPWR at y = 2.72 um, each 0.48 um wide over the full width |
+| LEF | SITE anshift_dh, SYMMETRY X Y, VGND with both outer rails |
+| taps | the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 in each of the two rows, since the cell has none |
+
+The two VGND rails are one net that the block joins, and signoff's configuration declares VGND as joined by the level above.
+
 ## Commands
 
 You need Python 3.11, the kit under `$PDK_ROOT` (sky130A), and these tools on PATH: magic, netgen, klayout, ngspice and `signoff`, the sign-off command.
 
 | command | what it does |
 |---|---|
-| `make library` | makes the Python environment in `.venv`, writes the technology file, lays out every drawn cell and writes its views |
+| `make library` | makes the Python environment in `.venv`, writes the technology files and the dh site, lays out every drawn cell and writes its views |
 | `make test` | runs the unit tests, simulates each schematic, builds the library, simulates each extracted layout, runs the project's own checks and `signoff run signoff/anshift.toml`, and prints signoff/pending |
 
 `make test` prints the time of each stage. `.ci/run` installs what is missing and runs `make test`.
@@ -83,7 +85,7 @@ The finish step joins the npc boxes of poly contacts pair by pair, taking the fu
 3. Stack and route. Both tiers are drawn into one dh cell, each VPWR contact is landed on the middle rail with its own li1 pad and mcon, and the maze router connects the nets. li1 keeps 0.17 um from the cell's sides beside the middle rail, where an hd neighbour runs its li1 rail to its edge.
 4. Fall back. When a split does not route, the pass tries the next of the three best, then the best with one more site at the right edge, and then fails and keeps the placement file with each failure.
 
-Every move is a whole site, so each contact, gate and pin stays on the track grid. Both searches of step 1 try every share, so the pass refuses a cell of more than 14 devices for now. For anshift_tspcdff_1, every split in hd order crosses four nets (CLK, qb, x, y), and within 8 sites the pass's column test finds none that leaves each of them a column of its own, since the pMOS strips of both tiers cover most of the width. In a trial of the pass with splits in hd order only and without that test, the best split did not route at 7 sites nor at 8, and the next one did not route at 9. The pass therefore placed the tiers anew: the lower tier holds the first two stages and the upper tier the third stage and the output inverter, so only CLK and y cross. It routed at the first try, in 8 sites (run of this issue, build/gds/anshift_tspcdff_1_dh.placement.json).
+Every move is a whole site, so each contact, gate and pin stays on the track grid. Both searches of step 1 try every share, so the pass refuses a cell of more than 14 devices for now. For anshift_tspcdff_1, every split in hd order crosses four nets (CLK, qb, x, y), and within 8 sites the pass's column test finds none that leaves each of them a column of its own, since the pMOS strips of both tiers cover most of the width. In a trial of the pass with splits in hd order only and without that test, the best split did not route at 7 sites nor at 8, and the next one did not route at 9. The pass therefore placed the tiers anew: the lower tier holds the first two stages with MP3, and the upper tier the third stage, the keeper MP5 and the output inverter, so only CLK and y cross. It routed at the first try, in 8 sites, in runs C and D of doc/ci_times.md, and build/gds/anshift_tspcdff_1_dh.placement.json records the split.
 
 lclayout 0.0.18 was tried first, with the technology file written from the rule table, and did not give a usable cell.
 

@@ -71,7 +71,7 @@ The extracted cell captures every value, but it breaks the bounds that the schem
 
 ## Double-height version after layout
 
-anshift_tspcdff_1_dh shares the schematic, and `make extracted` runs the same two benches on build/extracted/anshift_tspcdff_1_dh.spice. The reports are build/schematic/anshift_tspcdff_1_dh_extracted.txt and build/schematic/anshift_tspcdff_1_dh_extracted_retention.txt.
+anshift_tspcdff_1_dh shares the schematic, and `make extracted` runs the same two benches on build/extracted/anshift_tspcdff_1_dh.spice. The reports are build/schematic/anshift_tspcdff_1_dh_extracted.txt and build/schematic/anshift_tspcdff_1_dh_extracted_retention.txt, and the figures below are those of runs C and D of doc/ci_times.md.
 
 | figure | tt | ss |
 |---|---|---|
