@@ -24,6 +24,12 @@ class Split:
     placed: bool = False     # each tier placed anew from its fingers, not kept in hd order
 
 
+def _device_name(finger):
+    """Return the schematic device that a finger belongs to."""
+    base, _, index = finger.name.rpartition("_f")
+    return base if base and index.isdigit() else finger.name
+
+
 def refold(circuit, geometry, placement):
     """Return the fingers that the dh bands take, by name.
 
@@ -32,27 +38,23 @@ def refold(circuit, geometry, placement):
     total W or L of a device is refused.
     """
     g = geometry
-    fingers = {}
-    for entry in placement.devices:
-        fingers[entry[0].name] = entry[0]
+    own = {}
+    for finger, *_ in sorted(placement.devices, key=lambda entry: entry[0].name):
+        own.setdefault(_device_name(finger), []).append(finger)
     kept = []
     for device in circuit.devices:
-        own = [finger for name, finger in sorted(fingers.items())
-               if name == device.name or name.startswith(f"{device.name}_f")]
-        if not own:
+        if device.name not in own:
             raise generator.LayoutError(f"the hd placement has no finger of {device.name}")
-        for finger in own:
+        for finger in own[device.name]:
             if finger.width > g.width_max[finger.polarity]:
                 raise generator.LayoutError(f"{finger.name} is {finger.width} nm wide, over the dh band")
-        kept.extend(own)
 
-    # Check total W and L of every device
-    for device in circuit.devices:
-        own = [finger for finger in kept if finger.name == device.name or finger.name.startswith(f"{device.name}_f")]
-        total = sum(finger.width for finger in own)
-        if abs(total - round(device.width * 1000)) > len(own) * 5 or any(
-                finger.length != round(device.length * 1000) for finger in own):
+        # Check total W and L
+        total = sum(finger.width for finger in own[device.name])
+        if abs(total - round(device.width * 1000)) > len(own[device.name]) * 5 or any(
+                finger.length != round(device.length * 1000) for finger in own[device.name]):
             raise generator.LayoutError(f"re-fold changes W or L of {device.name}")
+        kept.extend(own[device.name])
     return {finger.name: finger for finger in kept}
 
 
@@ -81,7 +83,7 @@ def _atoms(placement):
     """Group the fingers that must share a tier: the fingers of one device, and gates joined in one column."""
     group = {}
     for finger, gate, *_ in placement.devices:
-        group[finger.name] = finger.name.split("_f")[0]
+        group[finger.name] = _device_name(finger)
     joined = {}
     for finger, gate, *_ in placement.devices:
         if gate in placement.joined:
@@ -232,7 +234,7 @@ def placed_splits(geometry, circuit, placement, limit=PARTITIONS_SEARCHED):
     g = geometry
     fingers = {}
     for finger, *_ in placement.devices:
-        fingers.setdefault(finger.name.split("_f")[0], []).append(finger)
+        fingers.setdefault(_device_name(finger), []).append(finger)
     devices = sorted(fingers)
     if 2 ** len(devices) > limit:
         raise generator.LayoutError(f"{len(devices)} devices give more than {limit} shares to search")
