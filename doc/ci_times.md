@@ -10,8 +10,9 @@ This page gives the wall time of each stage of `.ci/run` and of each signoff che
 | B | a03f656 | 8 | empty | 218 s |
 | C | 7a0ecb9 | 8 | empty | 334 s |
 | D | 7a0ecb9 | 2 (`taskset -c 0,1` on an 8-core machine) | empty | 362 s |
+| E | 71a0ead | 8 | empty | 324 s |
 
-Each run started from a fresh clone of main with `CI=true bash .ci/run`. `.ci/run` prints each stage's time, and the signoff check times are the `seconds` of each check in build/signoff/anshift/report.json. Run B came before the stage that simulates the extracted layout. Runs C and D had no ../shared beside the clone, so signoff's lock check had nothing to compare and took no time.
+Each run started from a fresh clone of main with `CI=true bash .ci/run`. `.ci/run` prints each stage's time, and the signoff check times are the `seconds` of each check in build/signoff/anshift/report.json. Run B came before the stage that simulates the extracted layout. Runs C and D had no ../shared beside the clone, so signoff's lock check had nothing to compare and took no time. Run E had a copy of it there, as CI has, and its lock check passed. Its stages took 66, 74, 25, 70, 51, 1, 37 and 0 s in the order of the table below.
 
 ## Stages
 
