@@ -12,6 +12,8 @@ CELLS := anshift_tspcdff_1 anshift_tspcdff_2
 DH_CELLS := anshift_tspcdff_1 anshift_tspcdff_2
 DH := $(addsuffix _dh,$(DH_CELLS))
 DRAWN := $(CELLS) $(DH)
+# Schematics that the schematic stage simulates, drawn or not
+SCHEMATICS := $(CELLS) anshift_spdff_1
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -48,9 +50,9 @@ unit: venv
 
 # Simulate each schematic before layout
 schematic: venv
-	$(PY) -m anshift schematic-check $(CELLS)
-	$(PY) -m anshift schematic-check $(CELLS) --retention
-	$(PY) -m anshift schematic-check $(CELLS) --race
+	$(PY) -m anshift schematic-check $(SCHEMATICS)
+	$(PY) -m anshift schematic-check $(SCHEMATICS) --retention
+	$(PY) -m anshift schematic-check $(SCHEMATICS) --race
 
 # Simulate each extracted layout with the schematic's benches
 extracted: venv

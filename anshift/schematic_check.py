@@ -11,7 +11,7 @@ from pathlib import Path
 from anshift import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-TRAN_BENCH = ROOT / "benches" / "schematic" / "tspcdff_tran.sp"
+TRAN_BENCH = ROOT / "benches" / "schematic" / "flip_flop_tran.sp"
 FLIP_FLOP_PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 
 # Corners, supply in V and temperature in C

@@ -118,3 +118,12 @@ def test_bad_dynamic_mark_fails(marked, message):
     print(f"reading a *.DYNAMIC line with '{marked}', expecting: {message}")
     with pytest.raises(netlist.NetlistError, match=message):
         netlist.parse(DYNAMIC.replace("MARKED", marked))
+
+
+def test_static_flip_flop_clocks_four_gates():
+    print("reading cells/anshift_spdff_1.cdl and listing its clocked devices")
+    root = pathlib.Path(__file__).resolve().parents[1]
+    circuit = netlist.read(root / "cells" / "anshift_spdff_1.cdl")
+    assert len(circuit.devices) == 22
+    assert sorted(device.name for device in circuit.devices if device.gate == "CLK") == ["MN6", "MN7", "MN9", "MP2"]
+    assert circuit.dynamic == []

@@ -23,6 +23,13 @@ def test_bench_reads_edges_and_values():
     assert bench.nets["VNB"] == "vgnd"
 
 
+def test_transient_bench_keeps_its_captures():
+    print("reading benches/schematic/flip_flop_tran.sp, whose D also pulses while CLK is low")
+    bench = parse_bench(schematic_check.TRAN_BENCH.read_text())
+    assert [round(edge * 1e9, 6) for edge in bench.edges] == [5 + 10 * index for index in range(12)]
+    assert bench.expected == [0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1]
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("4.95n 10n)", "4.95n)", "seven pulse values"),
     ("pwl(0 0 6n", "pwl(0 0.9 6n", "0 or {vdd}"),

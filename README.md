@@ -11,7 +11,7 @@ anshift is a library of sequential standard cells for SKY130 and the Python tool
 | anshift_tspcdff_2 | the same flip-flop with a stronger output | hd | 14 sites, 6.44 by 2.72 um | gdstk placer, route selection on CP-SAT | drc, abutment, lvs, pex, lef and original pass. The area goal of 13 sites is missed. logic waits for Liberty. |
 | anshift_tspcdff_2_dh | the same in double height | dh | 9 sites, 4.14 by 5.44 um | retarget pass, tiers placed anew, route selection | drc, abutment, lvs, pex, lef, original and the three own checks pass. The area goal of 8 sites is missed. logic waits for Liberty. |
 
-The times of each layout on two cores are in doc/ci_times.md. doc/schematic.md describes the circuits and their simulation before and after layout. anshift_spdff_1, the static single-phase flip-flop, has no schematic yet, so neither it nor its dh version is drawn. The other cells of the plan (anshift_tspcdff_4, anshift_tspcdffr_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and their dh versions) are not drawn yet either. signoff/pending lists each of them.
+The times of each layout on two cores are in doc/ci_times.md. doc/schematic.md describes the circuits and their simulation before and after layout. anshift_spdff_1, the static single-phase flip-flop, has a schematic that passes the transient, retention and race checks, but the router found no routing of it, so neither it nor its dh version is drawn. The other cells of the plan (anshift_tspcdff_4, anshift_tspcdffr_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and their dh versions) are not drawn yet either. signoff/pending lists each of them.
 
 ### Ports of the flip-flops
 

@@ -1,6 +1,6 @@
-# TSPC flip-flop schematics
+# Flip-flop schematics
 
-anshift_tspcdff_1 and anshift_tspcdff_2 are rising-edge D flip-flops with a true single-phase clock. Both have three clocked stages, three devices that guard them and an output inverter, 14 devices in all, and every device has L = 0.15 um. All nMOS devices are sky130_fd_pr__nfet_01v8 and all pMOS devices are sky130_fd_pr__pfet_01v8_hvt. anshift_tspcdff_2 differs only in its output inverter and in MP6. The schematics are cells/anshift_tspcdff_1.cdl and cells/anshift_tspcdff_2.cdl.
+This page describes the TSPC flip-flops first and the static single-phase flip-flop anshift_spdff_1 after them. anshift_tspcdff_1 and anshift_tspcdff_2 are rising-edge D flip-flops with a true single-phase clock. Both have three clocked stages, three devices that guard them and an output inverter, 14 devices in all, and every device has L = 0.15 um. All nMOS devices are sky130_fd_pr__nfet_01v8 and all pMOS devices are sky130_fd_pr__pfet_01v8_hvt. anshift_tspcdff_2 differs only in its output inverter and in MP6. The schematics are cells/anshift_tspcdff_1.cdl and cells/anshift_tspcdff_2.cdl.
 
 ## Ports
 
@@ -51,7 +51,7 @@ The comment line right after .PININFO names every internal net that floats in so
 *.DYNAMIC a x e y b qb c
 ```
 
-The router weighs CLK wiring beside these nets. netgen and ngspice read the line as a comment. A static cell writes no such line. Both TSPC cells mark all seven internal nets. MP3 holds a and MP8 holds qb in one state each, and every net floats in another.
+The router weighs CLK wiring beside these nets. netgen and ngspice read the line as a comment. A static cell writes no such line, although the nodes inside its series stacks are cut off in some states, because none of them holds a state. Both TSPC cells mark all seven internal nets. MP3 holds a and MP8 holds qb in one state each, and every net floats in another.
 
 ## Choices
 
@@ -140,7 +140,7 @@ anshift_tspcdff_2 carries the output devices of sky130_fd_sc_hd__dfxtp_2, which 
 
 `make schematic` runs `anshift schematic-check CELL` and `anshift schematic-check CELL --retention` on the cells that the Makefile lists. Each runs ngspice on the schematic at tt and ss with the kit's combined models, estimated diffusion areas and no wiring. The reports are build/schematic/CELL.txt and build/schematic/CELL_retention.txt.
 
-The transient bench (benches/schematic/tspcdff_tran.sp) clocks the cell at 100 MHz with 50 ps ramps and 5 fF on Q, and captures 0 and 1 twelve times. D changes 1 ns after each edge.
+The transient bench (benches/schematic/flip_flop_tran.sp) clocks the cell at 100 MHz with 50 ps ramps and 5 fF on Q, and captures 0 and 1 twelve times. D changes 1 ns after each edge. While CLK is low at 41 and 91 ns, D also pulses to its other value and back, so that a master latch turns over twice while its slave holds. The figures below are the same with and without these pulses.
 
 | figure | _1 at tt | _1 at ss | _2 at tt | _2 at ss |
 |---|---|---|---|---|
@@ -186,7 +186,9 @@ The table sums the wiring capacitors on CLK in the netlists that `signoff extrac
 | anshift_tspcdff_2 | 0.98 | 0.12 | 0.14 |
 | anshift_tspcdff_2_dh | 1.31 | 0.08 | 0.11 |
 
-The router weighs CLK wire three times and CLK beside a dynamic net more, yet CLK still couples a quarter of a femtofarad into x in anshift_tspcdff_1. ### Race after layout
+The router weighs CLK wire three times and CLK beside a dynamic net more, yet CLK still couples a quarter of a femtofarad into x in anshift_tspcdff_1.
+
+### Race after layout
 
 `anshift schematic-check CELL --extracted --race` takes about 7 minutes a cell, so CI does not run it. It belongs to the race row of the characteriser, which is not built. It was run once outside CI on the hd netlists of the same layouts as run G, and both cells passed every case. The dh netlists were not run.
 
@@ -196,3 +198,83 @@ The router weighs CLK wire three times and CLK beside a dynamic net more, yet CL
 | anshift_tspcdff_2 | 133.4 | 234.2 |
 
 Each worst case has a 10 ps clock slew, the first Q rising and the second cell changing. At tt in anshift_tspcdff_1, the first Q rises 141.5 ps after CLK and the hold is 8.8 ps.
+
+## anshift_spdff_1, the static single-phase flip-flop
+
+anshift_spdff_1 is a rising-edge D flip-flop clocked by CLK alone. It makes no inverted clock, and every node that holds a state is driven in every clock phase, so it keeps its value with the clock stopped in either phase. It has the ports of the TSPC cells and 22 devices, all with L = 0.15 um, of the same two types. The schematic is cells/anshift_spdff_1.cdl. It is compared with sky130_fd_sc_hd__dfxtp_1.
+
+### Circuit
+
+The cell is a master latch and a slave latch, each built from static gates, with four clocked devices in all.
+
+| part | devices | function |
+|---|---|---|
+| data inverter | MP1, MN1 | makes db |
+| master | MP2 to MP6, MN2 to MN6 | two cross-coupled OAI21 gates, m and mb. While CLK is low, MP2 feeds MP3 or MP4, so m becomes D inverted. While CLK is high, MN6 joins e and f, and each gate becomes an inverter of the other. |
+| slave | MN7 to MN12, MP7, MP8 | a cross-coupled inverter pair, s and sb. While CLK is high, MN7 and MN8 pull s low when m is high, and MN9 and MN10 pull sb low when mb is high. |
+| output inverter | MP9, MN13 | drives Q from sb |
+
+| device | drain, gate, source | W (um) |
+|---|---|---|
+| MP1, MN1 | db, D, VPWR or VGND | 0.42, 0.65 |
+| MP2 | p, CLK, VPWR | 1.00 |
+| MP3, MP4 | m, D, p and mb, db, p | 0.42 |
+| MP5, MP6 | m, mb, VPWR and mb, m, VPWR | 0.42 |
+| MN2, MN3 | m, mb, e and e, D, VGND | 0.42 |
+| MN4, MN5 | mb, m, f and f, db, VGND | 0.42 |
+| MN6 | e, CLK, f | 0.42 |
+| MN7, MN8 | s, CLK, k and k, m, VGND | 0.65 |
+| MN9, MN10 | sb, CLK, j and j, mb, VGND | 0.65 |
+| MN11, MN12 | s, sb, VGND and sb, s, VGND | 0.42 |
+| MP7, MP8 | s, sb, VPWR and sb, s, VPWR | 0.42, 0.64 |
+| MP9, MN13 | Q, sb, VPWR or VGND | 1.00, 0.65 |
+
+No node toggles with the clock while D stays equal to Q, so the clock energy is almost only the charge of the four clocked gates. The slave is written against its own pull-ups, so a capture that changes Q draws a short contention current.
+
+### Where the circuit comes from
+
+The issue named "A Fully Static Topologically-Compressed 21-Transistor Flip-Flop With 75% Power Saving" and the 18-transistor single-phase clocked flip-flop as examples. No netlist of either could be read here, so this circuit was not copied from a paper. It was worked out for this library from the latch equations, in the spirit of the first paper's title: the clocked devices of each latch are shared by its two gates, so that the clock drives four gates and no internal clock net exists. Its netlist, sizes and figures are the project's own. It was chosen because it is static, holds with the clock stopped, needs no clock inverter, and passes the race case with a wide margin.
+
+### Choices
+
+| choice | reason |
+|---|---|
+| slave written by nMOS only | A first version had clocked pull-ups in the slave too, 24 devices. The clock edge lifted their shared node to 2.26 V at tt, 0.27 V over the body of MP7 to MP11. |
+| one clocked write device for each slave node | With one device shared by both writes, m and mb are both high for a moment when the master turns over while CLK is low, and that joined s and sb. In a probe deck that is not kept, with D pulsing in 10 ps edges while CLK was low, s dipped to 0.99 V at tt and 0.86 V at ss. With a device for each write, s stays above 1.75 and 1.56 V. |
+| clocked write devices next to s and sb | With them at the rail and 0.65 um wide, the falling clock edge pushed k and j under VGND, and MN8 and MN10 saw 2.060 V between terminals at tt. At the rail and 0.42 um wide, clock to Q at tt grew from 121 to 152 ps for Q rising and from 212 to 220 ps for Q falling. |
+| MP2 of 1.00 um, MP3 and MP4 of 0.42 um | A fast D edge while CLK is high turns MP3 off before MP4 turns on, and couples p over VPWR. With MP2, MP3 and MP4 all 0.64 um, p reached 2.013 V at tt. With these widths it peaks at 1.968 V. |
+| MN1 of 0.65 um | With 0.42 um and MP2 of 0.64 um, p rose 0.208 V over its body at tt, since db fell later. A width of 0.84 um would take two fingers. |
+| MP8 of 0.64 um | Q falls two stages after the write, when MP8 lifts sb against the output inverter's gates. With 0.42 um, clock to Q for Q falling was 212 ps at tt and 352 ps at ss. With 0.64 um it is 170 and 263 ps, and Q rising slows from 121 to 139 ps at tt. |
+
+The figures of other versions come from runs of `anshift schematic-check` on trial schematics that are not kept, most of them made before the transient bench had its pulses while CLK is low.
+
+### Simulation before layout
+
+`make schematic` runs the transient, retention and race checks on this schematic as on the TSPC cells.
+
+| figure | tt | ss |
+|---|---|---|
+| captures correct, of 12 | 12 | 12 |
+| clock to Q, Q rising (ps) | 139 | 236 |
+| clock to Q, Q falling (ps) | 170 | 263 |
+| highest internal node (V) | p, 1.968 | p, 1.752 |
+| lowest internal node (V) | j, -0.255 | j, -0.220 |
+| largest voltage across a device (V) | 2.048, MN7 | 1.814, MN7 |
+| retention, Q held in 4 cases for (ns) | more than 2000 | more than 2000 |
+| race, worst margin (ps) | 270.8 | 456.8 |
+
+Every figure meets its bound. MN7 comes closest, 2 mV under the 2.05 V bound at tt, when a D pulse while CLK is low pushes k under VGND while s is high. Each worst race margin has a 10 ps clock slew, the first Q rising and the second cell keeping its value. The hold is negative in every race case, -158.2 ps in that worst case at tt, since D takes more than 150 ps to turn the master over.
+
+The clock energy and the D-to-Q delay of the specification wait for their benches. The cell was sized against trial decks that are not kept, which ran this schematic and the kit's unextracted spice netlist of dfxtp_1 at tt with 50 ps clock ramps. There the energy per clock cycle with D held was 9.1 fJ against 21.3 fJ, a ratio of 0.43, and the least D-to-Q delay was 299 ps against 263 ps for Q rising and 298 ps against 276 ps for Q falling, ratios of 1.13 and 1.08. Of the 9.1 fJ, 9.07 fJ is the CLK pin's charge of 5.04 fC times 1.8 V, which matches 2.72 um of clocked gate width at about 1 fF per um.
+
+### Layout
+
+anshift_spdff_1 is not drawn. The generator's placer packs its 13 nMOS devices into no fewer than four strips, which take 21 sites on their own, against the area goal of 16 sites. The router found no routing in any placement tried. Each try below ended with CP-SAT's answer INFEASIBLE after the router's two rounds, and the nets that the relaxed selection left out.
+
+| schematic | placements tried | sites | nets left out |
+|---|---|---|---|
+| this one | 5 | 21, 21, 22, 22, 22 | CLK with D, m, mb or sb in four, m, mb and sb in one |
+| clocked slave devices at the rail, 0.42 um | 4 | 23 | CLK with two of D, m, mb and sb |
+| one shared clocked slave device, 21 devices | 8 | 21 | CLK with m, mb or sb |
+
+The runs called the generator's build on each schematic outside the Makefile, and were stopped after the placements listed. The Makefile therefore lists the cell only for the schematic stage.
