@@ -190,12 +190,14 @@ The router weighs CLK wire three times and CLK beside a dynamic net more, yet CL
 
 ### Race after layout
 
-`anshift schematic-check CELL --extracted --race` takes about 7 minutes a cell, so CI does not run it. It belongs to the race row of the characteriser, which is not built. It was run once outside CI on the hd netlists of the same layouts as run G, and both cells passed every case. The dh netlists were not run.
+`anshift schematic-check CELL --extracted --race` takes about 7 minutes a cell, so CI does not run it. It belongs to the race row of the characteriser, which is not built. It was run outside CI on the extracted netlists of the same layouts as run G, once for the hd cells and again, in run I's clone, for all four. Every cell passed every case, and the second run gave the hd cells the same margins as the first.
 
 | cell | worst margin at tt (ps) | worst margin at ss (ps) |
 |---|---|---|
 | anshift_tspcdff_1 | 132.7 | 224.0 |
+| anshift_tspcdff_1_dh | 130.1 | 217.6 |
 | anshift_tspcdff_2 | 133.4 | 234.2 |
+| anshift_tspcdff_2_dh | 129.0 | 223.8 |
 
 Each worst case has a 10 ps clock slew, the first Q rising and the second cell changing. At tt in anshift_tspcdff_1, the first Q rises 141.5 ps after CLK and the hold is 8.8 ps.
 
@@ -239,11 +241,11 @@ The issue named "A Fully Static Topologically-Compressed 21-Transistor Flip-Flop
 
 | choice | reason |
 |---|---|
-| slave written by nMOS only | A first version had clocked pull-ups in the slave too, 24 devices. The clock edge lifted their shared node to 2.26 V at tt, 0.27 V over the body of MP7 to MP11. |
+| slave written by nMOS only | A first version had clocked pull-ups in the slave too, 24 devices. The rising clock edge lifted the nodes inside those pull-up stacks to 2.26 V at tt, 0.27 V over the body of the slave's five pMOS devices. |
 | one clocked write device for each slave node | With one device shared by both writes, m and mb are both high for a moment when the master turns over while CLK is low, and that joined s and sb. In a probe deck that is not kept, with D pulsing in 10 ps edges while CLK was low, s dipped to 0.99 V at tt and 0.86 V at ss. With a device for each write, s stays above 1.75 and 1.56 V. |
 | clocked write devices next to s and sb | With them at the rail and 0.65 um wide, the falling clock edge pushed k and j under VGND, and MN8 and MN10 saw 2.060 V between terminals at tt. At the rail and 0.42 um wide, clock to Q at tt grew from 121 to 152 ps for Q rising and from 212 to 220 ps for Q falling. |
-| MP2 of 1.00 um, MP3 and MP4 of 0.42 um | A fast D edge while CLK is high turns MP3 off before MP4 turns on, and couples p over VPWR. With MP2, MP3 and MP4 all 0.64 um, p reached 2.013 V at tt. With these widths it peaks at 1.968 V. |
-| MN1 of 0.65 um | With 0.42 um and MP2 of 0.64 um, p rose 0.208 V over its body at tt, since db fell later. A width of 0.84 um would take two fingers. |
+| MP2 of 1.00 um, MP3 and MP4 of 0.42 um | A fast D edge while CLK is high turns MP3 off before MP4 turns on, and couples p over VPWR. In the 21-device version with MN1 of 0.84 um, MP2, MP3 and MP4 all of 0.64 um let p reach 2.013 V at tt. With these widths p peaks at 1.968 V. |
+| MN1 of 0.65 um | A wide MN1 makes db fall sooner after D rises. In the 21-device version with MP2 of 0.42 um, p rose 0.208 V over its body at tt with MN1 of 0.42 um and 0.201 V with 0.65 um. With MP2 of 1.00 um, 0.65 um keeps p 0.168 V over it. A width of 0.84 um would take two fingers. |
 | MP8 of 0.64 um | Q falls two stages after the write, when MP8 lifts sb against the output inverter's gates. With 0.42 um, clock to Q for Q falling was 212 ps at tt and 352 ps at ss. With 0.64 um it is 170 and 263 ps, and Q rising slows from 121 to 139 ps at tt. |
 
 The figures of other versions come from runs of `anshift schematic-check` on trial schematics that are not kept, most of them made before the transient bench had its pulses while CLK is low.
@@ -274,7 +276,9 @@ anshift_spdff_1 is not drawn. The generator's placer packs its 13 nMOS devices i
 | schematic | placements tried | sites | nets left out |
 |---|---|---|---|
 | this one | 5 | 21, 21, 22, 22, 22 | CLK with D, m, mb or sb in four, m, mb and sb in one |
+| this one, with the placer searching 400 pairs instead of 64, the six placements with the most joined gate columns | 6 | 20, 21, 22, 22, 22, 22 | D, mb and sb in two, CLK with two or three of D, db, m, mb and sb in four |
+| this one, the best placement at 26 sites | 1 | 26 | CLK, D, mb and sb |
 | clocked slave devices at the rail, 0.42 um | 4 | 23 | CLK with two of D, m, mb and sb |
 | one shared clocked slave device, 21 devices | 8 | 21 | CLK with m, mb or sb |
 
-The runs called the generator's build on each schematic outside the Makefile, and were stopped after the placements listed. The Makefile therefore lists the cell only for the schematic stage.
+The runs called the generator's build on each schematic outside the Makefile, and were stopped after the placements listed. With eight rounds instead of two, the first three placements of this schematic gave the same answer, and the candidates did not grow past 440 for 11 nets. The Makefile therefore lists the cell only for the schematic stage.
