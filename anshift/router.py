@@ -565,14 +565,17 @@ class Generator:
         self.reaches = reaches(layout.g)
         self.full = 0
         self.apart = set()
+        self.made = set()
         self.runs = 0
 
-    def add(self, candidate):
-        """Keep a new tree; return 1 if it is new."""
+    def add(self, candidate, around=False):
+        """Keep a new tree; return 1 if it is new. A tree made around a selection is marked so."""
         if candidate is None:
             return 0
         kept = self.found[candidate.net]
         key = (candidate.nodes, candidate.pin, tuple(_shape_key(shape) for shape in candidate.shapes))
+        if around:
+            self.made.add((candidate.net, key))
         if key in kept:
             return 0
         kept[key] = candidate
@@ -700,7 +703,7 @@ class Generator:
                 candidate = self._route(self.search, link, profile, penalty)
                 if candidate is None:
                     continue
-                made += self.add(candidate)
+                made += self.add(candidate, around=True)
                 made += self._repair(selection, [candidate], profile, REPAIR_DEPTH)
         return made
 
@@ -712,13 +715,13 @@ class Generator:
             link = self.by_net[other.net]
             rest = [chosen for chosen in selection if chosen is not other]
             candidate = self._route(self._blocked(fixed + rest), link, profile, {})
-            made += self.add(candidate)
+            made += self.add(candidate, around=True)
             if candidate is not None or depth == 0:
                 continue
             candidate = self._route(self._blocked(fixed), link, profile, self._penalty(rest))
             if candidate is None:
                 continue
-            made += self.add(candidate)
+            made += self.add(candidate, around=True)
             made += self._repair(rest, fixed + [candidate], profile, depth - 1)
         return made
 
@@ -741,14 +744,22 @@ class Generator:
         return penalty
 
     def candidates(self):
-        """Return each net's trees in a fixed order: those of routings with every net apart, then the cheapest."""
+        """Return each net's trees in a fixed order.
+
+        Trees of routings with every net apart come first, then every tree made around a
+        selection, then the cheapest others up to CANDIDATES_PER_NET. The trees made around a
+        selection stay whatever their cost, since they are the detours that the rounds are for.
+        """
         found = {}
         for net, kept in sorted(self.found.items()):
-            routes = [kept[entry] for entry in sorted(kept)]
-            first = [route for route in routes if (route.net, route.shapes) in self.apart]
-            rest = sorted((route for route in routes if (route.net, route.shapes) not in self.apart),
+            entries = sorted(kept)
+            first = [kept[entry] for entry in entries if (net, kept[entry].shapes) in self.apart]
+            made = [kept[entry] for entry in entries
+                    if (net, entry) in self.made and (net, kept[entry].shapes) not in self.apart]
+            rest = sorted((kept[entry] for entry in entries
+                           if (net, kept[entry].shapes) not in self.apart and (net, entry) not in self.made),
                           key=lambda route: (route.cost, route.nodes, tuple(_shape_key(shape) for shape in route.shapes)))
-            found[net] = first + rest[:max(0, CANDIDATES_PER_NET - len(first))]
+            found[net] = first + made + rest[:max(0, CANDIDATES_PER_NET - len(first))]
         return found
 
 

@@ -75,6 +75,26 @@ def test_too_small_a_time_limit_fails(geometry):
     assert not layout.pins
 
 
+def test_tree_made_around_a_selection_stays_a_candidate(geometry, monkeypatch):
+    layout = drawn(read("test_nand2_1"), geometry)
+    maker = router.Generator(layout, router.routed_nets(layout))
+    link = max(maker.links, key=lambda found: len(found.groups))
+    cheap = maker._route(maker.search, link, router.PROFILES[0], {})
+    dear = maker._route(maker.search, link, router.PROFILES[0], {node: 50 for node in cheap.nodes})
+    print(f"net {link.net}: a tree of cost {cheap.cost} and a detour of cost {dear.cost}, one candidate a net")
+    assert dear.cost > cheap.cost
+    monkeypatch.setattr(router, "CANDIDATES_PER_NET", 1)
+
+    # Keep only the cheapest tree of the rip-up passes
+    maker.add(dear)
+    maker.add(cheap)
+    assert maker.candidates()[link.net] == [cheap]
+
+    # Keep the detour once a round has made it around a selection
+    maker.add(dear, around=True)
+    assert maker.candidates()[link.net] == [dear, cheap]
+
+
 def test_unrouted_placement_fails_after_its_rounds(geometry, monkeypatch):
     layout = drawn(read("test_tspc_1"), geometry)
 

@@ -86,7 +86,7 @@ The router chooses one route for every net at once.
 
 1. Candidates. The path search of poly, li1 and met1 on the half-track grid makes each net's tree, first to a pin point for a port and then to each other terminal, nearest first. Six cost profiles (plain, li1 first, no met1, met1 first, poly first, few vias) vary it. A rip-up pass routes one net at a time, and a new tree takes the room of the trees in its way, which are routed again. It stops after 120 trees or when every net stands apart, and runs under each profile in turn until one such routing is found. Negotiated passes then route every net under each profile, with a cost per other net nearby of 0, 8, 64 and 400 in four passes, and once more with seeded noise. They keep each tree and a second tree that avoids the first. For each net, the selection chooses from the trees of every routing in which all nets stood apart, topped up with the cheapest other trees to 40.
 2. Selection. Two trees of different nets conflict where any of their shapes break the rule table's spacing. CP-SAT picks one tree per net with no conflicting pair, at the least cost: wire per layer and direction, vias, CLK wire three times, and CLK within two grid steps of a net that the schematic marks as dynamic (`*.DYNAMIC` in the CDL). It runs on one worker with a fixed seed and stops at a deterministic time of 30.
-3. Rounds. When no selection exists, a relaxed solve routes as many nets as it can and names the nets left out. They get new trees around that partial selection, and the trees they run into get new trees around them, for two rounds. No selection after that is a failure of the placement, and the generator tries the next one.
+3. Rounds. When no selection exists, a relaxed solve routes as many nets as it can and names the nets left out. They get new trees around that partial selection, and the trees they run into get new trees around them, for two rounds. These trees stay among the candidates whatever their cost. No selection after that is a failure of the placement, and the generator tries the next one.
 4. Check. An independent checker draws each wire again from its steps and fails the build on a net not connected, a grid node of two nets, or a spacing broken.
 
 Candidates and the model are built in sorted order, so a cell built in two processes with different PYTHONHASHSEED gives the same model and the same GDS (tests/test_router.py). The placement file records the model's SHA-256. `make layout-CELL` runs under a watchdog of 3000 s, which can only fail the build.

@@ -281,4 +281,4 @@ anshift_spdff_1 is not drawn. The generator's placer packs its 13 nMOS devices i
 | clocked slave devices at the rail, 0.42 um | 4 | 23 | CLK with two of D, m, mb and sb |
 | one shared clocked slave device, 21 devices | 8 | 21 | CLK with m, mb or sb |
 
-The runs called the generator's build on each schematic outside the Makefile, and were stopped after the placements listed. With eight rounds instead of two, the first three placements of this schematic gave the same answer, and the candidates did not grow past 440 for 11 nets. The Makefile therefore lists the cell only for the schematic stage.
+The runs called the generator's build on each schematic outside the Makefile, and were stopped after the placements listed. With eight rounds instead of two, the first three placements of this schematic gave the same answer, and the candidates did not grow past 440 for 11 nets, because the cap of 40 trees a net dropped the costlier trees that the rounds made. The router now keeps those trees. The first placement then grew from 416 to 509 candidates in two rounds and to 571 in six, and still had no selection. The Makefile therefore lists the cell only for the schematic stage.
