@@ -267,11 +267,11 @@ The figures of other versions come from runs of `anshift schematic-check` on tri
 
 Every figure meets its bound. MN7 comes closest, 2 mV under the 2.05 V bound at tt, when a D pulse while CLK is low pushes k under VGND while s is high. Each worst race margin has a 10 ps clock slew, the first Q rising and the second cell keeping its value. The hold is negative in every race case, -158.2 ps in that worst case at tt, since D takes more than 150 ps to turn the master over.
 
-The clock energy and the D-to-Q delay of the specification wait for their benches. The cell was sized against trial decks that are not kept, which ran this schematic and the kit's unextracted spice netlist of dfxtp_1 at tt with 50 ps clock ramps. There the energy per clock cycle with D held was 9.1 fJ against 21.3 fJ, a ratio of 0.43, and the least D-to-Q delay was 299 ps against 263 ps for Q rising and 298 ps against 276 ps for Q falling, ratios of 1.13 and 1.08. Of the 9.1 fJ, 9.07 fJ is the CLK pin's charge of 5.04 fC times 1.8 V, which matches 2.72 um of clocked gate width at about 1 fF per um.
+The clock energy and the D-to-Q delay of the specification wait for their benches. The cell was sized against trial decks that are not kept, which ran this schematic and the kit's unextracted spice netlist of dfxtp_1 at tt with 50 ps clock ramps. There the energy per clock cycle with D held was 9.1 fJ against 21.3 fJ, a ratio of 0.43, and the least D-to-Q delay was 299 ps against 263 ps for Q rising and 298 ps against 276 ps for Q falling, ratios of 1.13 and 1.08. At ss the ratios were 1.13 and 0.98. Of the 9.1 fJ, 9.07 fJ is the CLK pin's charge of 5.04 fC times 1.8 V, which matches 2.72 um of clocked gate width at about 1 fF per um.
 
 ### Layout
 
-anshift_spdff_1 is not drawn. The generator's placer packs its 13 nMOS devices into no fewer than four strips, which take 21 sites on their own, against the area goal of 16 sites. The router found no routing in any placement tried. Each try below ended with CP-SAT's answer INFEASIBLE after the router's two rounds, and the nets that the relaxed selection left out.
+anshift_spdff_1 is not drawn. Its 13 nMOS devices need at least three strips, and the narrowest placement that the placer found takes 20 sites, against the area goal of 16 sites. The router found no routing in any placement tried. Each try below ended with CP-SAT's answer INFEASIBLE after the router's two rounds, and the nets that the relaxed selection left out.
 
 | schematic | placements tried | sites | nets left out |
 |---|---|---|---|
