@@ -13,34 +13,35 @@ This page gives the wall time of each stage of `.ci/run` and of each signoff che
 | E | 71a0ead | 8 | empty | 324 s |
 | G | cc6fa2a | 2 (`taskset -c 0,1` on an 8-core machine) | empty | 1856 s |
 | I | c7b3ba0 | 2 (`taskset -c 0,1` on an 8-core machine) | empty | 1503 s |
+| L | c2b2cca | 2 (`taskset -c 0,1` on an 8-core machine) | empty | 2364 s |
 
-Each run started from a fresh clone of main with `CI=true bash .ci/run`. `.ci/run` prints each stage's time, and the signoff check times are the `seconds` of each check in build/signoff/anshift/report.json. Run B came before the stage that simulates the extracted layout. Runs C and D had no ../shared beside the clone, so signoff's lock check had nothing to compare and took no time. Run E had a copy of it there, as CI has, and its lock check passed. Its stages took 66, 74, 25, 70, 51, 1, 37 and 0 s in the order of the table below. Runs G and I had a copy there too, and ended with exit 0 and SIGNOFF OPEN. Run I added the schematic of anshift_spdff_1 to the schematic stage. While it ran, trial layouts of that cell ran on the other six cores.
+Each run started from a fresh clone of main with `CI=true bash .ci/run`. `.ci/run` prints each stage's time, and the signoff check times are the `seconds` of each check in build/signoff/anshift/report.json. Run B came before the stage that simulates the extracted layout. Runs C and D had no ../shared beside the clone, so signoff's lock check had nothing to compare and took no time. Run E had a copy of it there, as CI has, and its lock check passed. Its stages took 66, 74, 25, 70, 51, 1, 37 and 0 s in the order of the table below. Runs G, I and L had a copy there too, and ended with exit 0 and SIGNOFF OPEN. Run I added the schematic of anshift_spdff_1 to the schematic stage. While it ran, trial layouts of that cell ran on the other six cores. Run L had the other cores idle, yet its simulation, layout and signoff stages took 1.5 to 2 times as long as in run I. That holds for the layout of anshift_tspcdff_1 too, which the router change between the two runs does not touch.
 
 ## Stages
 
-| stage | run A (s) | run B (s) | run C (s) | run D (s) | run G (s) | run I (s) | what it does |
-|---|---|---|---|---|---|---|---|
-| venv | 65 | 65 | 68 | 63 | 83 | 53 | makes .venv and installs lclayout, gdstk, klayout, OR-Tools and pytest from PyPI |
-| unit | 48 | 65 | 70 | 74 | 74 | 46 | the unit tests, of which the generator's 12-site test routes a 13-device flip-flop once |
-| schematic | 19 | 25 | 27 | 25 | 816 | 875 | the transient check, the retention probe and, from run G on, the race case of each hd schematic, two ngspice runs at a time |
-| library | 46 | 51 | 77 | 76 | 369 | 207 | technology files, dh site, fold, layout, finish, retarget and Magic views of every cell, one job per core from run G on |
-| extracted | 22 | not in the run | 48 | 53 | 109 | 55 | `signoff extract` and the transient and retention runs on every extracted netlist |
-| checks | not in the run | not in the run | 2 | 2 | 2 | 1 | the retarget equivalence, device-set and rail checks |
-| signoff | 13 | 12 | 42 | 69 | 403 | 266 | `signoff run signoff/anshift.toml`, with six planted faults from run C on |
-| pending | 0 | 0 | 0 | 0 | 0 | 0 | prints signoff/pending |
+| stage | run A (s) | run B (s) | run C (s) | run D (s) | run G (s) | run I (s) | run L (s) | what it does |
+|---|---|---|---|---|---|---|---|---|
+| venv | 65 | 65 | 68 | 63 | 83 | 53 | 70 | makes .venv and installs lclayout, gdstk, klayout, OR-Tools and pytest from PyPI |
+| unit | 48 | 65 | 70 | 74 | 74 | 46 | 50 | the unit tests, of which the generator's 12-site test routes a 13-device flip-flop once |
+| schematic | 19 | 25 | 27 | 25 | 816 | 875 | 1371 | the transient check, the retention probe and, from run G on, the race case of each hd schematic, two ngspice runs at a time |
+| library | 46 | 51 | 77 | 76 | 369 | 207 | 314 | technology files, dh site, fold, layout, finish, retarget and Magic views of every cell, one job per core from run G on |
+| extracted | 22 | not in the run | 48 | 53 | 109 | 55 | 114 | `signoff extract` and the transient and retention runs on every extracted netlist |
+| checks | not in the run | not in the run | 2 | 2 | 2 | 1 | 2 | the retarget equivalence, device-set and rail checks |
+| signoff | 13 | 12 | 42 | 69 | 403 | 266 | 443 | `signoff run signoff/anshift.toml`, with six planted faults from run C on |
+| pending | 0 | 0 | 0 | 0 | 0 | 0 | 0 | prints signoff/pending |
 
-In run G the race case takes about 6.5 minutes a cell, with its two corners side by side, and the schematic stage spends all but about 25 s of its time on it. In run I the stage ran the race case on three cells, anshift_spdff_1 among them, in 875 s. build/ held 12 MB after runs C and D and 22 MB after run G.
+In run G the race case takes about 6.5 minutes a cell, with its two corners side by side, and the schematic stage spends all but about 25 s of its time on it. Runs I and L ran the race case on three cells, anshift_spdff_1 among them, and the stage took 875 and 1371 s. build/ held 12 MB after runs C and D and 22 MB after run G.
 
 ## Synthesis on two cores
 
-The generator and the retarget pass print their own time. The table gives those of runs G and I, which made the same layouts. Run I took 0.5 to 0.6 times run G's time for each cell, also on two cores. The layout times include placement and the failed placements before the one that routed.
+The generator and the retarget pass print their own time. The table gives those of runs G, I and L, which made the same layouts. Run I took 0.5 to 0.6 times run G's time for each cell, also on two cores. The layout times include placement and the failed placements before the one that routed.
 
-| cell | sites | placements tried | run G (s) | run I (s) |
-|---|---|---|---|---|
-| anshift_tspcdff_1 | 13 | 1 | 20 | 12 |
-| anshift_tspcdff_1_dh | 8 dh sites | 4 splits | 133 | 67 |
-| anshift_tspcdff_2 | 14 | 9 | 330 | 185 |
-| anshift_tspcdff_2_dh | 9 dh sites | 2 splits | 32 | 17 |
+| cell | sites | placements tried | run G (s) | run I (s) | run L (s) |
+|---|---|---|---|---|---|
+| anshift_tspcdff_1 | 13 | 1 | 20 | 12 | 18 |
+| anshift_tspcdff_1_dh | 8 dh sites | 4 splits | 133 | 67 | 91 |
+| anshift_tspcdff_2 | 14 | 9 | 330 | 185 | 282 |
+| anshift_tspcdff_2_dh | 9 dh sites | 2 splits | 32 | 17 | 25 |
 
 A placement that finds no selection costs 30 to 50 s. anshift_tspcdff_2 spends most of its time on eight 13-site placements, each of which left CLK out. Before run G, the maze router laid out the 13-device anshift_tspcdff_1 in 65 s and retargeted it in 7 s on two cores, in run D's clone.
 
@@ -61,4 +62,4 @@ Each of the six faults rebuilds anshift_tspcdff_1_dh from the hd placement alrea
 
 ## Budget
 
-Run G took 31 minutes of the 60 on two cores, and run I, with the race case of a third schematic, 25 minutes. The plan's stage estimates add up to 48 minutes for the whole library, 20 of them for characterisation, which is not built. At run G's rates, the race case of the six flip-flops of the plan would take about 40 minutes, and the layout and retarget of a cell and its dh version 2.5 to 6 minutes. To stay within the budget as cells are added, the race case must move into the characteriser's runs, which simulate the same netlists, and the router must fail a placement sooner than it does now.
+Run G took 31 minutes of the 60 on two cores, run I, with the race case of a third schematic, 25 minutes, and run L 39 minutes. In run L the faults check took 417 s. The plan's stage estimates add up to 48 minutes for the whole library, 20 of them for characterisation, which is not built. At run G's rates, the race case of the six flip-flops of the plan would take about 40 minutes, and the layout and retarget of a cell and its dh version 2.5 to 6 minutes. To stay within the budget as cells are added, the race case must move into the characteriser's runs, which simulate the same netlists, and the router must fail a placement sooner than it does now.
