@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from anshift import netlist
+from anshift.checks import validity
 
 ROOT = Path(__file__).resolve().parents[1]
 TRAN_BENCH = ROOT / "benches" / "schematic" / "flip_flop_tran.sp"
@@ -29,6 +30,11 @@ SHARED_DIFFUSION = 0.105
 # Waveform file of the transient bench, and how far its clock to Q may lie from the measured one
 WAVES = "waves.txt"
 WAVE_AGREEMENT = 2e-12
+
+# Raw file of every run, which the validity scan reads and the run then deletes
+RAW = "waves.raw"
+VALIDITY_FOLDER = ROOT / validity.FOLDER
+SAVES_PER_LINE = 8
 
 # Retention probe: name, clock stopped high, value captured
 RETENTION_CASES = [("high1", True, 1), ("high0", True, 0), ("low1", False, 1), ("low0", False, 0)]
@@ -188,8 +194,9 @@ def terminal_pairs(cell):
 
 
 def tran_control(cell, bench):
-    """The .control block: run, then measure every value that the report needs."""
-    lines = [".control", "set num_threads=1", "run", "let half = vdd / 2", f"wrdata {WAVES} v(clk) v(q)"]
+    """The .control block: run and write the raw file, then measure every value that the report needs."""
+    lines = [".control", "set num_threads=1", "run", f"write {RAW}", "let half = vdd / 2",
+             f"wrdata {WAVES} v(clk) v(q)"]
 
     # Measure node extremes
     for net in cell.ports + cell.internal_nets:
@@ -238,7 +245,8 @@ def retention_body(cell):
 
     # Keep the sources' corners as breakpoints under a 1 ns maximum step
     end = RETENTION_START + RETENTION_WINDOW
-    lines += [f".tran 10p {end:.6g} 0 1n", "", ".control", "set num_threads=1", "run", "let tenth = vdd / 10"]
+    lines += [f".tran 10p {end:.6g} 0 1n", "", ".control", "set num_threads=1", "run", f"write {RAW}",
+              "let tenth = vdd / 10"]
 
     # Measure when Q has moved by a tenth of the supply, and the inner nodes at both ends of the window
     for name, _, bit in RETENTION_CASES:
@@ -322,14 +330,16 @@ def race_body(cell, bench_text):
 def race_control():
     """The .control block of the race: the race measures, then SEARCH_ROUNDS rounds of every hold search.
 
+    Each round appends its plot to the raw file, so that the validity scan reads every sample simulated.
+
     A copy of the keep pattern is judged by the extreme of Q over the window, one of the change pattern by Q at its
     end, each against a tenth of the supply from the value to capture.
     """
     ramp = DATA_SLEW / SLEW_SPAN
     judged = RACE_RISING_EDGES[-1]
     window = f"from={RACE_SETTLED:.6g} to={RACE_END:.6g}"
-    lines = [".control", "set num_threads=1", "let half = vdd / 2", "let tenth = vdd / 10", "let top = vdd - tenth",
-             "let low_band = 0.2 * vdd", "let high_band = 0.8 * vdd"]
+    lines = [".control", "set num_threads=1", "set appendwrite", "let half = vdd / 2", "let tenth = vdd / 10",
+             "let top = vdd - tenth", "let low_band = 0.2 * vdd", "let high_band = 0.8 * vdd"]
 
     # Start every search on the whole range
     for case, _, _, _ in race_cases():
@@ -350,7 +360,7 @@ def race_control():
             lines += [f"let start = {judged:.6g} + lo_{case} + {point} * step_{case} - {ramp / 2:.6g}",
                       f"let stop = start + {ramp:.6g}",
                       f"alter @vh_{case}_{point}[pwl] = [ {head}$&start {before} $&stop {after} ]"]
-    lines.append("run")
+    lines += ["run", f"write {RAW}"]
 
     # Measure the race pairs in the first round
     lines.append("if round eq 1")
@@ -389,9 +399,26 @@ def race_control():
 # ngspice
 
 def deck(title, corner, vdd, temperature, subckt, body):
-    """A whole deck: title, models, corner, cell and the bench body."""
-    return "\n".join([f"* {title}", f".lib sky130.lib.spice {corner}", f".temp {temperature}",
-                      f".param vdd={vdd}", f".csparam vdd={vdd}", "", subckt, body, ".end", ""])
+    """A whole deck: title, models, corner, cell, the bench body and the saves of the validity scan."""
+    text = "\n".join([f"* {title}", f".lib sky130.lib.spice {corner}", f".temp {temperature}",
+                      f".param vdd={vdd}", f".csparam vdd={vdd}", "", subckt, body, ""])
+    return text + "\n".join(scan_saves(text) + [".end", ""])
+
+
+def scan_saves(text):
+    """The .save lines of every node that the validity scan reads.
+
+    Save these nodes and no others, since saving all would add three inner body nodes of every device to the raw file.
+    Every node that a bench measures is a terminal of the cell too, or is saved by the bench's own .save.
+    """
+    try:
+        vectors = validity.deck_vectors(text, ROOT)
+    except validity.ValidityError as error:
+        raise netlist.NetlistError(f"the validity scan can't read the deck: {error}") from None
+    lines = ["* nodes that the validity scan reads"]
+    for start in range(0, len(vectors), SAVES_PER_LINE):
+        lines.append((".save " if start == 0 else "+ ") + " ".join(vectors[start:start + SAVES_PER_LINE]))
+    return lines
 
 
 def extracted_subckt(cell, path):
@@ -420,8 +447,11 @@ def start_ngspice(folder, name, text):
     if not (models / "sky130.lib.spice").is_file():
         raise netlist.NetlistError(f"no combined models under {models}")
 
-    # Point ngspice at the models, so that the deck names no machine path
+    # Remove a raw file of an earlier run, since the race deck appends to it
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / RAW).unlink(missing_ok=True)
+
+    # Point ngspice at the models, so that the deck names no machine path
     init = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath {models} )"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / f"{name}.sp").write_text(text)
@@ -452,9 +482,14 @@ def read_log(path, returncode):
     return values, times, failed
 
 
-def run_decks(decks, folder):
-    """Run (name, text) decks, two ngspice processes at a time, each in its own folder, and return {name: read_log result}."""
-    codes, waiting, running = {}, list(decks), []
+def run_decks(decks, folder, prefix, plots):
+    """Run (name, text) decks, two ngspice processes at a time, each in its own folder.
+
+    Scan each run's raw file, which must hold the given number of plots, for model validity as its process ends.
+    Record the scan as PREFIX_NAME under build/checks/validity and delete the raw file. Return {name: read_log result}
+    and {name: RunScan}.
+    """
+    codes, scans, waiting, running = {}, {}, list(decks), []
     while waiting or running:
         while waiting and len(running) < 2:
             name, text = waiting.pop(0)
@@ -464,8 +499,17 @@ def run_decks(decks, folder):
         codes[name] = process.wait()
         print(f"schematic-check: ngspice {name} ended with exit code {codes[name]}", flush=True)
 
+        # Scan the raw file, record the scan and delete the file
+        raw = folder / name / RAW
+        scan = validity.scan_run(folder / name / f"{name}.sp", raw, f"{prefix}_{name}", plots)
+        validity.record(scan, VALIDITY_FOLDER)
+        raw.unlink(missing_ok=True)
+        scans[name] = scan
+        print(f"schematic-check: validity {scan.name}: {scan.result}, {scan.plots} plots, {scan.samples} samples, "
+              f"{scan.wrong_sign_vgs} samples of VGS with the wrong sign", flush=True)
+
     # Read the logs once every process has ended
-    return {name: read_log(folder / name / f"{name}.log", code) for name, code in codes.items()}
+    return {name: read_log(folder / name / f"{name}.log", code) for name, code in codes.items()}, scans
 
 
 # Judgement
@@ -830,7 +874,8 @@ def main(argv=None):
         decks = [(f"{kind}_{corner}", deck(f"{cell.name} {kind} at {corner}", corner, vdd, temperatures[corner], subckt, body))
                  for corner, (vdd, _) in CORNERS.items()]
         folder = ROOT / "build" / "schematic" / cell.name
-        results = run_decks(decks, folder)
+        plots = SEARCH_ROUNDS if mode == "race" else 1
+        results, scans = run_decks(decks, folder, f"schematic_{cell.name}", plots)
     except netlist.NetlistError as error:
         print(f"schematic-check: error: {error}", file=sys.stderr)
         return 2
@@ -870,7 +915,11 @@ def main(argv=None):
     worst = worst_case(margins)
     if worst:
         report += [f"Worst margin of the run: {worst[0] * 1e12:.1f} ps, {worst[1]}.", ""]
-    report += ["## Result", "", *(faults or ["No faults."]), ""]
+    report += ["## Model validity", "", f"Each run's scan, recorded in {validity.FOLDER}.", ""]
+    for scan in scans.values():
+        report += [f"### {scan.name}", "", *validity.summary(scan).split("\n")[2:]]
+    unsound = [f"validity {scan.name}: {scan.result}" for scan in scans.values() if scan.result != "PASS"]
+    report += ["## Result", "", *(faults + unsound or ["No faults."]), ""]
     (ROOT / "build" / "schematic" / name).write_text("\n".join(report))
     for fault in faults:
         print(f"schematic-check: FAIL {fault}", flush=True)
@@ -879,6 +928,15 @@ def main(argv=None):
         return 2
     code, summary = verdict(faults, f"misses:tests:{kind}_{cell.name}", PENDING.read_text())
     print(f"schematic-check: {summary}, report in build/schematic/{name}", flush=True)
+
+    # Judge the validity scans, each against its own row of the pending list
+    keys = validity.pending_keys(PENDING.read_text())
+    for scan in scans.values():
+        scan_code, word = validity.verdict(scan.result, scan.name, keys)
+        for line in scan.errors + scan.faults:
+            print(f"schematic-check: validity {scan.name}: {line}", flush=True)
+        print(f"schematic-check: validity {scan.name}: {word}", flush=True)
+        code = max(code, scan_code)
     return code
 
 
