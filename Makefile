@@ -14,24 +14,28 @@ DH := $(addsuffix _dh,$(DH_CELLS))
 DRAWN := $(CELLS) $(DH)
 # Schematics that the schematic stage simulates, drawn or not
 SCHEMATICS := $(CELLS) anshift_spdff_1
+# The race case runs on a schematic only while its cell has no layout; a drawn cell's race is the race bench
+RACE_SCHEMATICS := $(filter-out $(CELLS),$(SCHEMATICS))
+CORNERS := tt ss
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff run signoff/anshift.toml
 
-.PHONY: library test venv unit schematic extracted checks techfile site fold layout retarget views publish signoff pending clean
+.PHONY: library test venv unit schematic extracted characterize liberty verilog checks techfile site fold layout retarget \
+	views publish signoff pending clean
 .DELETE_ON_ERROR:
 
 # Build every drawn cell and its views
 library: venv techfile site views
 
 # Run the unit tests, build, sign off and print the open items, timing each stage
-# The library stage lays cells out side by side, one job per core.
-STAGES := venv unit schematic library extracted checks signoff pending
+# The library and characterisation stages run one job per core.
+STAGES := venv unit schematic library extracted characterize checks signoff pending
 test:
 	@for stage in $(STAGES); do \
 		start=$$(date +%s); \
-		jobs=1; [ $$stage = library ] && jobs=$$(nproc); \
+		jobs=1; case $$stage in library|characterize) jobs=$$(nproc);; esac; \
 		$(MAKE) --no-print-directory -j $$jobs $$stage || exit 1; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
@@ -52,7 +56,7 @@ unit: venv
 schematic: venv
 	$(PY) -m anshift schematic-check $(SCHEMATICS)
 	$(PY) -m anshift schematic-check $(SCHEMATICS) --retention
-	$(PY) -m anshift schematic-check $(SCHEMATICS) --race
+	$(PY) -m anshift schematic-check $(RACE_SCHEMATICS) --race
 
 # Simulate each extracted layout with the schematic's benches
 extracted: venv
@@ -60,11 +64,25 @@ extracted: venv
 	$(PY) -m anshift schematic-check $(DRAWN) --extracted
 	$(PY) -m anshift schematic-check $(DRAWN) --extracted --retention
 
-# Run the project's own checks on the extracted cells
+# Characterise every drawn cell at every corner, one ngspice process per cell and corner
+characterize: liberty verilog
+characterize-%: venv
+	$(PY) -m anshift characterize $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*))
+
+# Write one Liberty file per corner from the figures
+liberty: $(foreach cell,$(DRAWN),$(foreach corner,$(CORNERS),characterize-$(cell)-$(corner)))
+	$(foreach corner,$(CORNERS),$(PY) -m anshift liberty $(DRAWN) --corner $(corner) &&) true
+
+# Write the Verilog models with the timing of the typical corner
+verilog: liberty
+	$(PY) -m anshift verilog $(DRAWN) --lib build/lib/anshift_tt.lib
+
+# Run the project's own checks on the extracted cells, and judge the model validity scan of every ngspice run
 checks: venv
 	$(PY) -m anshift retarget-check $(DH_CELLS)
 	$(PY) -m anshift device-check $(DRAWN)
 	$(PY) -m anshift rail-check $(DH)
+	$(PY) -m anshift validity-report
 
 # Write the lclayout technology files
 techfile: venv
@@ -114,7 +132,9 @@ views-%: layout-%
 
 # Copy the views just built over the committed ones
 publish:
-	mkdir -p views/cdl views/lef views/mag views/lclayout/$(TEMPLATE) tech/lclayout tech/lef
+	mkdir -p views/cdl views/lef views/mag views/lclayout/$(TEMPLATE) views/lib views/verilog tech/lclayout tech/lef
+	cp build/lib/*.lib views/lib/
+	cp build/views/verilog/*.v views/verilog/
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
 	cp build/views/mag/*.mag views/mag/

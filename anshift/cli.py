@@ -49,6 +49,15 @@ def _cdl(args):
     views.write_cdl(args.cell, ROOT, name=args.name)
 
 
+def _verilog(args):
+    from anshift import views_verilog
+    try:
+        return views_verilog.main(args.cells, args.lib, ROOT)
+    except views_verilog.VerilogViewError as error:
+        print(f"anshift verilog: {error}", file=sys.stderr)
+        return 1
+
+
 def _schematic_check(args):
     from anshift import schematic_check
     options = ["--retention"] * args.retention + ["--race"] * args.race + ["--extracted"] * args.extracted
@@ -69,6 +78,42 @@ CHECKS = (
      "check that the extracted devices of CELL, and the markers over its gates, give only the four allowed types"),
     ("rail-check", "rail_check", "RailCheckError", "check the met1 rails of a dh cell in its GDS and LEF"),
 )
+
+
+def _characterize(args):
+    from anshift.benches import characterize
+    try:
+        for cell in args.cells:
+            characterize.run(cell, args.corner)
+    except characterize.CharacterizeError as error:
+        print(f"anshift characterize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _liberty(args):
+    from anshift import views_liberty
+    try:
+        views_liberty.write(args.corner, args.cells)
+    except views_liberty.LibertyError as error:
+        print(f"anshift liberty: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _race_bench(args):
+    from anshift.benches import race
+    try:
+        race.write(args.cells)
+    except race.RaceBenchError as error:
+        print(f"anshift race-bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _validity_report(args):
+    from anshift.checks import validity
+    return validity.report(ROOT)
 
 
 def _check(args):
@@ -121,6 +166,12 @@ def main(argv=None):
     command.add_argument("--name", help="subcircuit name of the view, for a retargeted cell")
     command.set_defaults(run=_cdl)
 
+    # Verilog model
+    command = commands.add_parser("verilog", help="write the Verilog model of a flip-flop with timing from Liberty")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--lib", required=True, help="Liberty file that holds every cell")
+    command.set_defaults(run=_verilog)
+
     # Schematic simulation
     command = commands.add_parser("schematic-check", help="simulate the schematic, or the extracted netlist")
     command.add_argument("cells", nargs="+")
@@ -134,6 +185,27 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("cells", nargs="+")
         command.set_defaults(run=_check, module=module, error=error)
+
+    # Characterisation and the Liberty view
+    command = commands.add_parser("characterize", help="characterise extracted cells at one corner in ngspice")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", required=True)
+    command.set_defaults(run=_characterize)
+    command = commands.add_parser("liberty", help="write build/lib/anshift_CORNER.lib from the characterised figures")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--corner", required=True)
+    command.set_defaults(run=_liberty)
+
+    # Race bench deck of the drawn flip-flops
+    command = commands.add_parser("race-bench",
+                                  help="write build/race/race.sp, the race pairs and lone cells of every corner's Liberty")
+    command.add_argument("cells", nargs="+")
+    command.set_defaults(run=_race_bench)
+
+    # Model validity of every recorded ngspice run
+    command = commands.add_parser("validity-report",
+                                  help="print the model validity scans in build/checks/validity and judge them")
+    command.set_defaults(run=_validity_report)
 
     args = parser.parse_args(argv)
     try:

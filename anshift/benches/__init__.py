@@ -1,0 +1,1 @@
+"""Simulation benches: characterisation and the specification's decks"""

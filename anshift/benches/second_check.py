@@ -1,0 +1,989 @@
+"""Second check of characterised figures"""
+
+import dataclasses
+import json
+import math
+import os
+import pathlib
+import re
+import time
+
+from anshift import netlist, schematic_check
+from anshift.checks import validity
+
+NAME = "second-check"
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+FOLDER = pathlib.Path("build") / "second_check"
+CHARACTERIZED = pathlib.Path("build") / "characterize"
+PORTS = schematic_check.FLIP_FLOP_PORTS
+CORNERS = schematic_check.CORNERS
+
+# Supply ports of the cell, as shares of the supply
+SUPPLIES = {"VGND": 0, "VNB": 0, "VPB": 1, "VPWR": 1}
+
+# Share of the supply between the 20 and 80 % points of a ramp, and the band a settled level lies in
+SLEW_SPAN = 0.6
+LEVEL_SHARE = 0.1
+
+# Setup sweep: the table point (CLK and D slew in ns), the step, the copies either side of the entry and the slack
+SETUP_CLOCK_SLEW = 0.01
+SETUP_DATA_SLEW = 0.5
+SWEEP_STEP = 0.005
+SWEEP_STEPS = 8
+SETUP_SLACK = 0.002
+SETUP_BOUND = SWEEP_STEP + SETUP_SLACK
+PUSH_OUT = 0.10
+
+# Timeline of a setup copy in ns: the capture of the old value, the measured edge, its high time and the end
+CAPTURE_RISE = 0.2
+CAPTURE_FALL = 0.5
+MEASURED_EDGE = 2.2
+HIGH_TIME = 0.8
+SETUP_END = 3.6
+REFERENCE_SETUP = 1.2
+BEFORE = 0.05
+
+# Clock energy: CLK slew in ns, clock edges (rise, fall, rise, fall), the measured cycle and the settling time
+ENERGY_SLEW = 0.01
+ENERGY_EDGES = [1.0, 6.0, 11.0, 16.0]
+MEASURED_CYCLE = ENERGY_EDGES[2:]
+SETTLE = 1.0
+MOVE_SHARE = 0.5
+
+# Leakage states: capture edge, CLK fall and D change in ns, and the end of the transient that sets them
+STATE_CAPTURE = 0.5
+STATE_CLOCK_FALL = 1.5
+STATE_DATA_CHANGE = 2.5
+STATE_RAMP = 0.05
+STATES_END = 17.5
+
+# Transient settings: first and largest step in ns
+FIRST_STEP = 0.001
+MAX_STEP = 0.005
+
+# Bounds of each comparison, as a share of the second value
+CAPACITANCE_BOUND = 0.30
+ENERGY_BOUND = 0.40
+LEAKAGE_BOUND = 0.35
+
+# Oxide permittivity of free space in F/m
+VACUUM_PERMITTIVITY = 8.8541878128e-12
+
+# Model parameters that the hand calculations read, with the defaults of BSIM4 where a card may leave one out
+GATE_PARAMETERS = ("toxe", "epsrox", "cgso", "cgdo")
+JUNCTION_PARAMETERS = ("cjs", "cjsws", "cjswgs", "mjs", "mjsws", "mjswgs", "pbs", "pbsws", "pbswgs")
+DEFAULTS = {"permod": 1.0}
+
+SPICE_VALUE = rf"{netlist.NUMBER}(?:meg|[tgkmunpf])?"
+UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+MEASURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({netlist.NUMBER})((?:\s+(?:targ|trig|at|from|to)\s*=\s*"
+                          rf"{netlist.NUMBER})*)\s*$", re.I)
+FAILED_LINE = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\b.*failed!", re.I)
+
+
+class SecondCheckError(Exception):
+    """An input of the second check that can't be used, or a run that did not finish."""
+
+
+def shown(path, root):
+    """Name a file relative to the project root where it lies inside it."""
+    path = pathlib.Path(path)
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
+def spice_number(word):
+    """A SPICE number with an optional scale suffix."""
+    match = re.fullmatch(rf"({netlist.NUMBER})(meg|[tgkmunpf])?", word.strip(), re.I)
+    if not match:
+        raise SecondCheckError(f"'{word}' is not a number")
+    return float(match[1]) * UNITS.get((match[2] or "").lower(), 1.0)
+
+
+def ramp(slew):
+    """Full duration of a straight ramp whose 20 to 80 % time is slew."""
+    return slew / SLEW_SPAN
+
+
+def pwl(points):
+    """PWL text of (time in ns, level in V) points."""
+    return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
+
+
+# Characterised figures
+
+def table_index(values, wanted, key):
+    """The index of a slew in a figures index list."""
+    for index, value in enumerate(values):
+        if abs(value - wanted) < 1e-9:
+            return index
+    raise SecondCheckError(f"figures.json has no {wanted:g} ns in {key}")
+
+
+def number_at(figures, key, *indices):
+    """A number of the figures, reached through its indices."""
+    value = figures[key]
+    for index in indices:
+        if not isinstance(value, list) or index >= len(value):
+            raise SecondCheckError(f"figures.json has no {key} at index {list(indices)}")
+        value = value[index]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SecondCheckError(f"figures.json has {key} {value!r} at index {list(indices)}, not a number")
+    return float(value)
+
+
+def read_figures(path, cell, corner, root):
+    """Read the characteriser's figures.json and return the figures that the second check compares."""
+    name = shown(path, root)
+    if not path.is_file():
+        raise SecondCheckError(f"no figures at {name}; run anshift characterize {cell} --corner {corner}")
+    try:
+        figures = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SecondCheckError(f"{name} can't be read: {error}") from None
+    if not isinstance(figures, dict):
+        raise SecondCheckError(f"{name} is not a JSON object")
+    needed = ("cell", "corner", "vdd", "slews", "loads", "constraint_slews", "setup_rise", "setup_fall",
+              "clock_rise_capacitance", "clock_fall_capacitance", "data_rise_capacitance", "data_fall_capacitance",
+              "clock_rise_energy", "clock_fall_energy", "leakage")
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        raise SecondCheckError(f"{name} has no {', '.join(missing)}")
+    if figures["cell"] != cell or figures["corner"] != corner:
+        raise SecondCheckError(f"{name} holds {figures['cell']} at {figures['corner']}, not {cell} at {corner}")
+    vdd = number_at(figures, "vdd")
+    if abs(vdd - CORNERS[corner][0]) > 1e-9:
+        raise SecondCheckError(f"{name} gives vdd {vdd:g} V, and corner {corner} {CORNERS[corner][0]:g} V")
+    for key in ("slews", "loads", "constraint_slews"):
+        if not isinstance(figures[key], list) or not figures[key]:
+            raise SecondCheckError(f"{name} has no list of {key}")
+        for index in range(len(figures[key])):
+            number_at(figures, key, index)
+
+    # Pick the compared entries
+    clock = table_index(figures["constraint_slews"], SETUP_CLOCK_SLEW, "constraint_slews")
+    data = table_index(figures["constraint_slews"], SETUP_DATA_SLEW, "constraint_slews")
+    slew = table_index(figures["slews"], ENERGY_SLEW, "slews")
+    chosen = {"vdd": vdd, "load": number_at(figures, "loads", 0),
+              "setup_rise": number_at(figures, "setup_rise", clock, data),
+              "setup_fall": number_at(figures, "setup_fall", clock, data),
+              "clock_energy": number_at(figures, "clock_rise_energy", slew)
+              + number_at(figures, "clock_fall_energy", slew)}
+    for key in ("clock_rise_capacitance", "clock_fall_capacitance", "data_rise_capacitance", "data_fall_capacitance"):
+        chosen[key] = number_at(figures, key)
+    leakage = figures["leakage"]
+    if not isinstance(leakage, dict):
+        raise SecondCheckError(f"{name} has leakage {leakage!r}, not an object of states")
+    chosen["leakage"] = {}
+    for state in leakage_states():
+        if when(state) not in leakage:
+            raise SecondCheckError(f"{name} has no leakage of state {when(state)}")
+        chosen["leakage"][state] = number_at(leakage, when(state))
+    return chosen
+
+
+def leakage_states():
+    """Every (CLK, D, Q) state."""
+    return [(clock, data, q) for clock in (0, 1) for data in (0, 1) for q in (0, 1)]
+
+
+def when(state):
+    """The Liberty condition of a (CLK, D, Q) state."""
+    return "&".join(("" if level else "!") + pin for pin, level in zip(("CLK", "D", "Q"), state))
+
+
+# Extracted netlist
+
+@dataclasses.dataclass
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    sizes: dict  # w, l, ad, as, pd, ps in um and um2
+
+
+@dataclasses.dataclass
+class Capacitor:
+    name: str
+    first: str
+    second: str
+    farads: float
+
+
+def read_extracted(text, cell, name):
+    """Read the transistors and wiring capacitors of .subckt cell in an extracted netlist."""
+    try:
+        lines = netlist.logical_lines(text)
+    except netlist.NetlistError as error:
+        raise SecondCheckError(f"{name}: {error}") from None
+    transistors, capacitors, inside, closed = [], [], False, False
+    for number, line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside or words[1:2] != [cell]:
+                raise SecondCheckError(f"{name}:{number}: a .subckt other than {cell}")
+            inside = True
+        elif keyword == ".ends":
+            inside, closed = False, True
+        elif inside and keyword[0] == "x":
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) != 5 or positional[4] not in netlist.MODELS:
+                raise SecondCheckError(f"{name}:{number}: {words[0]} needs four nets and one of the four models")
+            sizes = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    if not re.fullmatch(SPICE_VALUE, value, re.I):
+                        raise SecondCheckError(f"{name}:{number}: cannot read parameter '{word}' of {words[0]}")
+                    sizes[key.lower()] = spice_number(value)
+            missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in sizes]
+            if missing:
+                raise SecondCheckError(f"{name}:{number}: {words[0]} gives no {', '.join(missing)}")
+            transistors.append(Transistor(words[0], *positional, sizes))
+        elif inside and keyword[0] == "c" and len(words) == 4 and re.fullmatch(SPICE_VALUE, words[3], re.I):
+            capacitors.append(Capacitor(words[0], words[1], words[2], spice_number(words[3])))
+        else:
+            raise SecondCheckError(f"{name}:{number}: cannot read '{line[:60]}'")
+    if not closed:
+        raise SecondCheckError(f"{name} has no .subckt {cell} closed by .ends")
+    if not transistors:
+        raise SecondCheckError(f"{name}: .subckt {cell} has no transistor")
+    return transistors, capacitors
+
+
+def internal_nets(transistors, capacitors):
+    """The nets of the cell that are not ports, in their order of appearance."""
+    nets = []
+    for element in transistors + capacitors:
+        terminals = [element.drain, element.gate, element.source] if isinstance(element, Transistor) \
+            else [element.first, element.second]
+        nets += [net for net in terminals if net not in PORTS and net not in nets]
+    return nets
+
+
+# Kit model cards
+
+@dataclasses.dataclass
+class Card:
+    model: str  # the kit's device, sky130_fd_pr__nfet_01v8
+    name: str  # the binned model card, nshort_model.48
+    file: str  # the file under libs.tech/combined that holds it
+    values: dict  # parameter -> value in SI units
+
+
+def kit_models():
+    """The kit's combined model folder."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SecondCheckError("PDK_ROOT is not set")
+    folder = pathlib.Path(pdk) / validity.MODELS
+    if not (folder / "sky130.lib.spice").is_file():
+        raise SecondCheckError(f"no sky130.lib.spice under $PDK_ROOT/{validity.MODELS}")
+    return folder
+
+
+def statements(text):
+    """The statements of a SPICE file, continuations joined, with comments and .subckt bodies left out."""
+    found, inside = [], False
+    for line in text.split("\n"):
+        stripped = line.split(";")[0].split("$ ")[0].strip()
+        if stripped.startswith("+") and found and not inside:
+            found[-1] += " " + stripped[1:]
+        elif not stripped or stripped.startswith("*") or stripped.startswith("+"):
+            continue
+        elif stripped.lower().startswith(".subckt"):
+            inside = True
+        elif stripped.lower().startswith(".ends"):
+            inside = False
+        elif not inside:
+            found.append(stripped)
+    return found
+
+
+def assignments(text):
+    """{name: expression} of the assignments of one .param or model statement, names in lower case."""
+    names = list(re.finditer(r"(\w+)\s*=(?!=)", text))
+    found = {}
+    for index, match in enumerate(names):
+        end = names[index + 1].start() if index + 1 < len(names) else len(text)
+        found[match[1].lower()] = text[match.end():end].strip()
+    return found
+
+
+class Parameters(dict):
+    """Parameters of a corner, evaluated on demand by name."""
+
+    FUNCTIONS = {"agauss": lambda mean, *_: mean, "gauss": lambda mean, *_: mean, "exp": math.exp,
+                 "sqrt": math.sqrt, "abs": abs, "min": min, "max": max, "pwr": math.pow, "log": math.log}
+
+    def __init__(self, expressions):
+        super().__init__()
+        self.expressions = expressions
+        self.open = []
+
+    def __missing__(self, name):
+        if name in self.FUNCTIONS:
+            return self.FUNCTIONS[name]
+        if name not in self.expressions:
+            raise SecondCheckError(f"the model files define no parameter {name}")
+        if name in self.open:
+            raise SecondCheckError(f"parameter {name} is defined by itself, through {' '.join(self.open)}")
+        self.open.append(name)
+        value = self.evaluate(self.expressions[name])
+        self.open.pop()
+        self[name] = value
+        return value
+
+    def evaluate(self, expression):
+        """The value of a SPICE expression, {braced} or bare, with monte carlo terms at their means."""
+        text = expression.replace("{", "(").replace("}", ")").replace("'", "").lower().replace("^", "**")
+        text = re.sub(rf"(?<![\w.])({netlist.NUMBER})(meg|[tgkmunpf])(?![\w(])",
+                      lambda match: repr(float(match[1]) * UNITS[match[2]]), text)
+        if not text.strip() or re.search(r"[^\w\s.+\-*/(),]", text):
+            raise SecondCheckError(f"cannot evaluate '{expression[:60]}'")
+        try:
+            value = eval(text, {"__builtins__": {}}, self)
+        except SecondCheckError:
+            raise
+        except (SyntaxError, TypeError, ValueError, ZeroDivisionError, NameError) as error:
+            raise SecondCheckError(f"cannot evaluate '{expression[:60]}': {error}") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SecondCheckError(f"'{expression[:60]}' is not a number")
+        return float(value)
+
+
+def corner_files(models, corner):
+    """The parameters of a corner's section of sky130.lib.spice and the files it includes."""
+    text = (models / "sky130.lib.spice").read_text()
+    match = re.search(rf"(?ims)^\.lib\s+{corner}\s*$(.*?)^\.endl\s+{corner}\b", text)
+    if not match:
+        raise SecondCheckError(f"sky130.lib.spice has no section {corner}")
+    expressions, files = {}, []
+    for statement in statements(match[1]):
+        keyword = statement.split()[0].lower()
+        if keyword == ".param":
+            expressions.update(assignments(statement[len(keyword):]))
+        elif keyword == ".include":
+            files.append(statement.split()[1].strip("\"'"))
+    for name in files:
+        path = models / name
+        if not path.is_file():
+            raise SecondCheckError(f"section {corner} includes {name}, which does not exist")
+        for statement in statements(path.read_text()):
+            if statement.split()[0].lower() == ".param":
+                expressions.update(assignments(statement[len(".param"):]))
+    return Parameters(expressions), files
+
+
+def model_card(models, files, parameters, model, width, length, cache):
+    """The binned model card of a kit device at W and L in um, with the parameters the hand calculations read."""
+    if model not in cache:
+        for name in files:
+            text = (models / name).read_text()
+            subckt = re.search(rf"(?ims)^\.subckt\s+{model}\s.*?^\.ends", text)
+            if subckt:
+                lines = re.sub(r"\n\+", " ", subckt[0]).split("\n")
+                device = next((line.split() for line in lines if line.lower().startswith("m")), None)
+                if device is None or len(device) < 6:
+                    raise SecondCheckError(f"{name}: .subckt {model} has no M line with a model")
+                joined = re.sub(r"\n\+", " ", text)
+                cards = re.findall(rf"(?im)^\.model\s+({re.escape(device[5])}\.\d+)\s+\w+(.*)$", joined)
+                if not cards:
+                    raise SecondCheckError(f"{name}: no model card {device[5]}.N for {model}")
+                cache[model] = (name, [(card, assignments(body)) for card, body in cards])
+                break
+        else:
+            raise SecondCheckError(f"no .subckt {model} in the files of the corner")
+    name, cards = cache[model]
+
+    # Pick the bin that holds W and L, with the kit's sizes in m
+    size_w, size_l = width * 1e-6, length * 1e-6
+    margin = 1e-12
+    found = [(card, values) for card, values in cards
+             if parameters.evaluate(values["lmin"]) - margin <= size_l < parameters.evaluate(values["lmax"]) - margin
+             and parameters.evaluate(values["wmin"]) - margin <= size_w < parameters.evaluate(values["wmax"]) - margin]
+    if len(found) != 1:
+        raise SecondCheckError(f"{len(found)} bins of {model} hold w={width:g} l={length:g} um, not one")
+    card, values = found[0]
+    read = {}
+    for key in GATE_PARAMETERS + JUNCTION_PARAMETERS + tuple(DEFAULTS):
+        if key in values:
+            read[key] = parameters.evaluate(values[key])
+        elif key in DEFAULTS:
+            read[key] = DEFAULTS[key]
+        else:
+            raise SecondCheckError(f"{name}: model card {card} gives no {key}")
+    return Card(model, card, name, read)
+
+
+def oxide_capacitance(card):
+    """Gate oxide capacitance per area in F/m2."""
+    return card.values["epsrox"] * VACUUM_PERMITTIVITY / card.values["toxe"]
+
+
+def gate_capacitance(transistor, card):
+    """Gate capacitance of a transistor in F: oxide times W L, and overlap per width times W on both sides."""
+    width, length = transistor.sizes["w"] * 1e-6, transistor.sizes["l"] * 1e-6
+    return oxide_capacitance(card) * width * length + (card.values["cgso"] + card.values["cgdo"]) * width
+
+
+def junction_charge(capacitance, potential, grading, reverse):
+    """Depletion charge of a junction at a reverse bias in V, in C per unit of its zero-bias capacitance.
+
+    Forward bias takes the zero-bias capacitance, so that a node coupled a little past its rail stays finite.
+    """
+    if reverse <= 0:
+        return capacitance * reverse
+    return capacitance * potential / (1 - grading) * ((1 + reverse / potential) ** (1 - grading) - 1)
+
+
+def terminal_charge(transistor, card, side, voltage, vdd):
+    """Charge on a drain or source terminal at a voltage, in C: junction area, sidewall, gate edge and overlap."""
+    values = card.values
+    width = transistor.sizes["w"] * 1e-6
+    area = transistor.sizes["ad" if side == "drain" else "as"] * 1e-12
+    perimeter = transistor.sizes["pd" if side == "drain" else "ps"] * 1e-6
+    sidewall = max(perimeter - width, 0.0) if values["permod"] == 1 else perimeter
+    polarity = netlist.MODELS[transistor.model]
+    reverse = voltage if polarity == "n" else vdd - voltage
+    sign = 1 if polarity == "n" else -1
+    charge = (junction_charge(values["cjs"] * area, values["pbs"], values["mjs"], reverse)
+              + junction_charge(values["cjsws"] * sidewall, values["pbsws"], values["mjsws"], reverse)
+              + junction_charge(values["cjswgs"] * width, values["pbswgs"], values["mjswgs"], reverse))
+    overlap = values["cgdo" if side == "drain" else "cgso"] * width
+    return sign * charge + overlap * voltage
+
+
+# Hand calculations
+
+@dataclasses.dataclass
+class Part:
+    what: str
+    farads: float
+
+
+def pin_capacitance(pin, transistors, capacitors, cards):
+    """The wiring on a pin plus the gate capacitance of each transistor whose gate it is, as parts in F."""
+    parts = [Part(f"wiring {capacitor.name} to {capacitor.second if capacitor.first == pin else capacitor.first}",
+                  capacitor.farads) for capacitor in capacitors if pin in (capacitor.first, capacitor.second)]
+    for transistor in transistors:
+        if transistor.gate == pin:
+            card = cards[transistor.name]
+            parts.append(Part(f"gate of {transistor.name}, {card.name} w={transistor.sizes['w']:g} "
+                              f"l={transistor.sizes['l']:g}", gate_capacitance(transistor, card)))
+    if not any(part.what.startswith("gate") for part in parts):
+        raise SecondCheckError(f"no transistor has its gate on {pin}")
+    return parts
+
+
+def node_charge(node, low, high, transistors, capacitors, cards, vdd):
+    """Charge that takes a node from low to high in V, in C, and its linear capacitance in F.
+
+    Wiring and gates count as fixed capacitors to a quiet node; drains and sources as junctions to their body.
+    """
+    linear = sum(capacitor.farads for capacitor in capacitors if node in (capacitor.first, capacitor.second))
+    charge = linear * (high - low)
+    for transistor in transistors:
+        card = cards[transistor.name]
+        if transistor.gate == node:
+            linear += gate_capacitance(transistor, card)
+            charge += gate_capacitance(transistor, card) * (high - low)
+        for side in ("drain", "source"):
+            if getattr(transistor, side) == node:
+                charge += (terminal_charge(transistor, card, side, high, vdd)
+                           - terminal_charge(transistor, card, side, low, vdd))
+    return charge, linear
+
+
+def clock_energy(levels, transistors, capacitors, cards, vdd):
+    """Energy per clock cycle that the supply gives the nodes that switch, in J, for each held D, and their mean.
+
+    levels holds, for each D level, each node's voltages before and after each edge of one cycle. A node switches
+    where it spans more than MOVE_SHARE of the supply, and the supply charges it once a cycle over that span.
+    """
+    energies, moved = {}, {}
+    for level, nodes in sorted(levels.items()):
+        energies[level], moved[level] = 0.0, []
+        for node, voltages in nodes.items():
+            low, high = min(voltages), max(voltages)
+            if high - low <= MOVE_SHARE * vdd:
+                continue
+            charge, linear = node_charge(node, low, high, transistors, capacitors, cards, vdd)
+            energies[level] += vdd * charge
+            moved[level].append((node, low, high, linear, vdd * charge))
+    return sum(energies.values()) / len(energies), energies, moved
+
+
+# Decks
+
+def setup_entry(figures, sense):
+    return figures[f"setup_{sense}"]
+
+
+def setup_copies(figures):
+    """The copies of the setup sweep as (name, sense, setup in ns): a reference, then the sweep round each entry."""
+    copies = []
+    for sense in ("rise", "fall"):
+        entry = setup_entry(figures, sense)
+        centre = round(entry / SWEEP_STEP) * SWEEP_STEP
+        highest = centre + SWEEP_STEPS * SWEEP_STEP
+        if highest >= REFERENCE_SETUP - ramp(SETUP_DATA_SLEW) / 2:
+            raise SecondCheckError(f"setup {sense} of {entry:.4g} ns lies too close to the reference setup of "
+                                   f"{REFERENCE_SETUP:g} ns")
+        copies.append((f"{sense}_reference", sense, REFERENCE_SETUP))
+        copies += [(f"{sense}_{index:02d}", sense, round(centre + (index - SWEEP_STEPS) * SWEEP_STEP, 6))
+                   for index in range(2 * SWEEP_STEPS + 1)]
+    return copies
+
+
+def levels_of(sense):
+    """The old and the new D level of a sense."""
+    return (0, 1) if sense == "rise" else (1, 0)
+
+
+def setup_deck(cell, corner, subckt, figures):
+    """The deck of the setup sweep: one copy per D edge, all on one clock."""
+    vdd, temperature = CORNERS[corner]
+    clock_ramp, data_ramp = ramp(SETUP_CLOCK_SLEW), ramp(SETUP_DATA_SLEW)
+    clock = [(0, 0)]
+    for start, end in ((CAPTURE_RISE, CAPTURE_FALL), (MEASURED_EDGE, MEASURED_EDGE + HIGH_TIME)):
+        clock += [(start - clock_ramp / 2, 0), (start + clock_ramp / 2, vdd), (end - clock_ramp / 2, vdd),
+                  (end + clock_ramp / 2, 0)]
+    lines = [f"Vpwr vpwr 0 {vdd}", f"Vclk clk 0 pwl({pwl(clock)})"]
+    saves = ["v(clk)"]
+    for name, sense, setup in setup_copies(figures):
+        old, new = levels_of(sense)
+        middle = MEASURED_EDGE - setup
+        data = [(0, old * vdd), (middle - data_ramp / 2, old * vdd), (middle + data_ramp / 2, new * vdd)]
+        lines += [f"* {name}: D {sense}s {setup * 1e3:g} ps before CLK",
+                  f"Vd_{name} d_{name} 0 pwl({pwl(data)})",
+                  f"X{name} clk d_{name} 0 0 vpwr vpwr q_{name} {cell}",
+                  f"Cload_{name} q_{name} 0 {figures['load']:g}p"]
+        saves.append(f"v(q_{name})")
+
+    # Measure clock to Q and the level of Q before the edge, before CLK falls and at the end
+    half = vdd / 2
+    start = f"{MEASURED_EDGE - BEFORE:.6g}n"
+    control = [".control", "set num_threads=1", f"tran {FIRST_STEP:g}n {SETUP_END:g}n 0 {MAX_STEP:g}n",
+               f"write {schematic_check.RAW}"]
+    for name, _, _ in setup_copies(figures):
+        control += [f"meas tran delay_{name} trig v(clk) val={half:g} td={start} rise=1 "
+                    f"targ v(q_{name}) val={half:g} td={start} cross=1",
+                    f"meas tran before_{name} find v(q_{name}) at={start}",
+                    f"meas tran high_{name} find v(q_{name}) at={MEASURED_EDGE + HIGH_TIME - BEFORE:.6g}n",
+                    f"meas tran final_{name} find v(q_{name}) at={SETUP_END - BEFORE:.6g}n"]
+    body = "\n".join([*lines, "", ".save " + " ".join(saves), *control, ".endc", ""])
+    return schematic_check.deck(f"{cell} second check, setup sweep at {corner}", corner, vdd, temperature, subckt,
+                                body)
+
+
+def state_copies():
+    """The copies of the states transient: a clock energy copy per held D level, a leakage copy per state."""
+    return [f"energy_{level}" for level in (0, 1)] + ["state_" + "".join(map(str, state)) for state in leakage_states()]
+
+
+def energy_samples():
+    """The times in ns at which the energy copies read each node: before and after each edge of one cycle."""
+    return [time for edge in MEASURED_CYCLE for time in (edge - BEFORE, edge + SETTLE)]
+
+
+def states_deck(cell, corner, subckt, nets, figures):
+    """The deck that runs the clock with D held at each level, and sets each leakage state."""
+    vdd, temperature = CORNERS[corner]
+    clock_ramp, fast = ramp(ENERGY_SLEW), STATE_RAMP / 2
+    lines = [f"Vpwr vpwr 0 {vdd}"]
+    saves = []
+    for name in state_copies():
+        level = int(name[-1]) if name.startswith("energy") else None
+        if level is not None:
+            clock, level_now = [(0, 0)], 0
+            for edge in ENERGY_EDGES:
+                clock += [(edge - clock_ramp / 2, level_now * vdd), (edge + clock_ramp / 2, (1 - level_now) * vdd)]
+                level_now = 1 - level_now
+            data = [(0, level * vdd)]
+        else:
+            clock_level, data_level, q_level = (int(digit) for digit in name[-3:])
+            clock = [(0, 0), (STATE_CAPTURE - fast, 0), (STATE_CAPTURE + fast, vdd)]
+            if not clock_level:
+                clock += [(STATE_CLOCK_FALL - fast, vdd), (STATE_CLOCK_FALL + fast, 0)]
+            data = [(0, q_level * vdd)]
+            if data_level != q_level:
+                data += [(STATE_DATA_CHANGE - fast, q_level * vdd), (STATE_DATA_CHANGE + fast, data_level * vdd)]
+        lines += [f"Vclk_{name} clk_{name} 0 pwl({pwl(clock)})", f"Vd_{name} d_{name} 0 pwl({pwl(data)})",
+                  f"X{name} clk_{name} d_{name} 0 0 vpwr vpwr q_{name} {cell}",
+                  f"Cload_{name} q_{name} 0 {figures['load']:g}p"]
+        saves += [f"v(q_{name})"] + [f"v(x{name}.{net})" for net in nets]
+
+    # Read every node of the energy copies round the measured cycle, and of the leakage copies at the end
+    control = [".control", "set num_threads=1", f"tran {FIRST_STEP:g}n {STATES_END:g}n 0 {MAX_STEP:g}n",
+               f"write {schematic_check.RAW}"]
+    for name in state_copies():
+        times = energy_samples() if name.startswith("energy") else [STATES_END - BEFORE]
+        for index, moment in enumerate(times):
+            for net in ["q"] + nets:
+                vector = f"v(q_{name})" if net == "q" else f"v(x{name}.{net})"
+                control.append(f"meas tran {name}_{net}_{index} find {vector} at={moment:.6g}n")
+    body = "\n".join([*lines, "", ".save " + " ".join(saves), *control, ".endc", ""])
+    return schematic_check.deck(f"{cell} second check, clock energy and leakage states at {corner}", corner, vdd,
+                                temperature, subckt, body)
+
+
+def leakage_deck(cell, corner, subckt, nets, nodesets):
+    """The deck of one operating point per leakage state, started from the node voltages of the transient.
+
+    Set gmin to 1e-15 S, since the default 1e-12 S across each junction draws currents as large as the leakage.
+    """
+    vdd, temperature = CORNERS[corner]
+    lines, saves, control = [".option gmin=1e-15"], [], [".control", "set num_threads=1", "op",
+                                                        f"write {schematic_check.RAW}"]
+    for state in leakage_states():
+        name = "state_" + "".join(map(str, state))
+        clock_level, data_level, _ = state
+        lines += [f"Vpwr_{name} vpwr_{name} 0 {vdd}", f"Vclk_{name} clk_{name} 0 {clock_level * vdd:g}",
+                  f"Vd_{name} d_{name} 0 {data_level * vdd:g}",
+                  f"X{name} clk_{name} d_{name} 0 0 vpwr_{name} vpwr_{name} q_{name} {cell}"]
+        lines += [f".nodeset v({node})={nodesets[name][node]:.6g}" for node in [f"q_{name}"]
+                  + [f"x{name}.{net}" for net in nets]]
+        saves += [f"i(vpwr_{name})", f"i(vclk_{name})", f"i(vd_{name})", f"v(q_{name})"]
+        control += [f"let power_{name} = -({vdd:g} * i(vpwr_{name}) + {clock_level * vdd:g} * i(vclk_{name}) "
+                    f"+ {data_level * vdd:g} * i(vd_{name}))", f"print power_{name}",
+                    f"let qop_{name} = v(q_{name})", f"print qop_{name}"]
+    body = "\n".join([*lines, "", ".save " + " ".join(saves), *control, ".endc", ""])
+    return schematic_check.deck(f"{cell} second check, leakage operating points at {corner}", corner, vdd,
+                                temperature, subckt, body)
+
+
+# Logs
+
+def read_measures(path, code, names, root):
+    """Return {name: value, or None where the measure failed} of the named measures in an ngspice log."""
+    name = shown(path, root)
+    if not path.is_file():
+        raise SecondCheckError(f"no log at {name}")
+    try:
+        schematic_check.read_log(path, code)
+    except netlist.NetlistError as error:
+        raise SecondCheckError(str(error)) from None
+    wanted, found = set(names), {}
+    for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        failed = FAILED_LINE.match(line)
+        head = re.match(r"^\s*(\w+)\s*=", line)
+        measure = (failed[1] if failed else head[1] if head else "").lower()
+        if measure not in wanted:
+            continue
+        if measure in found:
+            raise SecondCheckError(f"{name}:{number}: measure {measure} a second time")
+        if failed:
+            found[measure] = None
+            continue
+        match = MEASURE_LINE.match(line)
+        if not match:
+            raise SecondCheckError(f"{name}:{number}: cannot read the measure line '{line.strip()[:80]}'")
+        found[measure] = float(match[2])
+    missing = [measure for measure in names if measure not in found]
+    if missing:
+        raise SecondCheckError(f"{name} lacks measure {missing[0]}" + (f" and {len(missing) - 1} more"
+                                                                        if len(missing) > 1 else ""))
+    return found
+
+
+def required(values, measure, name):
+    """A measured value that must not have failed."""
+    if values[measure] is None:
+        raise SecondCheckError(f"{name}: measure {measure} failed")
+    return values[measure]
+
+
+# Judging
+
+@dataclasses.dataclass
+class Row:
+    figure: str
+    first: float  # the characteriser's value, in the unit of the row
+    second: float  # None where the second check found none
+    unit: str
+    bound: str
+    passed: bool
+    note: str = ""
+
+    @property
+    def ratio(self):
+        return self.first / self.second if self.second else None
+
+
+def relative_row(figure, first, second, unit, bound):
+    """A row that passes where the characteriser's value lies within bound, a share of the second value."""
+    passed = second is not None and second > 0 and abs(first - second) <= bound * second
+    return Row(figure, first, second, unit, f"within {bound * 100:g} %", passed)
+
+
+def setup_sweep(values, figures, sense, vdd, name):
+    """The least setup of a sense's sweep at which clock to Q grows by less than PUSH_OUT and Q keeps its value.
+
+    Return the setup in ns, or None, and a note.
+    """
+    old, new = levels_of(sense)
+    copies = [(copy, setup) for copy, each, setup in setup_copies(figures) if each == sense]
+
+    # Check that every copy held the old value before the edge
+    for copy, _ in copies:
+        before = required(values, f"before_{copy}", name)
+        if abs(before - old * vdd) > LEVEL_SHARE * vdd:
+            raise SecondCheckError(f"{name}: copy {copy} holds Q at {before:.3f} V before the edge, not {old}")
+    reference = values[f"delay_{copies[0][0]}"]
+    if reference is None or not reference_passes(values, copies[0][0], new, vdd):
+        raise SecondCheckError(f"{name}: the reference copy {copies[0][0]} does not capture {new}")
+
+    # Judge each copy of the sweep
+    passing = {}
+    for copy, setup in copies[1:]:
+        delay = values[f"delay_{copy}"]
+        passing[setup] = (delay is not None and delay <= (1 + PUSH_OUT) * reference
+                          and reference_passes(values, copy, new, vdd))
+    failing = [setup for setup, passed in passing.items() if not passed]
+    if not failing:
+        return None, f"every copy passes, down to {min(passing) * 1e3:g} ps"
+    above = [setup for setup, passed in passing.items() if passed and setup > max(failing)]
+    if not above:
+        return None, f"every copy fails, up to {max(passing) * 1e3:g} ps"
+    note = "passes below a failing copy" if any(passed and setup < max(failing)
+                                               for setup, passed in passing.items()) else ""
+    return min(above), note
+
+
+def reference_passes(values, copy, new, vdd):
+    """True where Q holds the new value before CLK falls and at the end."""
+    return all(values[f"{moment}_{copy}"] is not None and abs(values[f"{moment}_{copy}"] - new * vdd)
+               <= LEVEL_SHARE * vdd for moment in ("high", "final"))
+
+
+def setup_rows(figures, sweeps):
+    """The setup rows: each sense's sweep against its entry, and the falling sweep against the rising entry."""
+    rows = []
+    label = f"CLK {SETUP_CLOCK_SLEW * 1e3:g} ps, D {SETUP_DATA_SLEW * 1e3:g} ps"
+    for sense, word in (("rise", "rising"), ("fall", "falling")):
+        first, (second, note) = setup_entry(figures, sense), sweeps[sense]
+        passed = second is not None and abs(first - second) <= SETUP_BOUND + 1e-9
+        rows.append(Row(f"setup, D {word}, {label}", first * 1e3, None if second is None else second * 1e3, "ps",
+                        f"within {SETUP_BOUND * 1e3:g} ps", passed, note))
+
+    # Require the falling sweep to miss the rising entry, so that swapped senses would be caught
+    rising, falling = setup_entry(figures, "rise"), setup_entry(figures, "fall")
+    second, _ = sweeps["fall"]
+    apart = abs(rising - falling) > SETUP_BOUND + 1e-9
+    if not apart:
+        rows.append(Row("setup sense, D falling sweep against the rising entry", rising * 1e3,
+                        None if second is None else second * 1e3, "ps", f"apart by more than {SETUP_BOUND * 1e3:g} ps",
+                        True, f"the entries lie within {SETUP_BOUND * 1e3:g} ps, so a swap moves neither past it"))
+    else:
+        rows.append(Row("setup sense, D falling sweep against the rising entry", rising * 1e3,
+                        None if second is None else second * 1e3, "ps", f"apart by more than {SETUP_BOUND * 1e3:g} ps",
+                        second is not None and abs(rising - second) > SETUP_BOUND + 1e-9))
+    return rows
+
+
+def energy_levels(values, nets, vdd, name):
+    """{D level: {node: [voltages]}} of the energy copies."""
+    levels = {}
+    for level in (0, 1):
+        copy = f"energy_{level}"
+        levels[level] = {net: [required(values, f"{copy}_{net}_{index}", name)
+                               for index in range(len(energy_samples()))] for net in ["q"] + nets}
+        q = levels[level]["q"]
+        if any(abs(voltage - level * vdd) > LEVEL_SHARE * vdd for voltage in q):
+            raise SecondCheckError(f"{name}: copy {copy} does not hold Q at {level} through the measured cycle")
+    return levels
+
+
+def state_nodesets(values, nets, name):
+    """{copy: {node: voltage}} of the leakage copies at the end of the transient."""
+    nodesets = {}
+    for state in leakage_states():
+        copy = "state_" + "".join(map(str, state))
+        nodesets[copy] = {f"q_{copy}": required(values, f"{copy}_q_0", name)}
+        nodesets[copy].update({f"x{copy}.{net}": required(values, f"{copy}_{net}_0", name) for net in nets})
+    return nodesets
+
+
+def leakage_rows(figures, values, nodesets, vdd, name):
+    """A row per state: the characteriser's leakage against the operating point's, in nW."""
+    rows = []
+    for state in leakage_states():
+        copy = "state_" + "".join(map(str, state))
+        set_q = nodesets[copy][f"q_{copy}"]
+        if abs(set_q - state[2] * vdd) > LEVEL_SHARE * vdd:
+            raise SecondCheckError(f"{name}: the transient leaves {copy} with Q at {set_q:.3f} V, not {state[2]}")
+        power = required(values, f"power_{copy}", name) * 1e9
+        q = required(values, f"qop_{copy}", name)
+        row = relative_row(f"leakage {when(state)}", figures["leakage"][state], power, "nW", LEAKAGE_BOUND)
+        if abs(q - state[2] * vdd) > LEVEL_SHARE * vdd:
+            row.passed, row.note = False, f"the operating point puts Q at {q:.3f} V and loses the state"
+        rows.append(row)
+    return rows
+
+
+# Running
+
+def start(folder, name, text):
+    """Start ngspice on a deck in its own folder."""
+    print(f"{NAME}: ngspice {name} started", flush=True)
+    try:
+        return schematic_check.start_ngspice(folder / name, name, text)
+    except netlist.NetlistError as error:
+        raise SecondCheckError(str(error)) from None
+
+
+def finish(folder, name, process, scan_name, root):
+    """Wait for an ngspice run, scan its raw file for model validity, record the scan and delete the file."""
+    code = process.wait()
+    print(f"{NAME}: ngspice {name} ended with exit code {code}", flush=True)
+    raw = folder / name / schematic_check.RAW
+    scan = validity.scan_run(folder / name / f"{name}.sp", raw, scan_name, 1)
+    validity.record(scan, root / validity.FOLDER)
+    raw.unlink(missing_ok=True)
+    print(f"{NAME}: validity {scan.name}: {scan.result}, {scan.plots} plots, {scan.samples} samples", flush=True)
+    return code
+
+
+def main(cell, corner, root=ROOT):
+    """Run the second check of one cell at one corner; return 0 where every row passes and 1 otherwise."""
+    root = pathlib.Path(root)
+    started = time.monotonic()
+    if corner not in CORNERS:
+        raise SecondCheckError(f"no corner {corner}, only {' '.join(CORNERS)}")
+    vdd = CORNERS[corner][0]
+    figures = read_figures(root / CHARACTERIZED / cell / corner / "figures.json", cell, corner, root)
+    print(f"{NAME}: read {shown(root / CHARACTERIZED / cell / corner / 'figures.json', root)}", flush=True)
+
+    # Read the extracted netlist the characteriser simulates
+    schematic = root / "build" / "views" / "cdl" / f"{cell}.cdl"
+    extracted = root / "build" / "extracted" / f"{cell}.spice"
+    if not schematic.is_file():
+        raise SecondCheckError(f"no CDL view at {shown(schematic, root)}")
+    try:
+        subckt = schematic_check.extracted_subckt(netlist.read(schematic, cell), extracted)
+    except netlist.NetlistError as error:
+        raise SecondCheckError(str(error)) from None
+    transistors, capacitors = read_extracted(subckt, cell, shown(extracted, root))
+    nets = internal_nets(transistors, capacitors)
+
+    # Read the model card of each transistor
+    models = kit_models()
+    parameters, files = corner_files(models, corner)
+    cache = {}
+    cards = {transistor.name: model_card(models, files, parameters, transistor.model, transistor.sizes["w"],
+                                         transistor.sizes["l"], cache) for transistor in transistors}
+    print(f"{NAME}: {len(transistors)} transistors, {len(capacitors)} wiring capacitors, "
+          f"{len({card.name for card in cards.values()})} model cards", flush=True)
+
+    # Run the decks
+    folder = root / FOLDER / cell / corner
+    state_names = [f"{copy}_{net}_{index}" for copy in state_copies()
+                   for index in range(len(energy_samples()) if copy.startswith("energy") else 1)
+                   for net in ["q"] + nets]
+    scan = f"second_check_{cell}_{corner}"
+
+    # Run the setup sweep beside the states transient, then the operating points that start from the states
+    setup = start(folder, "setup", setup_deck(cell, corner, subckt, figures))
+    states = start(folder, "states", states_deck(cell, corner, subckt, nets, figures))
+    codes = {"states": finish(folder, "states", states, f"{scan}_states", root)}
+    state_values = read_measures(folder / "states" / "states.log", codes["states"], state_names, root)
+    nodesets = state_nodesets(state_values, nets, "states.log")
+    leakage = start(folder, "leakage", leakage_deck(cell, corner, subckt, nets, nodesets))
+    codes["setup"] = finish(folder, "setup", setup, f"{scan}_setup", root)
+    codes["leakage"] = finish(folder, "leakage", leakage, f"{scan}_leakage", root)
+
+    # Judge the setup sweeps
+    setup_names = [f"{kind}_{copy}" for copy, _, _ in setup_copies(figures)
+                   for kind in ("delay", "before", "high", "final")]
+    values = read_measures(folder / "setup" / "setup.log", codes["setup"], setup_names, root)
+    sweeps = {sense: setup_sweep(values, figures, sense, vdd, "setup.log") for sense in ("rise", "fall")}
+    rows = setup_rows(figures, sweeps)
+
+    # Compare pin capacitance with the hand calculation
+    pins = {}
+    for pin, word in (("CLK", "clock"), ("D", "data")):
+        pins[pin] = pin_capacitance(pin, transistors, capacitors, cards)
+        total = sum(part.farads for part in pins[pin]) * 1e15
+        for edge in ("rise", "fall"):
+            rows.append(relative_row(f"{pin} {edge} capacitance", figures[f"{word}_{edge}_capacitance"] * 1e3, total,
+                                     "fF", CAPACITANCE_BOUND))
+
+    # Compare the clock energy with the C V squared of the nodes that switch
+    levels = energy_levels(state_values, nets, vdd, "states.log")
+    energy, energies, moved = clock_energy(levels, transistors, capacitors, cards, vdd)
+    rows.append(relative_row(f"CLK rise plus fall energy, D held, CLK {ENERGY_SLEW * 1e3:g} ps",
+                             figures["clock_energy"] * 1e3, energy * 1e15, "fJ", ENERGY_BOUND))
+
+    # Compare leakage with the operating points
+    names = [f"{kind}_state_{''.join(map(str, state))}" for state in leakage_states() for kind in ("power", "qop")]
+    values = read_measures(folder / "leakage" / "leakage.log", codes["leakage"], names, root)
+    rows += leakage_rows(figures, values, nodesets, vdd, "leakage.log")
+
+    # Print and write the table
+    elapsed = time.monotonic() - started
+    failed = [row for row in rows if not row.passed]
+    report = root / FOLDER / f"{cell}_{corner}.md"
+    write_report(report, cell, corner, rows, pins, energies, moved, cards, files, elapsed)
+    for line in table(rows):
+        print(line, flush=True)
+    print(f"{NAME}: report in {shown(report, root)}, {elapsed:.0f} s", flush=True)
+    if failed:
+        print(f"{NAME}: FAIL ({len(failed)} of {len(rows)} rows: {', '.join(row.figure for row in failed)})",
+              flush=True)
+        return 1
+    print(f"{NAME}: PASS ({len(rows)} rows)", flush=True)
+    return 0
+
+
+# Report
+
+def number(value):
+    return "none" if value is None else f"{value:.4g}"
+
+
+def table(rows):
+    """The Markdown table of the rows."""
+    lines = ["| figure | characteriser | second | unit | ratio | bound | result |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        result = ("pass" if row.passed else "FAIL") + (f", {row.note}" if row.note else "")
+        lines.append(f"| {row.figure} | {number(row.first)} | {number(row.second)} | {row.unit} | {number(row.ratio)} "
+                     f"| {row.bound} | {result} |")
+    return lines
+
+
+def write_report(path, cell, corner, rows, pins, energies, moved, cards, files, elapsed):
+    """Write the report of one cell and corner."""
+    lines = [f"# Second check of {cell} at {corner}", "",
+             "Each row compares a figure of the characteriser with a second simulation or a hand calculation of "
+             "its own. The ratio is the characteriser's value over the second one.", "", *table(rows), ""]
+
+    # Pin capacitance parts
+    lines += ["## Pin capacitance", "", "| pin | part | fF |", "|---|---|---|"]
+    for pin, parts in pins.items():
+        lines += [f"| {pin} | {part.what} | {part.farads * 1e15:.4g} |" for part in parts]
+    used = {}
+    for card in cards.values():
+        used.setdefault(card.name, card)
+    lines += ["", f"Model cards of the corner, from {', '.join(name for name in files if 'fet' in name)}:", "",
+              "| device | card | file | toxe nm | epsrox | Cox fF/um2 | cgso fF/um | cgdo fF/um |",
+              "|---|---|---|---|---|---|---|---|"]
+    for card in used.values():
+        lines.append(f"| {card.model} | {card.name} | {card.file} | {card.values['toxe'] * 1e9:.4g} | "
+                     f"{card.values['epsrox']:g} | {oxide_capacitance(card) * 1e3:.4g} | "
+                     f"{card.values['cgso'] * 1e9:.4g} | {card.values['cgdo'] * 1e9:.4g} |")
+
+    # Clock energy parts
+    lines += ["", "## Clock energy", "",
+              f"Nodes that span more than {MOVE_SHARE * 100:g} % of the supply over one clock cycle, each charged once "
+              "a cycle from the supply.", "", "| D | node | low V | high V | linear fF | fJ |", "|---|---|---|---|---|---|"]
+    for level in sorted(moved):
+        lines += [f"| {level} | {node} | {low:.3f} | {high:.3f} | {linear * 1e15:.4g} | {energy * 1e15:.4g} |"
+                  for node, low, high, linear, energy in moved[level]]
+        lines.append(f"| {level} | all | | | | {energies[level] * 1e15:.4g} |")
+    lines += ["", f"Run time {elapsed:.0f} s.", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))

@@ -1,0 +1,195 @@
+"""Tests of the characteriser"""
+
+import json
+import random
+
+import pytest
+
+from anshift import netlist
+from anshift.benches import characterize
+from anshift.benches.characterize import CharacterizeError
+
+VDD = 1.8
+SETUP = characterize.searches()[0]
+PULSE = next(search for search in characterize.searches() if search["kind"] == "high")
+REFERENCE = 0.100
+
+
+def sample(number, value, delay, final=VDD, second=-1):
+    return (number, value, delay, final, second)
+
+
+def converging(points):
+    """Samples of a setup search that fails below and passes above, numbered in order."""
+    return [sample(number, value, delay) for number, (value, delay) in enumerate(points, 1)]
+
+
+def test_search_takes_the_least_passing_value_within_resolution():
+    print("judging a search whose last pass and fail lie 1 ps apart")
+    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.1, 0.104), (0.061, 0.125), (0.062, 0.108)])
+    value, note = characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+    assert value == pytest.approx(0.062)
+    assert note == ""
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_search_result_does_not_hang_on_the_order_of_samples(seed):
+    print(f"judging the same samples in shuffled order {seed}")
+    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.1, 0.104), (0.061, 0.125), (0.062, 0.108)])
+    random.Random(seed).shuffle(rounds)
+    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(0.062)
+
+
+def test_search_just_past_its_resolution_is_undecided():
+    print("judging a search that stops 2.1 ps short, with a pass far from the push-out bound")
+    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.0521, 0.105)])
+    with pytest.raises(CharacterizeError, match="undecided after 3 rounds"):
+        characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+
+
+def test_search_at_its_resolution_stands():
+    print("judging a search that stops exactly 2 ps short")
+    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.052, 0.105)])
+    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(0.052)
+
+
+def test_search_near_the_push_out_bound_stands():
+    print("judging a pass whose clock to Q lies 1 ps under the 10 % bound, far from the last fail")
+    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.09, 0.109)])
+    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(0.09)
+    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.09, 0.1089)])
+    with pytest.raises(CharacterizeError, match="undecided"):
+        characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+
+
+@pytest.mark.parametrize("delay, passed", [(0.110, True), (0.1101, False)])
+def test_push_out_limit(delay, passed):
+    print(f"judging a candidate with clock to Q {delay} ns against a 0.1 ns reference")
+    assert characterize.passes(sample(1, 0.1, delay), REFERENCE, 1, VDD) is passed
+
+
+@pytest.mark.parametrize("final, new, passed", [(1.62, 1, False), (1.621, 1, True), (0.18, 0, False),
+                                                (0.179, 0, True)])
+def test_capture_band(final, new, passed):
+    print(f"judging Q ending at {final} V for a captured {new}")
+    assert characterize.passes(sample(1, 0.1, 0.1, final), REFERENCE, new, VDD) is passed
+
+
+def test_second_crossing_fails():
+    print("judging a candidate whose Q crosses half supply twice")
+    assert not characterize.passes(sample(1, 0.1, 0.1, VDD, 2.3e-9), REFERENCE, 1, VDD)
+
+
+def test_search_that_never_fails_is_refused():
+    print("judging a setup search that passes at every candidate")
+    rounds = converging([(0.2, 0.100), (0.0, 0.100), (-0.2, 0.101)])
+    with pytest.raises(CharacterizeError, match="passes at every candidate"):
+        characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+
+
+def test_search_that_never_passes_is_refused():
+    print("judging a setup search that fails at every candidate")
+    rounds = converging([(0.2, 1e9), (0.1, 1e9)])
+    with pytest.raises(CharacterizeError, match="fails at every candidate"):
+        characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+
+
+def test_pulse_width_stops_at_the_narrowest_full_swing_pulse():
+    print("judging a pulse width that passes at the bottom of its range")
+    lowest = characterize.search_range(PULSE)[0]
+    value, note = characterize.judge_search(PULSE, [sample(1, lowest, 0.1)], VDD, REFERENCE)
+    assert value == lowest
+    assert "narrowest" in note
+
+
+def test_non_monotone_samples_are_noted():
+    print("judging samples that pass below the greatest failure")
+    rounds = converging([(0.2, 0.100), (0.01, 0.100), (0.05, 1e9), (0.051, 0.105)])
+    value, note = characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+    assert value == pytest.approx(0.051)
+    assert "passes below" in note
+
+
+def test_search_lines_are_read_round_by_round(tmp_path):
+    print("reading two rounds of two searches from a log")
+    log = tmp_path / "tables.log"
+    log.write_text("\n".join(["search 0 round 1 value 0.1 delay 0.2 final 1.8 second -1",
+                              "search 1 round 1 value -0.1 delay 1E+09 final 5E-09 second -1",
+                              "search 0 round 2 value 0.05 delay 0.21 final 1.8 second -1", ""]))
+    samples = characterize.read_samples(log)
+    assert samples[0] == [(1, 0.1, 0.2, 1.8, -1.0), (2, 0.05, 0.21, 1.8, -1.0)]
+    assert samples[1] == [(1, -0.1, 1e9, 5e-9, -1.0)]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("search 0 round 1 value 0.1 delay final 1.8 second -1", "cannot read"),
+    ("search 0 round 2 value 0.1 delay 0.2 final 1.8 second -1", "out of order"),
+])
+def test_garbled_search_lines_fail(tmp_path, line, message):
+    print(f"reading the search line '{line}'")
+    log = tmp_path / "tables.log"
+    log.write_text(line + "\n")
+    with pytest.raises(CharacterizeError, match=message):
+        characterize.read_samples(log)
+
+
+def test_missing_and_failed_measures_fail():
+    print("reading a measure that failed and one that is missing")
+    with pytest.raises(CharacterizeError, match="failed"):
+        characterize.value_of({}, ["delay_0_0_rise_delay"], "delay_0_0_rise_delay")
+    with pytest.raises(CharacterizeError, match="missing"):
+        characterize.value_of({"other": 1.0}, [], "delay_0_0_rise_delay")
+
+
+def test_loads_follow_the_output_pfet():
+    print("deriving the load index of a cell with 2 um of pFET on Q")
+    cell = netlist.Subcircuit("anshift_test_1", ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"], [
+        netlist.Device("MP7", "Q", "qb", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8", 2.0, 0.15),
+        netlist.Device("MN6", "Q", "qb", "VGND", "VNB", "sky130_fd_pr__nfet_01v8", 1.3, 0.15)])
+    loads = characterize.loads_for(cell)
+    assert loads[0] == characterize.LOAD_LEAST
+    assert loads[-1] == pytest.approx(2 * characterize.LOAD_PER_UM)
+    assert loads == sorted(loads)
+
+
+def test_reference_pairs_the_captured_edge():
+    print("pairing each search with the table delay of the edge Q makes")
+    setup_rise = next(s for s in characterize.searches() if s["kind"] == "setup" and s["sense"] == "rise")
+    hold_rise = next(s for s in characterize.searches() if s["kind"] == "hold" and s["sense"] == "rise")
+    assert characterize.reference_name(setup_rise).endswith("_rise_delay")
+    assert characterize.reference_name(hold_rise).endswith("_fall_delay")
+
+
+def test_search_points_keep_time_order():
+    print("checking that every PWL point of every search copy follows the one before, across its whole range")
+    for search in characterize.searches():
+        for value in characterize.search_range(search):
+            for points in characterize.search_source(search):
+                times = [time + share * value for time, share, _ in points]
+                assert times == sorted(times), (search, value)
+
+
+def test_missing_netlist_and_view_fail(tmp_path, monkeypatch):
+    print("characterising a cell with no CDL view, and one with no extracted netlist")
+    schematic = (characterize.ROOT / "cells" / "anshift_tspcdff_1.cdl").read_text()
+    monkeypatch.setattr(characterize, "ROOT", tmp_path)
+    with pytest.raises(CharacterizeError, match="no CDL view"):
+        characterize.run("anshift_tspcdff_1", "tt", tmp_path / "run")
+    views = tmp_path / "build" / "views" / "cdl"
+    views.mkdir(parents=True)
+    (views / "anshift_tspcdff_1.cdl").write_text(schematic)
+    with pytest.raises(CharacterizeError, match="no extracted netlist"):
+        characterize.run("anshift_tspcdff_1", "tt", tmp_path / "run")
+
+
+def test_unknown_corner_fails():
+    print("characterising at the corner nokit")
+    with pytest.raises(CharacterizeError, match="no corner nokit"):
+        characterize.run("anshift_tspcdff_1", "nokit")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("starting a deck with no ngspice on PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacterizeError, match="ngspice"):
+        characterize.start(tmp_path / "run", "tables", "* empty deck\n.end\n")
