@@ -22,7 +22,7 @@ SHELL := bash
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff run signoff/anshift.toml
 
-.PHONY: library test venv unit schematic extracted characterize liberty verilog checks techfile site fold layout retarget \
+.PHONY: library test venv unit schematic extracted characterize liberty verilog race checks techfile site fold layout retarget \
 	views publish signoff pending clean
 .DELETE_ON_ERROR:
 
@@ -65,7 +65,7 @@ extracted: venv
 	$(PY) -m anshift schematic-check $(DRAWN) --extracted --retention
 
 # Characterise every drawn cell at every corner, one ngspice process per cell and corner
-characterize: liberty verilog
+characterize: liberty verilog race
 characterize-%: venv
 	$(PY) -m anshift characterize $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*))
 
@@ -77,11 +77,17 @@ liberty: $(foreach cell,$(DRAWN),$(foreach corner,$(CORNERS),characterize-$(cell
 verilog: liberty
 	$(PY) -m anshift verilog $(DRAWN) --lib build/lib/anshift_tt.lib
 
-# Run the project's own checks on the extracted cells, and judge the model validity scan of every ngspice run
+# Write the race deck from every corner's Liberty file
+race: liberty
+	$(PY) -m anshift race-bench $(DRAWN)
+
+# Run the project's own checks on the extracted cells, compare one cell's characterisation with a second
+# simulation, and judge the model validity scan of every ngspice run
 checks: venv
 	$(PY) -m anshift retarget-check $(DH_CELLS)
 	$(PY) -m anshift device-check $(DRAWN)
 	$(PY) -m anshift rail-check $(DH)
+	$(PY) -m anshift second-check anshift_tspcdff_1 --corner tt
 	$(PY) -m anshift validity-report
 
 # Write the lclayout technology files
@@ -135,6 +141,8 @@ publish:
 	mkdir -p views/cdl views/lef views/mag views/lclayout/$(TEMPLATE) views/lib views/verilog tech/lclayout tech/lef
 	cp build/lib/*.lib views/lib/
 	cp build/views/verilog/*.v views/verilog/
+	mkdir -p benches/race
+	cp build/race/race.sp benches/race/
 	cp build/views/cdl/*.cdl views/cdl/
 	cp build/views/lef/*.lef views/lef/
 	cp build/views/mag/*.mag views/mag/

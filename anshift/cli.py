@@ -101,6 +101,15 @@ def _liberty(args):
     return 0
 
 
+def _second_check(args):
+    from anshift.benches import second_check
+    try:
+        return second_check.main(args.cell, args.corner, ROOT)
+    except second_check.SecondCheckError as error:
+        print(f"anshift second-check: {error}", file=sys.stderr)
+        return 1
+
+
 def _race_bench(args):
     from anshift.benches import race
     try:
@@ -195,6 +204,14 @@ def main(argv=None):
     command.add_argument("cells", nargs="+")
     command.add_argument("--corner", required=True)
     command.set_defaults(run=_liberty)
+
+    # Second check of one point of each kind of figure
+    command = commands.add_parser("second-check",
+                                  help="check the characterised figures of CELL against a second simulation or a hand "
+                                       "calculation, and write build/second_check/CELL_CORNER.md")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
+    command.set_defaults(run=_second_check)
 
     # Race bench deck of the drawn flip-flops
     command = commands.add_parser("race-bench",

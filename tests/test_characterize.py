@@ -193,3 +193,61 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CharacterizeError, match="ngspice"):
         characterize.start(tmp_path / "run", "tables", "* empty deck\n.end\n")
+
+
+def creeping(rounds, gap):
+    """Samples of a search whose passes creep down on a fail, ending gap ns above it after a count of rounds."""
+    points = [(-0.05, 1e9)]
+    for number in range(rounds - 1):
+        points.append((-0.05 + gap * 2 ** (rounds - 2 - number), 0.105))
+    return converging(points)
+
+
+def test_search_bound_just_past_its_round_count_is_undecided():
+    print(f"judging a search cut off by its bound of {characterize.SEARCH_ROUNDS} rounds, 2.1 ps short")
+    rounds = creeping(characterize.SEARCH_ROUNDS, 0.0021)
+    assert len(rounds) == characterize.SEARCH_ROUNDS
+    with pytest.raises(CharacterizeError, match=f"undecided after {characterize.SEARCH_ROUNDS} rounds"):
+        characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+    print("judging the same search ending 2 ps short")
+    rounds = creeping(characterize.SEARCH_ROUNDS, 0.002)
+    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(-0.048)
+
+
+def test_resolution_follows_the_ramps():
+    print("checking the stopping width of a fast and a slow search")
+    slow = next(search for search in characterize.searches()
+                if search["kind"] == "setup" and search["clock_slew"] == 1.5 and search["data_slew"] == 1.5)
+    assert characterize.resolution(SETUP) == pytest.approx(characterize.RESOLUTION)
+    assert characterize.resolution(slow) == pytest.approx(characterize.RESOLUTION_SHARE * 2 * 1.5 / 0.6)
+
+
+def test_groups_hold_every_search_once_by_clock_slew():
+    print("checking that each search runs in the group of its clock slew")
+    groups = characterize.search_groups()
+    indices = sorted(index for group in groups for index, _ in group)
+    assert indices == list(range(len(characterize.searches())))
+    for group, members in enumerate(groups):
+        assert {search["clock_slew"] for _, search in members} == {characterize.CONSTRAINT_SLEWS[group]}
+
+
+def every_search(widths):
+    """Samples of every search that pass at a value and fail 1 ps below it, with pulse widths by (kind, sense)."""
+    samples, values = {}, {}
+    for index, search in enumerate(characterize.searches()):
+        new, _ = characterize.captured(search)
+        final = VDD if new else 0.0
+        passing = widths.get((search["kind"], search["sense"]), 0.1)
+        samples[index] = [sample(1, passing - 0.001, 1e9, final), sample(2, passing, REFERENCE, final)]
+        values[characterize.reference_name(search).lower()] = REFERENCE * 1e-9
+    return samples, values
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.2), (0.2, 0.1)])
+def test_pulse_width_takes_the_wider_sense(rise, fall):
+    print(f"judging pulse widths of {rise} ns for Q rising and {fall} ns for Q falling")
+    samples, values = every_search({("high", "rise"): rise, ("high", "fall"): fall,
+                                    ("low", "rise"): fall, ("low", "fall"): rise})
+    figures = characterize.search_figures(samples, VDD, values)
+    assert figures["pulse_high"] == [pytest.approx(0.2)] * 3
+    assert figures["pulse_low"] == [pytest.approx(0.2)] * 3

@@ -41,19 +41,31 @@ FAST_RAMP = 0.05
 # Leakage operating points: ngspice's default gmin, and a low one that leaves the devices' own leakage
 DEFAULT_GMIN = 1e-12
 LOW_GMIN = 1e-15
+# Time of the node voltages that start each state's operating point, 2 ns after its last input change, in ns.
+# The stored level sits on dynamic nodes that drift, so a later time gives another operating point.
+LEAKAGE_SNAPSHOT = FIRST_EDGE + 4.0
 
 # Constraint searches: push-out that marks a failure, rounds, resolution and tolerance, in ns
+# A search stops within 2 % of its clock and data ramps, or 2 ps at least, so that slow slews need no more rounds
+# than fast ones.
 PUSH_OUT = 0.10
 SEARCH_ROUNDS = 16
 RESOLUTION = 0.002
+RESOLUTION_SHARE = 0.02
 PUSH_OUT_TOLERANCE = 0.001
-# Search range either side of zero: a fixed part and a share of the clock and data ramps
-RANGE_FIXED = 0.3
+# Search range: a reach of a fixed part and a share of the clock and data ramps, and the shares of it below and
+# above zero. Setup reaches further before the clock and hold further after it, since D falling needs about 0.3 ns
+# of setup at tt and 10 ps slews, and D rising about 0.2 ns less of hold.
+RANGE_FIXED = 0.4
 RANGE_SHARE = 0.4
+RANGE_SHARES = {"setup": (-0.5, 1.5), "hold": (-1.5, 0.5)}
 INIT_RISE = 0.5
 INIT_FALL = 1.5
-SETTLE = 1.5
-HIGH_PLATEAU = 1.5
+# D of a pulse-width copy turns 0.5 ns after the first capture and 1 ns before the measured edge, clear of both
+# the hold of the one and the setup of the other, since D falling needs about 0.3 ns of setup at tt
+PULSE_DATA = INIT_RISE + 0.5
+SETTLE = 1.0
+HIGH_PLATEAU = 1.0
 
 # Transient settings: Gear integration, and a 10 ps first step that keeps the steps after each breakpoint long
 # enough (the same figures to 0.1 ps as 1 ps, in three quarters of the time)
@@ -181,10 +193,12 @@ def table_measures(copy, vdd):
 
 
 def nodeset_lines(copy, nets):
-    """Control lines that write the copy's node voltages at the end of the transient as .nodeset lines."""
-    name, lines = copy["name"], [f"let last = length(v(q_{name})) - 1"]
-    for node in [f"q_{name}"] + [f"x{name}.{net}" for net in nets]:
-        lines += [f"let level = v({node})[last]", f"echo .nodeset v({node})=$&level >> leakage.nodes"]
+    """Control lines that write the copy's node voltages at LEAKAGE_SNAPSHOT as .nodeset lines."""
+    name = copy["name"]
+    lines = []
+    for number, node in enumerate([f"q_{name}"] + [f"x{name}.{net}" for net in nets]):
+        lines += [f"meas tran level_{number} find v({node}) at={LEAKAGE_SNAPSHOT:g}n",
+                  f"echo .nodeset v({node})=$&level_{number} >> leakage.nodes"]
     return lines
 
 
@@ -203,6 +217,9 @@ def leakage_deck(cell, corner, subckt):
         lines += [f"Vpwr_{name} vpwr_{name} 0 {vdd}", f"Vclk_{name} clk_{name} 0 {clock_level * vdd}",
                   f"Vd_{name} d_{name} 0 {data_level * vdd}",
                   f"X{name} clk_{name} d_{name} 0 0 vpwr_{name} vpwr_{name} q_{name} {cell.name}"]
+    saved = [f"{kind}({node}_leakage_{''.join(map(str, state))})" for state in leakage_states()
+             for kind, node in (("i", "vpwr"), ("i", "vclk"), ("i", "vd"), ("v", "q"))]
+    lines.append(".save " + " ".join(saved))
     control = [".control", "set num_threads=1", "set appendwrite"]
     for suffix, gmin in (("default", None), ("low_gmin", LOW_GMIN)):
         control += [f"option gmin={gmin:g}"] if gmin else []
@@ -214,8 +231,11 @@ def leakage_deck(cell, corner, subckt):
                         f"{data_level} * i(vd_{name}))", f"print {name}_{suffix}",
                         f"let {name}_q_{suffix} = v(q_{name})", f"print {name}_q_{suffix}"]
     control += [f"option gmin={DEFAULT_GMIN:g}", "destroy all"]
-    body = "\n".join([".include leakage.nodes", *lines, "", *control, ".endc", ""])
-    return schematic_check.deck(f"{cell.name} leakage at {corner}", corner, vdd, temperature, subckt, body)
+    body = "\n".join([*lines, "", *control, ".endc", ""])
+    text = schematic_check.deck(f"{cell.name} leakage at {corner}", corner, vdd, temperature, subckt, body)
+
+    # Include the .nodeset lines after the deck's saves are chosen, since the table run writes them later
+    return text.replace("\n.control", "\n.include leakage.nodes\n.control", 1)
 
 
 def table_deck(cell, corner, subckt, loads):
@@ -250,7 +270,10 @@ def table_deck(cell, corner, subckt, loads):
 # Constraint searches
 
 def searches():
-    """Every search as a dict: kind (setup, hold, high, low), sense of the constrained edge, and its slews."""
+    """Every search as a dict: kind (setup, hold, high, low), sense of the constrained edge, and its slews.
+
+    A pulse width's sense is that of the Q edge it must cause, since a TSPC cell needs a wider pulse to pull Q down.
+    """
     found = []
     for kind in ("setup", "hold"):
         for sense in ("rise", "fall"):
@@ -259,9 +282,10 @@ def searches():
                     found.append({"kind": kind, "sense": sense, "clock_slew": clock_slew, "data_slew": data_slew,
                                   "clock_index": clock_index, "data_index": data_index})
     for kind in ("high", "low"):
-        for clock_index, clock_slew in enumerate(CONSTRAINT_SLEWS):
-            found.append({"kind": kind, "sense": "rise", "clock_slew": clock_slew, "data_slew": 0.05,
-                          "clock_index": clock_index, "data_index": 0})
+        for sense in ("rise", "fall"):
+            for clock_index, clock_slew in enumerate(CONSTRAINT_SLEWS):
+                found.append({"kind": kind, "sense": sense, "clock_slew": clock_slew, "data_slew": 0.05,
+                              "clock_index": clock_index, "data_index": 0})
     return found
 
 
@@ -271,7 +295,26 @@ def search_range(search):
     if search["kind"] in ("high", "low"):
         return (clock_ramp + 0.001, RANGE_FIXED + 1.5 * clock_ramp)
     reach = RANGE_FIXED + RANGE_SHARE * (clock_ramp + data_ramp)
-    return (-reach, reach)
+    below, above = RANGE_SHARES[search["kind"]]
+    return (below * reach, above * reach)
+
+
+def resolution(search):
+    """The bracket width at which a search stops, in ns."""
+    ramps = ramp(search["clock_slew"]) + (0 if search["kind"] in ("high", "low") else ramp(search["data_slew"]))
+    return max(RESOLUTION, RESOLUTION_SHARE * ramps)
+
+
+def search_groups():
+    """The searches of each clock slew, as lists of (index, search).
+
+    Each group runs in a transient of its own, as long as its slowest copy needs, and stops when its own searches
+    are done, so that copies at a short clock slew never wait on the slow ones.
+    """
+    groups = [[] for _ in CONSTRAINT_SLEWS]
+    for index, search in enumerate(searches()):
+        groups[search["clock_index"]].append((index, search))
+    return groups
 
 
 def search_timeline(search):
@@ -281,7 +324,7 @@ def search_timeline(search):
     if search["kind"] in ("high", "low"):
         edge = INIT_FALL + 0.5 + clock_ramp / 2
         return edge, edge + highest + clock_ramp + SETTLE + (clock_ramp / 2 if search["kind"] == "low" else 0)
-    edge = INIT_FALL + 0.5 + highest + data_ramp / 2 + clock_ramp / 2
+    edge = INIT_FALL + 0.5 + max(highest, -lowest) + data_ramp / 2 + clock_ramp / 2
     fall = edge + clock_ramp + HIGH_PLATEAU
     return edge, fall + clock_ramp / 2 + SETTLE
 
@@ -293,7 +336,7 @@ def captured(search):
     elif search["kind"] == "hold":
         new = 0 if search["sense"] == "rise" else 1
     else:
-        new = 1
+        new = 1 if search["sense"] == "rise" else 0
     return new, 1 - new
 
 
@@ -321,11 +364,11 @@ def search_source(search):
                 (edge - data_ramp / 2, 1, new), (edge + data_ramp / 2, 1, old)]
     elif search["kind"] == "high":
         clock += [(edge - clock_ramp / 2, 1, 1), (edge + clock_ramp / 2, 1, 0)]
-        data = [(0, 0, old), (INIT_FALL + 0.25 - fast, 0, old), (INIT_FALL + 0.25 + fast, 0, new)]
+        data = [(0, 0, old), (PULSE_DATA - fast, 0, old), (PULSE_DATA + fast, 0, new)]
     else:
         clock += [(edge - clock_ramp / 2, 0, 1), (edge + clock_ramp / 2, 0, 0),
                   (edge - clock_ramp / 2, 1, 0), (edge + clock_ramp / 2, 1, 1)]
-        data = [(0, 0, old), (INIT_RISE + 0.6 - fast, 0, old), (INIT_RISE + 0.6 + fast, 0, new)]
+        data = [(0, 0, old), (PULSE_DATA - fast, 0, old), (PULSE_DATA + fast, 0, new)]
     return clock, data
 
 
@@ -351,22 +394,23 @@ def reference_name(search):
     return f"delay_{SLEWS.index(search['clock_slew'])}_0_{'rise' if new else 'fall'}_delay"
 
 
-def search_deck(cell, corner, subckt, load):
-    """The whole deck of the constraint searches: one copy per search, moved round by round in the .control loop.
+def search_deck(cell, corner, subckt, load, group):
+    """The deck of one group of constraint searches: one copy per search, moved round by round in the .control loop.
 
     A candidate passes when Q crosses half supply once, ends within a tenth of the supply of the new value, and its
     clock to Q is at most PUSH_OUT over the reference, the table copy's clock to Q at the same clock slew and the
     least load (ref_N, which the table deck leaves in the constant plot). The bracket starts as the whole range, its
-    bottom taken to fail and its top to pass. Each round halves it while its low end is untried or failed outright, and
-    otherwise takes the false-position point with the Illinois step, kept inside the bracket. A pulse width tries the
-    bottom of its range first, since a pulse width often stops there.
+    bottom taken to fail and its top to pass, and each round halves it. A search stops at its resolution, or once a
+    pass lies within PUSH_OUT_TOLERANCE of the push-out bound. A pulse width tries the bottom of its range first,
+    since a pulse width often stops there. The search bisects throughout, since a false-position step creeps along
+    the steep push-out curve near the failure.
     """
     vdd, temperature = CORNERS[corner]
     half = DELAY_THRESHOLD * vdd
-    found = searches()
-    end = max(search_timeline(search)[1] for search in found)
+    found = search_groups()[group]
+    end = max(search_timeline(search)[1] for _, search in found)
     lines = [f"Vpwr vpwr 0 {vdd}"]
-    for index, search in enumerate(found):
+    for index, search in found:
         clock, data = search_source(search)
         highest = search_range(search)[1]
         lines += [f"* {search['kind']} {search['sense']}, clock slew {search['clock_slew']:g} ns, "
@@ -379,33 +423,24 @@ def search_deck(cell, corner, subckt, load):
                f"let band = {LEVEL_SHARE * vdd:.6g}"]
 
     # Start every search on its whole range
-    for index, search in enumerate(found):
+    for index, search in found:
         lowest, highest = search_range(search)
-        control += [f"let lo_{index} = {lowest:.6g}", f"let hi_{index} = {highest:.6g}", f"let glo_{index} = 0",
-                    f"let ghi_{index} = 0", f"let gtrue_{index} = -1", f"let hard_{index} = 1",
-                    f"let false_{index} = 0", f"let last_{index} = 0", f"let value_{index} = 0",
+        control += [f"let lo_{index} = {lowest:.6g}", f"let hi_{index} = {highest:.6g}", f"let gtrue_{index} = -1",
+                    f"let value_{index} = 0",
                     f"let done_{index} = 0"]
     control += ["let round = 1", "let open = 1", f"while round le {SEARCH_ROUNDS}", "if open gt 0"]
 
     # Place each candidate
-    for index, search in enumerate(found):
+    for index, search in found:
         pulse = search["kind"] in ("high", "low")
-        control += [f"let false_{index} = 0"]
         control += ["if round eq 1", f"let value_{index} = lo_{index}", "end"] if pulse else []
-        control += [f"if round gt {1 if pulse else 0}",
-                    f"if hard_{index} gt 0", f"let value_{index} = (lo_{index} + hi_{index}) / 2", "else",
-                    f"let false_{index} = 1",
-                    f"let value_{index} = hi_{index} - ghi_{index} * (hi_{index} - lo_{index}) / (ghi_{index} - glo_{index})",
-                    f"let edge_{index} = 0.05 * (hi_{index} - lo_{index})",
-                    f"if value_{index} lt lo_{index} + edge_{index}", f"let value_{index} = lo_{index} + edge_{index}", "end",
-                    f"if value_{index} gt hi_{index} - edge_{index}", f"let value_{index} = hi_{index} - edge_{index}", "end",
-                    "end", "end"]
+        control += [f"if round gt {1 if pulse else 0}", f"let value_{index} = (lo_{index} + hi_{index}) / 2", "end"]
         clock, data = search_source(search)
         control += control_points(clock, index, "clk", vdd) + control_points(data, index, "d", vdd)
-    control += [f"tran {FIRST_STEP:g}n {end:.6g}n 0 {MAX_STEP:g}n", "write search.raw"]
+    control += [f"tran {FIRST_STEP:g}n {end:.6g}n 0 {MAX_STEP:g}n", f"write search_{group}.raw"]
 
     # Measure each copy, echo it and narrow its bracket
-    for index, search in enumerate(found):
+    for index, search in found:
         edge, _ = search_timeline(search)
         new, _ = captured(search)
         start = f"{(edge - ramp(search['clock_slew']) / 2 - 0.01) * 1e-9:.6g}"
@@ -431,22 +466,18 @@ def search_deck(cell, corner, subckt, load):
                     f"if g_{index} gt 0", f"let pass_{index} = 0", "end",
                     f"if done_{index} eq 0",
                     f"if pass_{index} gt 0",
-                    f"let hi_{index} = value_{index}", f"let ghi_{index} = g_{index}", f"let gtrue_{index} = g_{index}",
-                    f"if false_{index} gt 0", f"if last_{index} gt 0", f"let glo_{index} = glo_{index} / 2", "end", "end",
-                    f"let last_{index} = 1",
+                    f"let hi_{index} = value_{index}", f"let gtrue_{index} = g_{index}",
                     "else",
-                    f"let lo_{index} = value_{index}", f"let glo_{index} = g_{index}",
-                    f"let hard_{index} = outright_{index}",
-                    f"if false_{index} gt 0", f"if last_{index} lt 0", f"let ghi_{index} = ghi_{index} / 2", "end", "end",
-                    f"let last_{index} = -1",
+                    f"let lo_{index} = value_{index}",
                     "end",
-                    f"if hi_{index} - lo_{index} le {RESOLUTION:g}", f"let done_{index} = 1", "end",
+                    f"if hi_{index} - lo_{index} le {resolution(search):.6g}", f"let done_{index} = 1", "end",
                     f"if gtrue_{index} ge -{PUSH_OUT_TOLERANCE:g}", f"let done_{index} = 1", "end",
                     "end"]
-    control += ["let open = 0"] + [f"let open = open + 1 - done_{index}" for index in range(len(found))]
+    control += ["let open = 0"] + [f"let open = open + 1 - done_{index}" for index, _ in found]
     control += ["destroy all", "end", "let round = round + 1", "end", ".endc"]
     body = "\n".join([OPTIONS, *lines, "", *control, ""])
-    return schematic_check.deck(f"{cell.name} constraint searches at {corner}", corner, vdd, temperature, subckt, body)
+    title = f"{cell.name} constraint searches at {corner}, clock slew {CONSTRAINT_SLEWS[group]:g} ns"
+    return schematic_check.deck(title, corner, vdd, temperature, subckt, body)
 
 
 # Running
@@ -500,30 +531,39 @@ def run(cell_name, corner, folder=None):
     folder = folder or ROOT / "build" / "characterize" / cell_name / corner
     print(f"characterize: {cell_name} at {corner}, {len(cell.devices)} devices, loads {loads} pF", flush=True)
 
-    # Write both decks; the table deck sources the search deck once its own transient is measured
+    # Write the decks; the table deck sources the leakage deck and each search group once its own transient is measured
+    groups = range(len(search_groups()))
     table = table_deck(cell, corner, subckt, loads)
     names = [copy["name"] for copy in table_copies(loads, CORNERS[corner][0])]
     table = table.replace(".control", save_line(names, nets, ("pwr", "clk", "d")) + "\n.control", 1)
-    table = table.replace("\n.endc", "\ndestroy all\nsource leakage.sp\nsource search.sp\n.endc", 1)
-    search = search_deck(cell, corner, subckt, loads[0])
-    search = search.replace(".control", save_line([str(index) for index in range(len(searches()))], nets, ())
-                            + "\n.control", 1)
+    sources = "".join(f"source search_{group}.sp\n" for group in groups)
+    table = table.replace("\n.endc", f"\ndestroy all\nsource leakage.sp\n{sources}.endc", 1)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.raw"):
+    for stale in [*folder.glob("*.raw"), *folder.glob("search*.sp")]:
         stale.unlink()
-    (folder / "search.sp").write_text(search)
+    for group, members in enumerate(search_groups()):
+        search = search_deck(cell, corner, subckt, loads[0], group)
+        search = search.replace(".control", save_line([str(index) for index, _ in members], nets, ()) + "\n.control", 1)
+        (folder / f"search_{group}.sp").write_text(search)
     (folder / "leakage.sp").write_text(leakage_deck(cell, corner, subckt))
     code = start(folder, "tables", table).wait()
     print(f"characterize: {cell_name} at {corner}: ngspice ended with exit code {code}", flush=True)
+    return judge(cell_name, corner, folder, loads, code)
+
+
+def judge(cell_name, corner, folder, loads, code):
+    """Scan the raw files of a finished run, judge its log and write folder/figures.json."""
     try:
         values, _, failed = schematic_check.read_log(folder / "tables.log", code)
     except netlist.NetlistError as error:
         raise CharacterizeError(str(error)) from None
 
-    # Scan both raw files for model validity, record the scans and delete the files
+    # Scan every raw file for model validity, record the scans and delete the files
     samples = read_samples(folder / "tables.log")
-    rounds = max((len(found) for found in samples.values()), default=0)
-    for name, plots in (("tables", 1), ("leakage", 2), ("search", rounds)):
+    runs = [("tables", 1), ("leakage", 2)]
+    for group, members in enumerate(search_groups()):
+        runs.append((f"search_{group}", max((len(samples.get(index, [])) for index, _ in members), default=0)))
+    for name, plots in runs:
         raw = folder / f"{name}.raw"
         scan = validity.scan_run(folder / f"{name}.sp", raw, f"characterize_{cell_name}_{corner}_{name}", plots)
         validity.record(scan, ROOT / validity.FOLDER)
@@ -552,25 +592,32 @@ def value_of(values, failed, name):
     return values[name]
 
 
+# Tables of the delay copies, over input slew and load
+TABLE_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "q_rise_energy", "q_fall_energy")
+
+
 def table_figures(values, failed, loads, vdd):
     """Delay, slew, energy, capacitance and leakage figures from the table transient, in ns, pF, pJ and nW."""
     get = lambda name: value_of(values, failed, name.lower())
-    figures = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": [],
-               "q_rise_energy": [], "q_fall_energy": []}
+    figures = {key: [] for key in TABLE_KEYS}
 
     # Read leakage first, since every energy loses the leakage of its window
-    leakage, default, lost = {}, {}, []
+    # A state whose Q leaves its level at the operating point has no leakage of its own there, so it is left out.
+    leakage, default, lost, lost_default = {}, {}, [], []
     for state in leakage_states():
         name = "leakage_" + "".join(map(str, state))
-        leakage[when(state)] = get(f"{name}_low_gmin") * 1e9
-        default[when(state)] = get(f"{name}_default") * 1e9
-        for suffix in ("default", "low_gmin"):
+        for suffix, found, missing in (("low_gmin", leakage, lost), ("default", default, lost_default)):
             q = get(f"{name}_q_{suffix}")
             if abs(q - state[2] * vdd) > LEVEL_SHARE * vdd:
-                lost.append(f"{when(state)} at gmin {suffix.replace('_', ' ')}: Q at {q:.3f} V")
+                missing.append(when(state))
+            else:
+                found[when(state)] = get(f"{name}_{suffix}") * 1e9
+    if not leakage:
+        raise CharacterizeError("the operating point loses every leakage state")
     figures["leakage"] = leakage
-    figures["leakage_default_gmin"] = default
     figures["leakage_lost_states"] = lost
+    figures["leakage_default_gmin"] = default
+    figures["leakage_default_gmin_lost_states"] = lost_default
     mean_leakage = sum(leakage.values()) / len(leakage) * 1e-9
     window = EDGE_SPACING * 1e-9
 
@@ -579,7 +626,7 @@ def table_figures(values, failed, loads, vdd):
 
     # Delays and slews, checking what each copy captured
     for slew_index in range(len(SLEWS)):
-        rows = {key: [] for key in figures if key not in ("leakage",)}
+        rows = {key: [] for key in TABLE_KEYS}
         for load_index, load in enumerate(loads):
             name = f"delay_{slew_index}_{load_index}"
             for index, level in ((1, 0), (2, 1), (4, 0)):
@@ -646,7 +693,7 @@ def judge_search(search, rounds, vdd, reference):
     """The least passing value of a search in ns, from its samples alone, and a note; an error where it is undecided.
 
     reference is the clock to Q that the push-out is counted from. The value is the least passing candidate above
-    the greatest failing one. It stands where the two lie within RESOLUTION, or where its clock to Q lies within
+    the greatest failing one. It stands where the two lie within the search's resolution, or where its clock to Q lies within
     PUSH_OUT_TOLERANCE of the bound. A pulse width that passes at every candidate stops at the narrowest full-swing
     pulse, the bottom of its range.
     """
@@ -669,7 +716,7 @@ def judge_search(search, rounds, vdd, reference):
         raise CharacterizeError(f"{named}: no passing value above the failure at {worst:.4g} ns")
     least = min(above, key=lambda sample: sample[1])
     near = least[2] - (1 + PUSH_OUT) * reference >= -PUSH_OUT_TOLERANCE - 1e-12
-    if least[1] - worst > RESOLUTION + 1e-9 and not near:
+    if least[1] - worst > resolution(search) + 1e-9 and not near:
         raise CharacterizeError(f"{named}: undecided after {len(rounds)} rounds, between {worst:.4g} and {least[1]:.4g} ns")
     note = ""
     if any(sample[1] < worst for sample in passing):
@@ -693,7 +740,8 @@ def search_figures(samples, vdd, values):
             figures["search_notes"].append(f"{search['kind']} {search['sense']} at clock slew "
                                            f"{search['clock_slew']:g} ns, data slew {search['data_slew']:g} ns: {note}")
         if search["kind"] in ("high", "low"):
-            figures[f"pulse_{search['kind']}"][search["clock_index"]] = value
+            widths = figures[f"pulse_{search['kind']}"]
+            widths[search["clock_index"]] = max(value, widths[search["clock_index"]] or value)
         else:
             figures[f"{search['kind']}_{search['sense']}"][search["clock_index"]][search["data_index"]] = value
     return figures

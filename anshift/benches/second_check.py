@@ -9,6 +9,7 @@ import re
 import time
 
 from anshift import netlist, schematic_check
+from anshift.benches import characterize
 from anshift.checks import validity
 
 NAME = "second-check"
@@ -18,20 +19,15 @@ CHARACTERIZED = pathlib.Path("build") / "characterize"
 PORTS = schematic_check.FLIP_FLOP_PORTS
 CORNERS = schematic_check.CORNERS
 
-# Supply ports of the cell, as shares of the supply
-SUPPLIES = {"VGND": 0, "VNB": 0, "VPB": 1, "VPWR": 1}
-
 # Share of the supply between the 20 and 80 % points of a ramp, and the band a settled level lies in
 SLEW_SPAN = 0.6
 LEVEL_SHARE = 0.1
 
-# Setup sweep: the table point (CLK and D slew in ns), the step, the copies either side of the entry and the slack
+# Setup sweep: the table point (CLK and D slew in ns), the step and the copies either side of the entry
 SETUP_CLOCK_SLEW = 0.01
 SETUP_DATA_SLEW = 0.5
 SWEEP_STEP = 0.005
 SWEEP_STEPS = 8
-SETUP_SLACK = 0.002
-SETUP_BOUND = SWEEP_STEP + SETUP_SLACK
 PUSH_OUT = 0.10
 
 # Timeline of a setup copy in ns: the capture of the old value, the measured edge, its high time and the end
@@ -66,7 +62,7 @@ CAPACITANCE_BOUND = 0.30
 ENERGY_BOUND = 0.40
 LEAKAGE_BOUND = 0.35
 
-# Oxide permittivity of free space in F/m
+# Permittivity of free space in F/m
 VACUUM_PERMITTIVITY = 8.8541878128e-12
 
 # Model parameters that the hand calculations read, with the defaults of BSIM4 where a card may leave one out
@@ -74,8 +70,8 @@ GATE_PARAMETERS = ("toxe", "epsrox", "cgso", "cgdo")
 JUNCTION_PARAMETERS = ("cjs", "cjsws", "cjswgs", "mjs", "mjsws", "mjswgs", "pbs", "pbsws", "pbswgs")
 DEFAULTS = {"permod": 1.0}
 
-SPICE_VALUE = rf"{netlist.NUMBER}(?:meg|[tgkmunpf])?"
-UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_VALUE = rf"{netlist.NUMBER}(?:meg|[tgkmunpfa])?"
+UNITS = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 MEASURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({netlist.NUMBER})((?:\s+(?:targ|trig|at|from|to)\s*=\s*"
                           rf"{netlist.NUMBER})*)\s*$", re.I)
 FAILED_LINE = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\b.*failed!", re.I)
@@ -93,7 +89,7 @@ def shown(path, root):
 
 def spice_number(word):
     """A SPICE number with an optional scale suffix."""
-    match = re.fullmatch(rf"({netlist.NUMBER})(meg|[tgkmunpf])?", word.strip(), re.I)
+    match = re.fullmatch(rf"({netlist.NUMBER})(meg|[tgkmunpfa])?", word.strip(), re.I)
     if not match:
         raise SecondCheckError(f"'{word}' is not a number")
     return float(match[1]) * UNITS.get((match[2] or "").lower(), 1.0)
@@ -173,11 +169,19 @@ def read_figures(path, cell, corner, root):
     leakage = figures["leakage"]
     if not isinstance(leakage, dict):
         raise SecondCheckError(f"{name} has leakage {leakage!r}, not an object of states")
-    chosen["leakage"] = {}
+    lost = figures.get("leakage_lost_states")
+    if not isinstance(lost, list):
+        raise SecondCheckError(f"{name} has no list leakage_lost_states")
+    chosen["leakage"], chosen["lost"] = {}, set()
     for state in leakage_states():
-        if when(state) not in leakage:
+        if when(state) in lost and when(state) in leakage:
+            raise SecondCheckError(f"{name} gives leakage of state {when(state)}, which it lists as lost")
+        if when(state) in lost:
+            chosen["lost"].add(state)
+        elif when(state) not in leakage:
             raise SecondCheckError(f"{name} has no leakage of state {when(state)}")
-        chosen["leakage"][state] = number_at(leakage, when(state))
+        else:
+            chosen["leakage"][state] = number_at(leakage, when(state))
     return chosen
 
 
@@ -213,7 +217,11 @@ class Capacitor:
 
 
 def read_extracted(text, cell, name):
-    """Read the transistors and wiring capacitors of .subckt cell in an extracted netlist."""
+    """Read the transistors and wiring capacitors of .subckt cell in an extracted netlist.
+
+    Accept a resistor only where it ties two ports or leads to ground, as signoff adds for shorted ports and floating
+    metal, since a resistor inside a net would split the nets that the hand calculations sum.
+    """
     try:
         lines = netlist.logical_lines(text)
     except netlist.NetlistError as error:
@@ -222,11 +230,13 @@ def read_extracted(text, cell, name):
     for number, line in lines:
         words = line.split()
         keyword = words[0].lower()
+        if keyword.startswith("*"):
+            continue
         if keyword == ".subckt":
-            if inside or words[1:2] != [cell]:
+            if inside or closed or words[1:2] != [cell]:
                 raise SecondCheckError(f"{name}:{number}: a .subckt other than {cell}")
             inside = True
-        elif keyword == ".ends":
+        elif keyword == ".ends" and inside:
             inside, closed = False, True
         elif inside and keyword[0] == "x":
             positional = [word for word in words[1:] if "=" not in word]
@@ -242,9 +252,16 @@ def read_extracted(text, cell, name):
             missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in sizes]
             if missing:
                 raise SecondCheckError(f"{name}:{number}: {words[0]} gives no {', '.join(missing)}")
+            if any(sizes.get(key, 1) != 1 for key in ("m", "mult", "nf")):
+                raise SecondCheckError(f"{name}:{number}: {words[0]} has a multiplier or fingers, which the hand "
+                                       "calculations do not take")
             transistors.append(Transistor(words[0], *positional, sizes))
         elif inside and keyword[0] == "c" and len(words) == 4 and re.fullmatch(SPICE_VALUE, words[3], re.I):
             capacitors.append(Capacitor(words[0], words[1], words[2], spice_number(words[3])))
+        elif inside and keyword[0] == "r" and len(words) == 4 and re.fullmatch(SPICE_VALUE, words[3], re.I):
+            if not ("0" in words[1:3] or all(net in PORTS for net in words[1:3])):
+                raise SecondCheckError(f"{name}:{number}: {words[0]} splits a net, and the hand calculations take "
+                                       "one node per net")
         else:
             raise SecondCheckError(f"{name}:{number}: cannot read '{line[:60]}'")
     if not closed:
@@ -255,12 +272,12 @@ def read_extracted(text, cell, name):
 
 
 def internal_nets(transistors, capacitors):
-    """The nets of the cell that are not ports, in their order of appearance."""
+    """The nets of the cell that are neither ports nor ground, in their order of appearance."""
     nets = []
     for element in transistors + capacitors:
         terminals = [element.drain, element.gate, element.source] if isinstance(element, Transistor) \
             else [element.first, element.second]
-        nets += [net for net in terminals if net not in PORTS and net not in nets]
+        nets += [net for net in terminals if net not in PORTS and net != "0" and net not in nets]
     return nets
 
 
@@ -340,7 +357,7 @@ class Parameters(dict):
     def evaluate(self, expression):
         """The value of a SPICE expression, {braced} or bare, with monte carlo terms at their means."""
         text = expression.replace("{", "(").replace("}", ")").replace("'", "").lower().replace("^", "**")
-        text = re.sub(rf"(?<![\w.])({netlist.NUMBER})(meg|[tgkmunpf])(?![\w(])",
+        text = re.sub(rf"(?<![\w.])({netlist.NUMBER})(meg|[tgkmunpfa])(?![\w(])",
                       lambda match: repr(float(match[1]) * UNITS[match[2]]), text)
         if not text.strip() or re.search(r"[^\w\s.+\-*/(),]", text):
             raise SecondCheckError(f"cannot evaluate '{expression[:60]}'")
@@ -385,12 +402,11 @@ def model_card(models, files, parameters, model, width, length, cache):
             text = (models / name).read_text()
             subckt = re.search(rf"(?ims)^\.subckt\s+{model}\s.*?^\.ends", text)
             if subckt:
-                lines = re.sub(r"\n\+", " ", subckt[0]).split("\n")
+                lines = re.sub(r"\n\s*\+", " ", subckt[0]).split("\n")
                 device = next((line.split() for line in lines if line.lower().startswith("m")), None)
                 if device is None or len(device) < 6:
                     raise SecondCheckError(f"{name}: .subckt {model} has no M line with a model")
-                joined = re.sub(r"\n\+", " ", text)
-                cards = re.findall(rf"(?im)^\.model\s+({re.escape(device[5])}\.\d+)\s+\w+(.*)$", joined)
+                cards = re.findall(rf"(?im)^\.model\s+({re.escape(device[5])}\.\d+)\s+\w+(.*)$", "\n".join(lines))
                 if not cards:
                     raise SecondCheckError(f"{name}: no model card {device[5]}.N for {model}")
                 cache[model] = (name, [(card, assignments(body)) for card, body in cards])
@@ -400,6 +416,10 @@ def model_card(models, files, parameters, model, width, length, cache):
     name, cards = cache[model]
 
     # Pick the bin that holds W and L, with the kit's sizes in m
+    for card, values in cards:
+        missing = [key for key in ("lmin", "lmax", "wmin", "wmax") if key not in values]
+        if missing:
+            raise SecondCheckError(f"{name}: model card {card} gives no {', '.join(missing)}")
     size_w, size_l = width * 1e-6, length * 1e-6
     margin = 1e-12
     found = [(card, values) for card, values in cards
@@ -590,6 +610,19 @@ def energy_samples():
     return [time for edge in MEASURED_CYCLE for time in (edge - BEFORE, edge + SETTLE)]
 
 
+def node_measure(copy, index, sample):
+    """The measure of a copy's node at a sample, node 0 being Q and the rest the internal nets in order.
+
+    Name the node by its index, since an extracted net name may hold characters that a measure name can't.
+    """
+    return f"{copy}_node{index}_{sample}"
+
+
+def sample_count(copy):
+    """The number of samples of a copy of the states transient."""
+    return len(energy_samples()) if copy.startswith("energy") else 1
+
+
 def states_deck(cell, corner, subckt, nets, figures):
     """The deck that runs the clock with D held at each level, and sets each leakage state."""
     vdd, temperature = CORNERS[corner]
@@ -622,10 +655,9 @@ def states_deck(cell, corner, subckt, nets, figures):
                f"write {schematic_check.RAW}"]
     for name in state_copies():
         times = energy_samples() if name.startswith("energy") else [STATES_END - BEFORE]
-        for index, moment in enumerate(times):
-            for net in ["q"] + nets:
-                vector = f"v(q_{name})" if net == "q" else f"v(x{name}.{net})"
-                control.append(f"meas tran {name}_{net}_{index} find {vector} at={moment:.6g}n")
+        for sample, moment in enumerate(times):
+            for index, vector in enumerate([f"v(q_{name})"] + [f"v(x{name}.{net})" for net in nets]):
+                control.append(f"meas tran {node_measure(name, index, sample)} find {vector} at={moment:.6g}n")
     body = "\n".join([*lines, "", ".save " + " ".join(saves), *control, ".endc", ""])
     return schematic_check.deck(f"{cell} second check, clock energy and leakage states at {corner}", corner, vdd,
                                 temperature, subckt, body)
@@ -711,7 +743,7 @@ class Row:
 
     @property
     def ratio(self):
-        return self.first / self.second if self.second else None
+        return self.first / self.second if self.first is not None and self.second else None
 
 
 def relative_row(figure, first, second, unit, bound):
@@ -748,7 +780,7 @@ def setup_sweep(values, figures, sense, vdd, name):
         return None, f"every copy passes, down to {min(passing) * 1e3:g} ps"
     above = [setup for setup, passed in passing.items() if passed and setup > max(failing)]
     if not above:
-        return None, f"every copy fails, up to {max(passing) * 1e3:g} ps"
+        return None, f"no passing copy above the failing one at {max(failing) * 1e3:g} ps"
     note = "passes below a failing copy" if any(passed and setup < max(failing)
                                                for setup, passed in passing.items()) else ""
     return min(above), note
@@ -760,28 +792,25 @@ def reference_passes(values, copy, new, vdd):
                <= LEVEL_SHARE * vdd for moment in ("high", "final"))
 
 
+def setup_bound():
+    """The bound of a setup row in ns: one sweep step and the resolution at which the characteriser's search stops.
+
+    The sweep's value lies less than a step above the true setup, and the characteriser's up to its resolution above.
+    """
+    point = {"kind": "setup", "clock_slew": SETUP_CLOCK_SLEW, "data_slew": SETUP_DATA_SLEW}
+    return SWEEP_STEP + characterize.resolution(point)
+
+
 def setup_rows(figures, sweeps):
-    """The setup rows: each sense's sweep against its entry, and the falling sweep against the rising entry."""
+    """The setup rows: each sense's sweep against its entry, in ps."""
     rows = []
+    bound = setup_bound()
     label = f"CLK {SETUP_CLOCK_SLEW * 1e3:g} ps, D {SETUP_DATA_SLEW * 1e3:g} ps"
     for sense, word in (("rise", "rising"), ("fall", "falling")):
         first, (second, note) = setup_entry(figures, sense), sweeps[sense]
-        passed = second is not None and abs(first - second) <= SETUP_BOUND + 1e-9
+        passed = second is not None and abs(first - second) <= bound + 1e-9
         rows.append(Row(f"setup, D {word}, {label}", first * 1e3, None if second is None else second * 1e3, "ps",
-                        f"within {SETUP_BOUND * 1e3:g} ps", passed, note))
-
-    # Require the falling sweep to miss the rising entry, so that swapped senses would be caught
-    rising, falling = setup_entry(figures, "rise"), setup_entry(figures, "fall")
-    second, _ = sweeps["fall"]
-    apart = abs(rising - falling) > SETUP_BOUND + 1e-9
-    if not apart:
-        rows.append(Row("setup sense, D falling sweep against the rising entry", rising * 1e3,
-                        None if second is None else second * 1e3, "ps", f"apart by more than {SETUP_BOUND * 1e3:g} ps",
-                        True, f"the entries lie within {SETUP_BOUND * 1e3:g} ps, so a swap moves neither past it"))
-    else:
-        rows.append(Row("setup sense, D falling sweep against the rising entry", rising * 1e3,
-                        None if second is None else second * 1e3, "ps", f"apart by more than {SETUP_BOUND * 1e3:g} ps",
-                        second is not None and abs(rising - second) > SETUP_BOUND + 1e-9))
+                        f"within {bound * 1e3:.3g} ps", passed, note))
     return rows
 
 
@@ -790,8 +819,8 @@ def energy_levels(values, nets, vdd, name):
     levels = {}
     for level in (0, 1):
         copy = f"energy_{level}"
-        levels[level] = {net: [required(values, f"{copy}_{net}_{index}", name)
-                               for index in range(len(energy_samples()))] for net in ["q"] + nets}
+        levels[level] = {net: [required(values, node_measure(copy, index, sample), name)
+                               for sample in range(sample_count(copy))] for index, net in enumerate(["q"] + nets)}
         q = levels[level]["q"]
         if any(abs(voltage - level * vdd) > LEVEL_SHARE * vdd for voltage in q):
             raise SecondCheckError(f"{name}: copy {copy} does not hold Q at {level} through the measured cycle")
@@ -803,8 +832,9 @@ def state_nodesets(values, nets, name):
     nodesets = {}
     for state in leakage_states():
         copy = "state_" + "".join(map(str, state))
-        nodesets[copy] = {f"q_{copy}": required(values, f"{copy}_q_0", name)}
-        nodesets[copy].update({f"x{copy}.{net}": required(values, f"{copy}_{net}_0", name) for net in nets})
+        nodesets[copy] = {f"q_{copy}": required(values, node_measure(copy, 0, 0), name)}
+        nodesets[copy].update({f"x{copy}.{net}": required(values, node_measure(copy, index, 0), name)
+                               for index, net in enumerate(nets, 1)})
     return nodesets
 
 
@@ -818,8 +848,19 @@ def leakage_rows(figures, values, nodesets, vdd, name):
             raise SecondCheckError(f"{name}: the transient leaves {copy} with Q at {set_q:.3f} V, not {state[2]}")
         power = required(values, f"power_{copy}", name) * 1e9
         q = required(values, f"qop_{copy}", name)
+        held = abs(q - state[2] * vdd) <= LEVEL_SHARE * vdd
+
+        # Check that a state the characteriser left out is lost here too
+        if state in figures["lost"]:
+            row = Row(f"leakage {when(state)}", None, power, "nW", "lost in both", not held)
+            if held:
+                row.note = f"the characteriser lost the state, but here Q holds at {q:.3f} V"
+            else:
+                row.note = f"lost in both, Q at {q:.3f} V"
+            rows.append(row)
+            continue
         row = relative_row(f"leakage {when(state)}", figures["leakage"][state], power, "nW", LEAKAGE_BOUND)
-        if abs(q - state[2] * vdd) > LEVEL_SHARE * vdd:
+        if not held:
             row.passed, row.note = False, f"the operating point puts Q at {q:.3f} V and loses the state"
         rows.append(row)
     return rows
@@ -827,46 +868,57 @@ def leakage_rows(figures, values, nodesets, vdd, name):
 
 # Running
 
-def start(folder, name, text):
-    """Start ngspice on a deck in its own folder."""
-    print(f"{NAME}: ngspice {name} started", flush=True)
+def start(folder, name, text, running):
+    """Start ngspice on a deck in its own folder, and keep the process in running."""
     try:
-        return schematic_check.start_ngspice(folder / name, name, text)
-    except netlist.NetlistError as error:
-        raise SecondCheckError(str(error)) from None
+        running[name] = schematic_check.start_ngspice(folder / name, name, text)
+    except (netlist.NetlistError, OSError) as error:
+        raise SecondCheckError(f"ngspice can't start: {error}") from None
+    print(f"{NAME}: ngspice {name} started", flush=True)
 
 
-def finish(folder, name, process, scan_name, root):
-    """Wait for an ngspice run, scan its raw file for model validity, record the scan and delete the file."""
-    code = process.wait()
+def finish(folder, name, running, prefix, root, scans):
+    """Wait for an ngspice run, scan its raw file for model validity, record the scan and delete the file.
+
+    Return the exit code.
+    """
+    code = running.pop(name).wait()
     print(f"{NAME}: ngspice {name} ended with exit code {code}", flush=True)
     raw = folder / name / schematic_check.RAW
-    scan = validity.scan_run(folder / name / f"{name}.sp", raw, scan_name, 1)
+    scan = validity.scan_run(folder / name / f"{name}.sp", raw, f"{prefix}_{name}", 1)
     validity.record(scan, root / validity.FOLDER)
     raw.unlink(missing_ok=True)
+    scans[name] = scan
     print(f"{NAME}: validity {scan.name}: {scan.result}, {scan.plots} plots, {scan.samples} samples", flush=True)
     return code
 
 
-def main(cell, corner, root=ROOT):
-    """Run the second check of one cell at one corner; return 0 where every row passes and 1 otherwise."""
-    root = pathlib.Path(root)
-    started = time.monotonic()
-    if corner not in CORNERS:
-        raise SecondCheckError(f"no corner {corner}, only {' '.join(CORNERS)}")
-    vdd = CORNERS[corner][0]
-    figures = read_figures(root / CHARACTERIZED / cell / corner / "figures.json", cell, corner, root)
-    print(f"{NAME}: read {shown(root / CHARACTERIZED / cell / corner / 'figures.json', root)}", flush=True)
+def stop(running):
+    """End the runs still going once the check has failed."""
+    for name, process in running.items():
+        process.kill()
+        process.wait()
+        print(f"{NAME}: ngspice {name} stopped", flush=True)
 
-    # Read the extracted netlist the characteriser simulates
+
+def read_inputs(cell, corner, root):
+    """The chosen figures, the extracted netlist's text, transistors, capacitors and nets, and the model cards."""
+    path = root / CHARACTERIZED / cell / corner / "figures.json"
+    figures = read_figures(path, cell, corner, root)
+    print(f"{NAME}: read {shown(path, root)}", flush=True)
+
+    # Read the extracted netlist that the characteriser simulates
     schematic = root / "build" / "views" / "cdl" / f"{cell}.cdl"
     extracted = root / "build" / "extracted" / f"{cell}.spice"
     if not schematic.is_file():
         raise SecondCheckError(f"no CDL view at {shown(schematic, root)}")
     try:
-        subckt = schematic_check.extracted_subckt(netlist.read(schematic, cell), extracted)
+        circuit = netlist.read(schematic, cell)
+        subckt = schematic_check.extracted_subckt(circuit, extracted)
     except netlist.NetlistError as error:
         raise SecondCheckError(str(error)) from None
+    if circuit.ports != PORTS:
+        raise SecondCheckError(f"no second check for ports {' '.join(circuit.ports)}, only {' '.join(PORTS)}")
     transistors, capacitors = read_extracted(subckt, cell, shown(extracted, root))
     nets = internal_nets(transistors, capacitors)
 
@@ -878,29 +930,61 @@ def main(cell, corner, root=ROOT):
                                          transistor.sizes["l"], cache) for transistor in transistors}
     print(f"{NAME}: {len(transistors)} transistors, {len(capacitors)} wiring capacitors, "
           f"{len({card.name for card in cards.values()})} model cards", flush=True)
+    return figures, subckt, transistors, capacitors, nets, cards, files
 
-    # Run the decks
+
+def simulate(cell, corner, root, figures, subckt, nets, running, scans):
+    """Run the three decks and return the measures of the setup sweep, the states transient and the leakage runs."""
     folder = root / FOLDER / cell / corner
-    state_names = [f"{copy}_{net}_{index}" for copy in state_copies()
-                   for index in range(len(energy_samples()) if copy.startswith("energy") else 1)
-                   for net in ["q"] + nets]
-    scan = f"second_check_{cell}_{corner}"
+    prefix = f"second_check_{cell}_{corner}"
+    try:
+        setup_text = setup_deck(cell, corner, subckt, figures)
+        states_text = states_deck(cell, corner, subckt, nets, figures)
+    except netlist.NetlistError as error:
+        raise SecondCheckError(str(error)) from None
 
     # Run the setup sweep beside the states transient, then the operating points that start from the states
-    setup = start(folder, "setup", setup_deck(cell, corner, subckt, figures))
-    states = start(folder, "states", states_deck(cell, corner, subckt, nets, figures))
-    codes = {"states": finish(folder, "states", states, f"{scan}_states", root)}
-    state_values = read_measures(folder / "states" / "states.log", codes["states"], state_names, root)
-    nodesets = state_nodesets(state_values, nets, "states.log")
-    leakage = start(folder, "leakage", leakage_deck(cell, corner, subckt, nets, nodesets))
-    codes["setup"] = finish(folder, "setup", setup, f"{scan}_setup", root)
-    codes["leakage"] = finish(folder, "leakage", leakage, f"{scan}_leakage", root)
-
-    # Judge the setup sweeps
+    start(folder, "setup", setup_text, running)
+    start(folder, "states", states_text, running)
+    code = finish(folder, "states", running, prefix, root, scans)
+    state_names = [node_measure(copy, index, sample) for copy in state_copies() for sample in range(sample_count(copy))
+                   for index in range(1 + len(nets))]
+    states = read_measures(folder / "states" / "states.log", code, state_names, root)
+    nodesets = state_nodesets(states, nets, "states.log")
+    try:
+        leakage_text = leakage_deck(cell, corner, subckt, nets, nodesets)
+    except netlist.NetlistError as error:
+        raise SecondCheckError(str(error)) from None
+    start(folder, "leakage", leakage_text, running)
+    code = finish(folder, "setup", running, prefix, root, scans)
     setup_names = [f"{kind}_{copy}" for copy, _, _ in setup_copies(figures)
                    for kind in ("delay", "before", "high", "final")]
-    values = read_measures(folder / "setup" / "setup.log", codes["setup"], setup_names, root)
-    sweeps = {sense: setup_sweep(values, figures, sense, vdd, "setup.log") for sense in ("rise", "fall")}
+    setup = read_measures(folder / "setup" / "setup.log", code, setup_names, root)
+    code = finish(folder, "leakage", running, prefix, root, scans)
+    leakage_names = [f"{kind}_state_{''.join(map(str, state))}" for state in leakage_states()
+                     for kind in ("power", "qop")]
+    leakage = read_measures(folder / "leakage" / "leakage.log", code, leakage_names, root)
+    return setup, states, nodesets, leakage
+
+
+def main(cell, corner, root=ROOT):
+    """Run the second check of one cell at one corner; return 0 where every row passes and 1 otherwise."""
+    root = pathlib.Path(root)
+    started = time.monotonic()
+    if corner not in CORNERS:
+        raise SecondCheckError(f"no corner {corner}, only {' '.join(CORNERS)}")
+    vdd = CORNERS[corner][0]
+    figures, subckt, transistors, capacitors, nets, cards, files = read_inputs(cell, corner, root)
+
+    # Run the decks, and end any run still going where one fails
+    running, scans = {}, {}
+    try:
+        setup, states, nodesets, leakage = simulate(cell, corner, root, figures, subckt, nets, running, scans)
+    finally:
+        stop(running)
+
+    # Judge the setup sweeps
+    sweeps = {sense: setup_sweep(setup, figures, sense, vdd, "setup.log") for sense in ("rise", "fall")}
     rows = setup_rows(figures, sweeps)
 
     # Compare pin capacitance with the hand calculation
@@ -913,21 +997,19 @@ def main(cell, corner, root=ROOT):
                                      "fF", CAPACITANCE_BOUND))
 
     # Compare the clock energy with the C V squared of the nodes that switch
-    levels = energy_levels(state_values, nets, vdd, "states.log")
+    levels = energy_levels(states, nets, vdd, "states.log")
     energy, energies, moved = clock_energy(levels, transistors, capacitors, cards, vdd)
     rows.append(relative_row(f"CLK rise plus fall energy, D held, CLK {ENERGY_SLEW * 1e3:g} ps",
                              figures["clock_energy"] * 1e3, energy * 1e15, "fJ", ENERGY_BOUND))
 
     # Compare leakage with the operating points
-    names = [f"{kind}_state_{''.join(map(str, state))}" for state in leakage_states() for kind in ("power", "qop")]
-    values = read_measures(folder / "leakage" / "leakage.log", codes["leakage"], names, root)
-    rows += leakage_rows(figures, values, nodesets, vdd, "leakage.log")
+    rows += leakage_rows(figures, leakage, nodesets, vdd, "leakage.log")
 
     # Print and write the table
     elapsed = time.monotonic() - started
     failed = [row for row in rows if not row.passed]
     report = root / FOLDER / f"{cell}_{corner}.md"
-    write_report(report, cell, corner, rows, pins, energies, moved, cards, files, elapsed)
+    write_report(report, cell, corner, figures, rows, pins, energies, moved, cards, files, scans, elapsed)
     for line in table(rows):
         print(line, flush=True)
     print(f"{NAME}: report in {shown(report, root)}, {elapsed:.0f} s", flush=True)
@@ -955,11 +1037,21 @@ def table(rows):
     return lines
 
 
-def write_report(path, cell, corner, rows, pins, energies, moved, cards, files, elapsed):
+def write_report(path, cell, corner, figures, rows, pins, energies, moved, cards, files, scans, elapsed):
     """Write the report of one cell and corner."""
     lines = [f"# Second check of {cell} at {corner}", "",
              "Each row compares a figure of the characteriser with a second simulation or a hand calculation of "
-             "its own. The ratio is the characteriser's value over the second one.", "", *table(rows), ""]
+             "its own. The ratio is the characteriser's value over the second one, and a share bound is a share of "
+             "the second value.", "", *table(rows), ""]
+
+    # Setup sweep
+    gap = abs(setup_entry(figures, "rise") - setup_entry(figures, "fall")) * 1e3
+    lines += ["## Setup", "",
+              f"Each sense sweeps the D edge in {SWEEP_STEP * 1e3:g} ps steps, {SWEEP_STEPS} either side of the entry, "
+              f"and takes the least setup above the greatest failing one. A copy fails where clock to Q grows by more "
+              f"than {PUSH_OUT * 100:g} % over a copy with {REFERENCE_SETUP:g} ns of setup, or Q loses the new value. "
+              f"The rising and falling entries lie {gap:.3g} ps apart, so a swap of the senses moves each row by "
+              "that much.", ""]
 
     # Pin capacitance parts
     lines += ["## Pin capacitance", "", "| pin | part | fF |", "|---|---|---|"]
@@ -979,11 +1071,17 @@ def write_report(path, cell, corner, rows, pins, energies, moved, cards, files, 
     # Clock energy parts
     lines += ["", "## Clock energy", "",
               f"Nodes that span more than {MOVE_SHARE * 100:g} % of the supply over one clock cycle, each charged once "
-              "a cycle from the supply.", "", "| D | node | low V | high V | linear fF | fJ |", "|---|---|---|---|---|---|"]
+              "a cycle from the supply.", "", "| D | node | low V | high V | linear fF | fJ |",
+              "|---|---|---|---|---|---|"]
     for level in sorted(moved):
         lines += [f"| {level} | {node} | {low:.3f} | {high:.3f} | {linear * 1e15:.4g} | {energy * 1e15:.4g} |"
                   for node, low, high, linear, energy in moved[level]]
         lines.append(f"| {level} | all | | | | {energies[level] * 1e15:.4g} |")
+
+    # Model validity scans
+    lines += ["", "## Model validity", "", "| run | scan | result | plots | samples |", "|---|---|---|---|---|"]
+    lines += [f"| {name} | {scan.name} | {scan.result} | {scan.plots} | {scan.samples} |"
+              for name, scan in scans.items()]
     lines += ["", f"Run time {elapsed:.0f} s.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

@@ -1,0 +1,561 @@
+"""Tests of the second check of characterised figures"""
+
+import json
+import pathlib
+import shutil
+import sys
+
+import pytest
+
+from anshift import cli
+from anshift.benches import characterize, second_check
+from anshift.benches.second_check import SecondCheckError
+from anshift.checks import validity
+
+CASES = pathlib.Path(__file__).parent / "cases" / "second_check"
+CELL = "anshift_case_1"
+VDD = 1.8
+FIGURES = json.loads((CASES / "figures.json").read_text())
+
+
+@pytest.fixture
+def kit(monkeypatch):
+    """Point PDK_ROOT at the tests' model library."""
+    monkeypatch.setenv("PDK_ROOT", str(CASES / "kit"))
+
+
+@pytest.fixture
+def project(tmp_path, kit, monkeypatch):
+    """A scratch project with the figures, CDL view and extracted netlist of the test cell, and ngspice's stand-in."""
+    root = tmp_path / "project"
+    figures = root / "build" / "characterize" / CELL / "tt"
+    figures.mkdir(parents=True)
+    shutil.copy(CASES / "figures.json", figures / "figures.json")
+    (root / "build" / "views" / "cdl").mkdir(parents=True)
+    shutil.copy(CASES / f"{CELL}.cdl", root / "build" / "views" / "cdl" / f"{CELL}.cdl")
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(CASES / f"{CELL}.spice", root / "build" / "extracted" / f"{CELL}.spice")
+
+    # Put the stand-in first on PATH
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_ngspice.py"}" "$@"\n')
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    monkeypatch.delenv("SECOND_CHECK_FAKE", raising=False)
+    return root
+
+
+def write_figures(root, **changes):
+    """Write the case's figures with some keys changed."""
+    figures = dict(FIGURES, **changes)
+    (root / "build" / "characterize" / CELL / "tt" / "figures.json").write_text(json.dumps(figures))
+
+
+def row(rows, start):
+    return next(found for found in rows if found.figure.startswith(start))
+
+
+# Bounds
+
+@pytest.mark.parametrize("bound, ratio, passed", [
+    (second_check.CAPACITANCE_BOUND, 1.299, True), (second_check.CAPACITANCE_BOUND, 1.301, False),
+    (second_check.CAPACITANCE_BOUND, 0.701, True), (second_check.CAPACITANCE_BOUND, 0.699, False),
+    (second_check.ENERGY_BOUND, 1.399, True), (second_check.ENERGY_BOUND, 1.401, False),
+    (second_check.ENERGY_BOUND, 0.601, True), (second_check.ENERGY_BOUND, 0.599, False),
+    (second_check.LEAKAGE_BOUND, 1.349, True), (second_check.LEAKAGE_BOUND, 1.351, False),
+    (second_check.LEAKAGE_BOUND, 0.651, True), (second_check.LEAKAGE_BOUND, 0.649, False),
+])
+def test_share_bounds(bound, ratio, passed):
+    print(f"judging a ratio of {ratio} against a bound of {bound * 100:g} %")
+    found = second_check.relative_row("figure", ratio * 10, 10.0, "fF", bound)
+    assert found.passed is passed
+    assert found.ratio == pytest.approx(ratio)
+
+
+def test_bounds_are_the_stated_shares():
+    print("checking the capacitance, energy and setup bounds")
+    assert second_check.CAPACITANCE_BOUND == 0.30
+    assert second_check.ENERGY_BOUND == 0.40
+    assert second_check.SWEEP_STEP == 0.005
+
+
+def test_missing_or_negative_second_value_fails():
+    print("judging a row with no second value, and one with a negative second value")
+    assert not second_check.relative_row("figure", 1.0, None, "nW", 0.35).passed
+    assert not second_check.relative_row("figure", -1.0, -1.0, "nW", 0.35).passed
+
+
+def test_setup_bound_is_a_step_and_the_search_resolution():
+    print("checking the setup bound at CLK 10 ps and D 500 ps")
+    search = {"kind": "setup", "clock_slew": 0.01, "data_slew": 0.5}
+    assert second_check.setup_bound() == pytest.approx(0.005 + characterize.resolution(search))
+
+
+@pytest.mark.parametrize("past, passed", [(-0.0001, True), (0.0001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_setup_bound(past, passed, sign):
+    difference = sign * (second_check.setup_bound() + past)
+    print(f"judging a setup entry {difference * 1e3:g} ps from the sweep's value")
+    figures = {"setup_rise": 0.1 + difference, "setup_fall": 0.06}
+    rows = second_check.setup_rows(figures, {"rise": (0.1, ""), "fall": (0.06, "")})
+    assert rows[0].passed is passed
+    assert rows[1].passed
+
+
+def test_setup_without_a_sweep_value_fails():
+    print("judging a setup whose sweep found no value")
+    rows = second_check.setup_rows({"setup_rise": 0.1, "setup_fall": 0.06},
+                                   {"rise": (None, "every copy passes"), "fall": (0.06, "")})
+    assert not rows[0].passed
+    assert rows[0].ratio is None
+
+
+# Setup sweep
+
+def sweep_values(sense, failing, reference=1e-10, delays=None):
+    """Measures of a sense's sweep round 100 ps of setup, with the copies of the given indices failing."""
+    figures = {"setup_rise": 0.1, "setup_fall": 0.1, "load": 0.0005}
+    old, new = second_check.levels_of(sense)
+    values = {}
+    for copy, each, _ in second_check.setup_copies(figures):
+        index = None if copy.endswith("reference") else int(copy[-2:])
+        fails = index in failing
+        values[f"before_{copy}"] = old * VDD
+        values[f"delay_{copy}"] = None if fails else (delays or {}).get(index, reference)
+        values[f"high_{copy}"] = values[f"final_{copy}"] = (old if fails else new) * VDD
+    return figures, values
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_sweep_takes_the_least_setup_above_the_greatest_failure(sense):
+    print(f"judging a {sense} sweep that fails below 100 ps")
+    figures, values = sweep_values(sense, range(8))
+    assert second_check.setup_sweep(values, figures, sense, VDD, "setup.log") == (pytest.approx(0.1), "")
+
+
+@pytest.mark.parametrize("failing", [(2, 5), (5, 2)])
+def test_sweep_with_a_pass_below_a_failure(failing):
+    print(f"judging a sweep whose copies {failing} fail and the ones between pass")
+    figures, values = sweep_values("rise", failing)
+    setup, note = second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
+    assert setup == pytest.approx(0.1 + (max(failing) + 1 - 8) * 0.005)
+    assert "passes below" in note
+
+
+def test_sweep_push_out_bound():
+    print("judging copies whose clock to Q lies just inside and just past 10 % over the reference")
+    figures, values = sweep_values("rise", (), delays={9: 1.099e-10, 8: 1.101e-10})
+    setup, _ = second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
+    assert setup == pytest.approx(0.105)
+
+
+def test_sweep_that_never_fails_gives_no_value():
+    print("judging a sweep whose every copy passes")
+    figures, values = sweep_values("rise", ())
+    assert second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")[0] is None
+
+
+def test_sweep_whose_top_copy_fails_gives_no_value():
+    print("judging a sweep whose last copy fails")
+    figures, values = sweep_values("fall", (3, 16))
+    setup, note = second_check.setup_sweep(values, figures, "fall", VDD, "setup.log")
+    assert setup is None
+    assert "no passing copy above" in note
+
+
+def test_sweep_with_a_failing_reference_fails():
+    print("judging a sweep whose reference copy does not capture")
+    figures, values = sweep_values("rise", ())
+    values["final_rise_reference"] = 0.0
+    with pytest.raises(SecondCheckError, match="reference copy rise_reference"):
+        second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
+
+
+def test_sweep_that_starts_from_the_wrong_value_fails():
+    print("judging a sweep whose copy held the new value before the edge")
+    figures, values = sweep_values("rise", range(8))
+    values["before_rise_03"] = VDD
+    with pytest.raises(SecondCheckError, match="copy rise_03 holds Q"):
+        second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
+    values["before_rise_03"] = None
+    with pytest.raises(SecondCheckError, match="measure before_rise_03 failed"):
+        second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
+
+
+def test_sweep_copies_centre_on_the_entry():
+    print("checking the sweep copies of entries of 101 and 61.5 ps")
+    copies = second_check.setup_copies({"setup_rise": 0.101, "setup_fall": 0.0615})
+    rising = [setup for _, sense, setup in copies if sense == "rise"]
+    assert rising[0] == second_check.REFERENCE_SETUP
+    assert rising[1:] == pytest.approx([0.06 + 0.005 * index for index in range(17)])
+    assert min(setup for _, sense, setup in copies[18:]) == pytest.approx(0.02)
+
+
+def test_entry_near_the_reference_fails():
+    print("checking a setup entry too close to the reference setup")
+    with pytest.raises(SecondCheckError, match="too close to the reference"):
+        second_check.setup_copies({"setup_rise": 0.8, "setup_fall": 0.06})
+
+
+# Hand calculations
+
+def case_netlist():
+    text = (CASES / f"{CELL}.spice").read_text()
+    return second_check.read_extracted(text, CELL, f"{CELL}.spice")
+
+
+def case_cards(corner="tt"):
+    transistors, _ = case_netlist()
+    models = second_check.kit_models()
+    parameters, files = second_check.corner_files(models, corner)
+    cache = {}
+    return {transistor.name: second_check.model_card(models, files, parameters, transistor.model,
+                                                     transistor.sizes["w"], transistor.sizes["l"], cache)
+            for transistor in transistors}
+
+
+def oxide(toxe):
+    return 3.9 * 8.8541878128e-12 / toxe
+
+
+def test_pin_capacitance_by_hand(kit):
+    print("summing the gate and wiring capacitance on CLK and D of the case cell")
+    transistors, capacitors = case_netlist()
+    cards = case_cards()
+    clock = second_check.pin_capacitance("CLK", transistors, capacitors, cards)
+    data = second_check.pin_capacitance("D", transistors, capacitors, cards)
+    gate_n = oxide(4e-9) * 0.42e-6 * 0.15e-6 + 4e-10 * 0.42e-6
+    gate_p = oxide(4.2e-9) * 0.42e-6 * 0.15e-6 + 2e-10 * 0.42e-6
+    assert sum(part.farads for part in clock) == pytest.approx(3e-16 + gate_n)
+    assert sum(part.farads for part in data) == pytest.approx(5e-17 + gate_p)
+
+
+def test_model_cards_follow_width_bin_and_corner(kit):
+    print("picking the model cards of the case cell at tt and ss")
+    cards = case_cards()
+    assert [cards[name].name for name in ("X0", "X1", "X2", "X3")] == \
+        ["ptest_model.1", "ntest_model.1", "ptest_model.2", "ntest_model.2"]
+    assert cards["X1"].values["cgso"] == pytest.approx(2e-10)
+    assert case_cards("ss")["X1"].values["cgso"] == pytest.approx(4e-10)
+    assert case_cards("ss")["X1"].values["cjs"] == pytest.approx(1.2e-3)
+
+
+def test_size_outside_every_bin_fails(kit):
+    print("picking a model card for a 0.3 um nFET")
+    models = second_check.kit_models()
+    parameters, files = second_check.corner_files(models, "tt")
+    with pytest.raises(SecondCheckError, match="0 bins"):
+        second_check.model_card(models, files, parameters, "sky130_fd_pr__nfet_01v8", 0.3, 0.15, {})
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    print("reading the model cards with PDK_ROOT unset, and pointing at a folder without models")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SecondCheckError, match="PDK_ROOT is not set"):
+        second_check.kit_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SecondCheckError, match="no sky130.lib.spice"):
+        second_check.kit_models()
+
+
+def test_parameters_evaluate_and_refuse():
+    print("evaluating parameter expressions, a loop and an unknown name")
+    parameters = second_check.Parameters({"a": "{2*b}", "b": "1.5u", "c": "agauss(3, 1, 3)", "d": "e", "e": "d"})
+    assert parameters.evaluate("{a + c}") == pytest.approx(3 + 3e-6)
+    with pytest.raises(SecondCheckError, match="defined by itself"):
+        parameters.evaluate("d")
+    with pytest.raises(SecondCheckError, match="no parameter nokit"):
+        parameters.evaluate("nokit * 2")
+
+
+def test_junction_charge():
+    print("integrating a graded junction, and a forward bias")
+    assert second_check.junction_charge(1.0, 1.0, 0.5, 3.0) == pytest.approx(2.0)
+    assert second_check.junction_charge(2.0, 1.0, 0.5, -0.1) == pytest.approx(-0.2)
+
+
+def test_node_charge_by_hand(kit):
+    print("charging n1 of the case cell from ground to the supply, with junctions of no grading")
+    transistors, capacitors = case_netlist()
+    cards = case_cards()
+    charge, linear = second_check.node_charge("n1", 0.0, VDD, transistors, capacitors, cards, VDD)
+    wiring = 2e-16 + 3e-16 + 1e-17
+    gates = (oxide(4.2e-9) * 1e-6 * 0.15e-6 + 3e-10 * 1e-6) + (oxide(4e-9) * 0.65e-6 * 0.15e-6 + 6e-10 * 0.65e-6)
+    drain_p = 8e-4 * 0.1e-12 + 1.2e-10 * (1.2 - 0.42) * 1e-6 + 2.5e-10 * 0.42e-6 + 1e-10 * 0.42e-6
+    drain_n = 1e-3 * 0.1e-12 + 1e-10 * (1.2 - 0.42) * 1e-6 + 2e-10 * 0.42e-6 + 2e-10 * 0.42e-6
+    assert linear == pytest.approx(wiring + gates)
+    assert charge == pytest.approx((wiring + gates + drain_p + drain_n) * VDD)
+
+
+@pytest.mark.parametrize("voltages", [[0.0, VDD, 0.0, VDD], [VDD, 0.0, VDD, 0.0]])
+def test_clock_energy_spans_either_order(kit, voltages):
+    print(f"finding the span of n1 sampled at {voltages}")
+    transistors, capacitors = case_netlist()
+    cards = case_cards()
+    levels = {0: {"q": [0.0] * 4, "n1": voltages, "m1": [0.5] * 4}, 1: {"q": [VDD] * 4, "n1": [0.9] * 4,
+                                                                        "m1": [0.5] * 4}}
+    energy, energies, moved = second_check.clock_energy(levels, transistors, capacitors, cards, VDD)
+    charge, _ = second_check.node_charge("n1", 0.0, VDD, transistors, capacitors, cards, VDD)
+    assert energies[0] == pytest.approx(VDD * charge)
+    assert energies[1] == 0
+    assert energy == pytest.approx(VDD * charge / 2)
+    assert [node for node, *_ in moved[0]] == ["n1"]
+
+
+@pytest.mark.parametrize("low, high, counted", [(0.0, 0.9, False), (0.0, 0.91, True), (0.91, 0.0, True)])
+def test_clock_energy_move_bound(kit, low, high, counted):
+    print(f"judging whether n1 switches between {low} and {high} V")
+    transistors, capacitors = case_netlist()
+    cards = case_cards()
+    levels = {0: {"n1": [low, high, low, high]}}
+    _, energies, _ = second_check.clock_energy(levels, transistors, capacitors, cards, VDD)
+    assert (energies[0] > 0) is counted
+
+
+# Extracted netlist
+
+def test_extracted_netlist_is_read():
+    print("reading the case cell's extracted netlist")
+    transistors, capacitors = case_netlist()
+    assert [transistor.name for transistor in transistors] == ["X0", "X1", "X2", "X3"]
+    assert transistors[2].sizes["as"] == pytest.approx(0.2)
+    assert [capacitor.farads for capacitor in capacitors] == pytest.approx([1e-16, 2e-16, 5e-17, 3e-16, 1e-17])
+    assert second_check.internal_nets(transistors, capacitors) == ["n1", "m1"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Rfloat0 m1 0 1e15", "Rw0 n1 m1 20"), "splits a net"),
+    (("w=0.65 l=0.15", "w=0.65 l=0.15 m=2"), "multiplier"),
+    (("ad=0.1 pd=1.2 as=0.1 ps=1.2 w=0.42", "ad=0.1 pd=1.2 ps=1.2 w=0.42"), "gives no as"),
+    (("Cw3 n1 VGND 0.3f", "Cw3 n1 VGND 0.3x"), "cannot read"),
+    ((".ends anshift_case_1", ""), "closed by .ends"),
+])
+def test_garbled_extracted_netlist_fails(change, message):
+    print(f"reading the case netlist with '{change[0]}' made '{change[1]}'")
+    text = (CASES / f"{CELL}.spice").read_text()
+    assert change[0] in text
+    with pytest.raises(SecondCheckError, match=message):
+        second_check.read_extracted(text.replace(change[0], change[1], 1), CELL, f"{CELL}.spice")
+
+
+# Figures
+
+def test_figures_are_read():
+    print("reading the case figures")
+    chosen = second_check.read_figures(CASES / "figures.json", CELL, "tt", CASES)
+    assert chosen["setup_rise"] == 0.101
+    assert chosen["setup_fall"] == 0.0615
+    assert chosen["clock_energy"] == pytest.approx(0.013)
+    assert chosen["load"] == 0.0005
+    assert chosen["leakage"][(0, 1, 1)] == 0.99
+
+
+def test_missing_figures_fail(tmp_path):
+    print("reading figures.json where there is none")
+    with pytest.raises(SecondCheckError, match="no figures at .*run anshift characterize"):
+        second_check.read_figures(tmp_path / "figures.json", CELL, "tt", tmp_path)
+
+
+def test_garbled_figures_fail():
+    print("reading a figures.json cut short")
+    with pytest.raises(SecondCheckError, match="can't be read"):
+        second_check.read_figures(CASES / "garbled_figures.json", CELL, "tt", CASES)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"setup_fall": [[0.05, None, 0.1]] * 3}, "setup_fall None at index \\[0, 1\\], not a number"),
+    ({"setup_fall": None}, "no setup_fall at index"),
+    ({"constraint_slews": [0.01, 1.5]}, "no 0.5 ns in constraint_slews"),
+    ({"clock_rise_energy": [float("nan")] * 5}, "not a number"),
+    ({"leakage": {"CLK&D&Q": 1.0}}, "no leakage of state"),
+    ({"cell": "anshift_other_1"}, "holds anshift_other_1"),
+    ({"vdd": 1.6}, "gives vdd 1.6"),
+])
+def test_wrong_figures_fail(tmp_path, changes, message):
+    print(f"reading figures with {sorted(changes)} changed")
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps(dict(FIGURES, **changes)))
+    with pytest.raises(SecondCheckError, match=message):
+        second_check.read_figures(path, CELL, "tt", tmp_path)
+
+
+def test_figures_without_a_key_fail(tmp_path):
+    print("reading figures with no data_fall_capacitance")
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps({key: value for key, value in FIGURES.items() if key != "data_fall_capacitance"}))
+    with pytest.raises(SecondCheckError, match="has no data_fall_capacitance"):
+        second_check.read_figures(path, CELL, "tt", tmp_path)
+
+
+# Logs
+
+def test_measures_are_read(tmp_path):
+    print("reading measures, a failed one and one with trig and targ times")
+    log = tmp_path / "setup.log"
+    log.write_text("\n".join(["delay_rise_00       =  1.234000e-10 targ=  2.32e-09 trig=  2.2e-09",
+                              "Error: measure  delay_rise_01  trig(TARG) : out of interval",
+                              " meas tran delay_rise_01 trig v(clk) val=0.9 rise=1 failed!",
+                              "power_state_000 = -2.5e-09", ""]))
+    values = second_check.read_measures(log, 0, ["delay_rise_00", "delay_rise_01", "power_state_000"], tmp_path)
+    assert values == {"delay_rise_00": 1.234e-10, "delay_rise_01": None, "power_state_000": -2.5e-9}
+    with pytest.raises(SecondCheckError, match="measure delay_rise_01 failed"):
+        second_check.required(values, "delay_rise_01", "setup.log")
+
+
+@pytest.mark.parametrize("text, code, message", [
+    ("delay_rise_00 = 1.2.3e-10\n", 0, "cannot read the measure line"),
+    ("delay_rise_00 = \n", 0, "cannot read the measure line"),
+    ("other = 1.0\n", 0, "lacks measure delay_rise_00"),
+    ("delay_rise_00 = 1.0\ndelay_rise_00 = 2.0\n", 0, "a second time"),
+    ("delay_rise_00 = 1.0\nError: no such vector v(q_x)\n", 0, "ngspice failed"),
+    ("delay_rise_00 = 1.0\n", 1, "exit code 1"),
+])
+def test_garbled_logs_fail(tmp_path, text, code, message):
+    print(f"reading a log {text!r} with exit code {code}")
+    log = tmp_path / "setup.log"
+    log.write_text(text)
+    with pytest.raises(SecondCheckError, match=message):
+        second_check.read_measures(log, code, ["delay_rise_00"], tmp_path)
+
+
+def test_missing_log_fails(tmp_path):
+    print("reading a log that ngspice never wrote")
+    with pytest.raises(SecondCheckError, match="no log at"):
+        second_check.read_measures(tmp_path / "setup.log", 0, ["delay_rise_00"], tmp_path)
+
+
+def test_leakage_row_loses_its_state():
+    print("judging leakage whose operating point puts Q at the other level")
+    figures, nodesets, values = leakage_case()
+    values["qop_state_101"] = 0.0
+    rows = second_check.leakage_rows(figures, values, nodesets, VDD, "leakage.log")
+    assert [found.passed for found in rows].count(False) == 1
+    assert "loses the state" in row(rows, "leakage CLK&!D&Q").note
+
+
+def leakage_case(lost=()):
+    """Figures, node voltages and measures of eight held leakage states, less the states the characteriser lost."""
+    figures = {"leakage": {state: 1.0 for state in second_check.leakage_states() if state not in lost},
+               "lost": set(lost)}
+    nodesets = {f"state_{''.join(map(str, state))}": {f"q_state_{''.join(map(str, state))}": state[2] * VDD}
+                for state in second_check.leakage_states()}
+    values = {f"power_state_{''.join(map(str, state))}": 1e-9 for state in second_check.leakage_states()}
+    values.update({f"qop_state_{''.join(map(str, state))}": state[2] * VDD for state in second_check.leakage_states()})
+    return figures, nodesets, values
+
+
+def test_state_lost_in_both_passes():
+    print("judging a state that the characteriser and the operating point here both lose")
+    figures, nodesets, values = leakage_case(lost=[(0, 0, 1)])
+    values["qop_state_001"] = 0.0
+    rows = second_check.leakage_rows(figures, values, nodesets, VDD, "leakage.log")
+    assert all(found.passed for found in rows)
+    assert "lost in both" in row(rows, "leakage !CLK&!D&Q").note
+
+
+def test_state_lost_only_by_the_characteriser_fails():
+    print("judging a state that the characteriser lost and the operating point here holds")
+    figures, nodesets, values = leakage_case(lost=[(0, 0, 1)])
+    rows = second_check.leakage_rows(figures, values, nodesets, VDD, "leakage.log")
+    assert [found.passed for found in rows].count(False) == 1
+    assert "here Q holds" in row(rows, "leakage !CLK&!D&Q").note
+
+
+def test_state_both_lost_and_given_fails(tmp_path):
+    print("reading figures that give leakage of a state they list as lost")
+    figures = json.loads((CASES / "figures.json").read_text())
+    figures["leakage_lost_states"] = ["!CLK&!D&Q"]
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps(figures))
+    with pytest.raises(second_check.SecondCheckError, match="lists as lost"):
+        second_check.read_figures(path, figures["cell"], figures["corner"], tmp_path)
+
+
+# Whole runs on ngspice's stand-in
+
+def test_whole_run_passes(project, capsys):
+    print("running the second check of the case cell on ngspice's stand-in")
+    assert second_check.main(CELL, "tt", project) == 0
+    report = (project / "build" / "second_check" / f"{CELL}_tt.md").read_text()
+    for figure in ("setup, D rising", "setup, D falling", "CLK rise capacitance", "D fall capacitance",
+                   "CLK rise plus fall energy", "leakage !CLK&!D&!Q"):
+        assert f"| {figure}" in report
+    assert "FAIL" not in report.split("## Setup")[0]
+    assert "| setup, D rising, CLK 10 ps, D 500 ps | 101 | 100 | ps |" in report
+
+    # Check that every run went through the model validity scan and left no raw file
+    for run in ("setup", "states", "leakage"):
+        assert (project / validity.FOLDER / f"second_check_{CELL}_tt_{run}.json").is_file()
+        assert not (project / "build" / "second_check" / CELL / "tt" / run / "waves.raw").exists()
+        deck = (project / "build" / "second_check" / CELL / "tt" / run / f"{run}.sp").read_text()
+        assert "set num_threads=1" in deck
+
+
+def test_swapped_setup_senses_fail(project):
+    print("running the second check with the rising and falling setup tables swapped")
+    write_figures(project, setup_rise=FIGURES["setup_fall"], setup_fall=FIGURES["setup_rise"])
+    assert second_check.main(CELL, "tt", project) == 1
+    report = (project / "build" / "second_check" / f"{CELL}_tt.md").read_text()
+    assert "| setup, D rising" in report and "every copy passes" in report
+
+
+@pytest.mark.parametrize("key, scale", [("clock_rise_capacitance", 2), ("data_fall_capacitance", 0.5)])
+def test_doubled_or_halved_capacitance_fails(project, key, scale):
+    print(f"running the second check with {key} scaled by {scale}")
+    write_figures(project, **{key: FIGURES[key] * scale})
+    assert second_check.main(CELL, "tt", project) == 1
+
+
+def test_doubled_energy_fails(project):
+    print("running the second check with the clock energy doubled")
+    write_figures(project, clock_rise_energy=[value * 2 for value in FIGURES["clock_rise_energy"]],
+                  clock_fall_energy=[value * 2 for value in FIGURES["clock_fall_energy"]])
+    assert second_check.main(CELL, "tt", project) == 1
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("states:drop", "lacks measure"), ("states:fail", "measure energy_0_node0_0 failed"),
+    ("setup:garble", "cannot read the measure line"), ("leakage:crash", "ngspice failed"),
+])
+def test_faulty_runs_fail(project, monkeypatch, fault, message):
+    print(f"running the second check with the fault {fault}")
+    monkeypatch.setenv("SECOND_CHECK_FAKE", fault)
+    with pytest.raises(SecondCheckError, match=message):
+        second_check.main(CELL, "tt", project)
+
+
+def test_missing_ngspice_fails(project, monkeypatch):
+    print("running the second check with no ngspice on PATH")
+    monkeypatch.setenv("PATH", str(project))
+    with pytest.raises(SecondCheckError, match="ngspice can't start"):
+        second_check.main(CELL, "tt", project)
+
+
+@pytest.mark.parametrize("missing, message", [
+    (pathlib.Path("build") / "extracted" / f"{CELL}.spice", "no extracted netlist"),
+    (pathlib.Path("build") / "views" / "cdl" / f"{CELL}.cdl", "no CDL view"),
+    (pathlib.Path("build") / "characterize" / CELL / "tt" / "figures.json", "no figures"),
+])
+def test_missing_inputs_fail(project, missing, message):
+    print(f"running the second check without {missing}")
+    (project / missing).unlink()
+    with pytest.raises(SecondCheckError, match=message):
+        second_check.main(CELL, "tt", project)
+
+
+def test_unknown_corner_fails(project):
+    print("running the second check at the corner nokit")
+    with pytest.raises(SecondCheckError, match="no corner nokit"):
+        second_check.main(CELL, "nokit", project)
+
+
+def test_command_line_exit_codes(project, monkeypatch, capsys):
+    print("running anshift second-check on the case cell, then without its netlist")
+    monkeypatch.setattr(cli, "ROOT", project)
+    assert cli.main(["second-check", CELL, "--corner", "tt"]) == 0
+    write_figures(project, data_rise_capacitance=FIGURES["data_rise_capacitance"] * 2)
+    assert cli.main(["second-check", CELL, "--corner", "tt"]) == 1
+    (project / "build" / "extracted" / f"{CELL}.spice").unlink()
+    assert cli.main(["second-check", CELL, "--corner", "tt"]) == 1
+    assert "anshift second-check: no extracted netlist" in capsys.readouterr().err
