@@ -90,7 +90,7 @@ def header(corner, vdd, temperature):
     for net, level in (("VGND", 0.0), ("VNB", 0.0), ("VPB", vdd), ("VPWR", vdd)):
         library.attributes.append(Attribute("voltage_map", [net, level]))
 
-    # Templates, whose indices each table gives again
+    # Add the templates, whose indices each table gives again
     slews, constraint = characterize.SLEWS, characterize.CONSTRAINT_SLEWS
     placeholder = lambda count: [float(number) for number in range(1, count + 1)]
     for name, variables, sizes in (
@@ -158,7 +158,7 @@ def cell_group(figures):
     cell.groups.append(flop)
     pg_pins(cell)
 
-    # Clock with its least pulse widths
+    # Add the clock pin with its least pulse widths
     clock = input_pin("CLK", figures, "clock", True)
     width = Group("timing")
     attribute(width, "related_pin", quoted("CLK"))
@@ -168,7 +168,7 @@ def cell_group(figures):
     clock.groups.append(width)
     cell.groups.append(clock)
 
-    # Data with setup and hold
+    # Add the data pin with setup and hold
     data = input_pin("D", figures, "data", False)
     for kind in ("setup", "hold"):
         timing = Group("timing")
@@ -179,7 +179,7 @@ def cell_group(figures):
         data.groups.append(timing)
     cell.groups.append(data)
 
-    # Output with its clock-to-Q arc and internal energy
+    # Add the output pin with its clock-to-Q arc and internal energy
     output = Group("pin", ["Q"])
     largest = max(max(row) for row in figures["rise_transition"] + figures["fall_transition"])
     for key, value in (("direction", "output"), ("function", quoted("IQ")), ("max_capacitance", loads[-1]),

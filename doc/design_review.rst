@@ -27,17 +27,17 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - Read literally, the VGS range flags every off transistor whose source sits above its gate, such as a pass gate or the upper nFET of a stack. No correct cell could pass, the kit's included.
      - high
      - Bound VDS, VGS and VGD by 1.95 V in magnitude and keep VBS as stated. Count samples with VGS of the wrong sign in the report and list them as a miss (anshift architecture, Checks).
-     - Not built yet. The model validity scan will carry an off stacked nFET with its source at 0.8 V that passes, a 1.96 V stimulus that is flagged and a 1.95 V one that is not.
+     - anshift/checks/validity.py bounds VDS, VGS and VGD by 1.95 V in magnitude, keeps VBS as stated and counts samples with VGS of the wrong sign in each run's report. tests/test_validity.py passes an off stacked nFET with its source at 0.8 V, flags a 1.96 V supply and passes a 1.95 V one. The wrong-sign samples are the pending row ``misses:validity:negative_vgs``.
    * - 3
      - Clock edges couple floating nodes above the supply (2.12 V in the kit's dfxtp_1 at tt), so a zero bound on every terminal fails even the kit. The versus bench also scanned the kit cell, whose special_nfet_01v8 devices have no row in the table.
      - high
      - Scan anshift instances only. Allow no sample out of range on ports and supplies and at most 100 mV beyond it on internal terminals. Treat an unknown model as an error. Check the TSPC schematic for coupling before layout (anshift architecture, Checks and Risks).
-     - Not built yet for the scan. The model validity scan will carry the validity rows of the retention, pulse and versus benches and a test with an unknown model that must fail. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages at tt and ss, of the schematic and of the extracted layout. The schematic of anshift_tspcdff_1 meets the internal bounds, and its extracted layout does not, which the pending list holds as the miss ``misses:tests:extracted_tran_anshift_tspcdff_1``. The schematic reader refuses unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_netlist.py).
+     - The model validity scan reads anshift instances only, allows no sample past the range on a port or supply and 100 mV on an internal terminal, and fails on a model with no row (tests/test_validity.py judges a lift 99 and 101 mV past the range on both sides). The stimulus_1v96 fault sets VPWR to 1.96 V on the schematic's transient bench and must fail the scan. The validity rows of the retention, pulse and versus benches wait for those benches. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages at tt and ss, of the schematic and of the extracted layout. The schematic of anshift_tspcdff_1 meets the internal bounds, and its extracted layout does not, which the pending list holds as the miss ``misses:tests:extracted_tran_anshift_tspcdff_1``. The schematic reader refuses unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_netlist.py).
    * - 4
      - One ngspice process per measurement pays the 7.7 s model load each time, about 14 h for the 15,600 measurements of 18 cells at 2 corners on 2 cores.
      - high
      - One process per cell and corner with a .control loop, many cell copies per transient and a 10 ps maximum step. Time the stage on two cores before more cells are added (anshift architecture, Characterisation).
-     - Not built yet. The characteriser will record the stage's time on a clean clone with two cores, and CI must stay under 60 min.
+     - ``anshift characterize`` runs one ngspice process per cell and corner, and ``make test`` runs one such job per core. Each transient holds one copy per table point or search candidate, at a 10 ps maximum step. The searches run in three transients, one per clock slew, each stopping when its own searches are done. "CI times", section "Characterisation on two cores", gives the stage's time and the estimate for 18 cells, which is over the 10 to 20 minutes that the plan allows.
    * - 5
      - lclayout draws every gate alike, so the raw layout carries no HVTP or LVTN. A cell with pfet_01v8_hvt then extracts as pfet_01v8 and fails LVS.
      - high
@@ -72,7 +72,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - The validity scan's raw files had no budget. A 9 ns run at 10 ps writes 0.7 MB, some 11 GB over the characterisation, and one 10 us retention run at 10 ps writes 0.74 GB.
      - medium
      - Each worker scans its raw file and deletes it. Retention runs use a 1 ns maximum step after the last edge (anshift architecture, Characterisation).
-     - Not built yet. The characteriser will record the size of build/ after a full CI run.
+     - Every run of ``anshift schematic-check``, ``anshift characterize`` and ``anshift second-check`` saves only the nodes of anshift devices and those its measures read, scans its own raw file and deletes it (anshift/checks/validity.py). "CI times", section "Characterisation on two cores", gives the size of build/ after a full CI run.
 
 Router and energy review
 ------------------------
@@ -121,7 +121,9 @@ Each case names the part that must follow the rule and the pending row that stan
    * - 1
      - hold overwritten by the pulsed latch
      - anshift_plat4_1 stays open for its whole internal pulse (100 to 500 ps after CLK), so a D edge at 300 ps passes the clock-to-Q test and is then written through, and the bank keeps the old value. The true hold time is near 500 ps.
-     - not built yet
+     - built for the flip-flops
+
+       The characteriser's searches fail a candidate whose clock-to-Q grows by more than 10 %, whose Q crosses half supply a second time after the measured edge, or whose Q ends more than 10 % of the supply from the captured value, through 3 ns of CLK high, the falling clock edge and at least 1 ns after it. The copy has no next rising edge, so the window stops short of the one the rule names. tests/test_characterize.py judges the push-out bound, the second crossing and the capture band in the Python judgement of the search lines, which every run applies after the ngspice loop. The race deck's lone cells turn D back at the Liberty hold and must keep the captured value. The pulsed latch, whose pulse closes after the clock edge, is not drawn yet.
      - In the characteriser, a hold or setup candidate passes only if clock-to-Q grows by less than 10 % and Q keeps the captured value, with no second transition, from the close of the pulse to the next active clock edge. Pending row ``review:hold_overwrite``.
    * - 2
      - retention with D held

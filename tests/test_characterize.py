@@ -1,6 +1,5 @@
 """Tests of the characteriser"""
 
-import json
 import random
 
 import pytest
@@ -248,6 +247,33 @@ def test_pulse_width_takes_the_wider_sense(rise, fall):
     print(f"judging pulse widths of {rise} ns for Q rising and {fall} ns for Q falling")
     samples, values = every_search({("high", "rise"): rise, ("high", "fall"): fall,
                                     ("low", "rise"): fall, ("low", "fall"): rise})
-    figures = characterize.search_figures(samples, VDD, values)
+    figures = characterize.search_figures(samples, VDD, values, [])
     assert figures["pulse_high"] == [pytest.approx(0.2)] * 3
     assert figures["pulse_low"] == [pytest.approx(0.2)] * 3
+
+
+def leakage_measures(q_levels):
+    """Measures of the leakage deck with each state's Q at the given level in V, 1 nW each."""
+    values = {}
+    for state in characterize.leakage_states():
+        name = "leakage_" + "".join(map(str, state))
+        for suffix in ("low_gmin", "default"):
+            values[f"{name}_{suffix}"] = 1e-18
+            values[f"{name}_q_{suffix}"] = q_levels.get(state, state[2] * VDD)
+    return values.__getitem__
+
+
+@pytest.mark.parametrize("offset, kept", [(0.179, True), (0.181, False)])
+def test_leakage_state_just_past_the_band_is_left_out(offset, kept):
+    print(f"judging a state whose Q sits {offset * 1e3:g} mV from its rail at the operating point")
+    figures = characterize.leakage_figures(leakage_measures({(0, 0, 1): VDD - offset}), VDD)
+    assert ("!CLK&!D&Q" in figures["leakage"]) == kept
+    assert ("!CLK&!D&Q" in figures["leakage_lost_states"]) != kept
+    assert len(figures["leakage"]) == 8 - (not kept)
+
+
+def test_every_leakage_state_lost_fails():
+    print("judging an operating point that loses every state")
+    flipped = {state: (1 - state[2]) * VDD for state in characterize.leakage_states()}
+    with pytest.raises(CharacterizeError, match="loses every leakage state"):
+        characterize.leakage_figures(leakage_measures(flipped), VDD)

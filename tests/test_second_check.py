@@ -35,6 +35,8 @@ def project(tmp_path, kit, monkeypatch):
     shutil.copy(CASES / f"{CELL}.cdl", root / "build" / "views" / "cdl" / f"{CELL}.cdl")
     (root / "build" / "extracted").mkdir(parents=True)
     shutil.copy(CASES / f"{CELL}.spice", root / "build" / "extracted" / f"{CELL}.spice")
+    (root / "signoff").mkdir()
+    (root / "signoff" / "pending").write_text("# Open items\n")
 
     # Put the stand-in first on PATH
     tools = tmp_path / "tools"
@@ -118,7 +120,7 @@ def sweep_values(sense, failing, reference=1e-10, delays=None):
     figures = {"setup_rise": 0.1, "setup_fall": 0.1, "load": 0.0005}
     old, new = second_check.levels_of(sense)
     values = {}
-    for copy, each, _ in second_check.setup_copies(figures):
+    for copy, _, _ in second_check.setup_copies(figures):
         index = None if copy.endswith("reference") else int(copy[-2:])
         fails = index in failing
         values[f"before_{copy}"] = old * VDD
@@ -559,3 +561,40 @@ def test_command_line_exit_codes(project, monkeypatch, capsys):
     (project / "build" / "extracted" / f"{CELL}.spice").unlink()
     assert cli.main(["second-check", CELL, "--corner", "tt"]) == 1
     assert "anshift second-check: no extracted netlist" in capsys.readouterr().err
+
+
+# Verdict against the pending list
+
+def verdict_rows():
+    """Two rows, the second failing."""
+    return [second_check.Row("CLK rise capacitance", 3.0, 3.1, "fF", "30 %", True),
+            second_check.Row("leakage CLK&D&!Q", 13.0, 7.0, "nW", "35 %", False)]
+
+
+def pending(tmp_path, text):
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "pending").write_text(text)
+    return tmp_path
+
+
+def test_failed_row_fails_unless_listed(tmp_path):
+    print("judging a failed row without and with its pending row")
+    root = pending(tmp_path, "# Open items\n")
+    assert second_check.verdict(verdict_rows(), CELL, "tt", root) == 1
+    key = f"misses:second-check:{CELL}/tt/leakage_CLK&D&!Q"
+    root = pending(tmp_path, f"{key}  the operating point depends on its tolerance\n")
+    assert second_check.verdict(verdict_rows(), CELL, "tt", root) == 0
+
+
+def test_pending_row_over_a_passing_row_fails(tmp_path):
+    print("judging a pending row whose row passes")
+    key = f"misses:second-check:{CELL}/tt/CLK_rise_capacitance"
+    listed = f"misses:second-check:{CELL}/tt/leakage_CLK&D&!Q"
+    root = pending(tmp_path, f"{key}  stale\n{listed}  listed\n")
+    assert second_check.verdict(verdict_rows(), CELL, "tt", root) == 1
+
+
+def test_missing_pending_list_fails(tmp_path):
+    print("judging rows with no pending list")
+    with pytest.raises(SecondCheckError, match="no pending list"):
+        second_check.verdict(verdict_rows(), CELL, "tt", tmp_path)

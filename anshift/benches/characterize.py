@@ -1,10 +1,8 @@
 """Flip-flop characterisation in ngspice"""
 
-import argparse
 import json
-import math
 import re
-import sys
+import time
 from pathlib import Path
 
 from anshift import netlist, schematic_check
@@ -41,9 +39,10 @@ FAST_RAMP = 0.05
 # Leakage operating points: ngspice's default gmin, and a low one that leaves the devices' own leakage
 DEFAULT_GMIN = 1e-12
 LOW_GMIN = 1e-15
-# Time of the node voltages that start each state's operating point, 2 ns after its last input change, in ns.
-# The stored level sits on dynamic nodes that drift, so a later time gives another operating point.
+# Time of the node voltages that start each state's operating point, 2 ns after the latest input change of any
+# state, in ns. The stored level sits on dynamic nodes that drift, so a later time gives another operating point.
 LEAKAGE_SNAPSHOT = FIRST_EDGE + 4.0
+LEAKAGE_OPTIONS = ".option klu abstol=1e-9 vntol=1e-5 itl1=1000"
 
 # Constraint searches: push-out that marks a failure, rounds, resolution and tolerance, in ns
 # A search stops within 2 % of its clock and data ramps, or 2 ps at least, so that slow slews need no more rounds
@@ -59,19 +58,25 @@ PUSH_OUT_TOLERANCE = 0.001
 RANGE_FIXED = 0.4
 RANGE_SHARE = 0.4
 RANGE_SHARES = {"setup": (-0.5, 1.5), "hold": (-1.5, 0.5)}
+# Widest pulse a pulse-width search tries beyond 1.5 clock ramps, in ns; a low pulse that pulls Q down needs
+# about 0.5 ns at ss
+PULSE_REACH = 0.8
 INIT_RISE = 0.5
 INIT_FALL = 1.5
 # D of a pulse-width copy turns 0.5 ns after the first capture and 1 ns before the measured edge, clear of both
 # the hold of the one and the setup of the other, since D falling needs about 0.3 ns of setup at tt
 PULSE_DATA = INIT_RISE + 0.5
 SETTLE = 1.0
-HIGH_PLATEAU = 1.0
+# CLK stays high 3 ns after the measured edge, as in the race deck. A marginal capture can turn back while CLK is
+# high: anshift_tspcdff_2 at tt captured 1 with D falling 199 ps before the edge and lost it 1.2 ns after the edge.
+HIGH_PLATEAU = 3.0
 
-# Transient settings: Gear integration, and a 10 ps first step that keeps the steps after each breakpoint long
-# enough (the same figures to 0.1 ps as 1 ps, in three quarters of the time)
+# Transient settings in ns: Gear integration, a 10 ps maximum step and a 10 ps output step
 OPTIONS = ".option method=gear"
 MAX_STEP = 0.01
 FIRST_STEP = 0.01
+
+# Band about a rail within which a level counts as settled, a share of the supply
 LEVEL_SHARE = 0.1
 
 SEARCH_LINE = re.compile(rf"^search (\d+) round (\d+) value ({netlist.NUMBER}) delay ({netlist.NUMBER}) "
@@ -220,6 +225,11 @@ def leakage_deck(cell, corner, subckt):
     saved = [f"{kind}({node}_leakage_{''.join(map(str, state))})" for state in leakage_states()
              for kind, node in (("i", "vpwr"), ("i", "vclk"), ("i", "vd"), ("v", "q"))]
     lines.append(".save " + " ".join(saved))
+
+    # Stop Newton at signoff's tolerances, which leave a floating node near the level it held in the transient.
+    # At ngspice's tighter defaults a node that floats between off devices, such as x of a TSPC cell with CLK and D
+    # high, moves towards a level it reaches only after microseconds, and the state's leakage changes with it.
+    lines.append(LEAKAGE_OPTIONS)
     control = [".control", "set num_threads=1", "set appendwrite"]
     for suffix, gmin in (("default", None), ("low_gmin", LOW_GMIN)):
         control += [f"option gmin={gmin:g}"] if gmin else []
@@ -293,7 +303,7 @@ def search_range(search):
     """The values a search may try, in ns: (lowest, highest)."""
     clock_ramp, data_ramp = ramp(search["clock_slew"]), ramp(search["data_slew"])
     if search["kind"] in ("high", "low"):
-        return (clock_ramp + 0.001, RANGE_FIXED + 1.5 * clock_ramp)
+        return (clock_ramp + 0.001, PULSE_REACH + 1.5 * clock_ramp)
     reach = RANGE_FIXED + RANGE_SHARE * (clock_ramp + data_ramp)
     below, above = RANGE_SHARES[search["kind"]]
     return (below * reach, above * reach)
@@ -529,6 +539,7 @@ def run(cell_name, corner, folder=None):
     nets = cell_nets(subckt)
     loads = loads_for(cell)
     folder = folder or ROOT / "build" / "characterize" / cell_name / corner
+    started = time.monotonic()
     print(f"characterize: {cell_name} at {corner}, {len(cell.devices)} devices, loads {loads} pF", flush=True)
 
     # Write the decks; the table deck sources the leakage deck and each search group once its own transient is measured
@@ -547,7 +558,8 @@ def run(cell_name, corner, folder=None):
         (folder / f"search_{group}.sp").write_text(search)
     (folder / "leakage.sp").write_text(leakage_deck(cell, corner, subckt))
     code = start(folder, "tables", table).wait()
-    print(f"characterize: {cell_name} at {corner}: ngspice ended with exit code {code}", flush=True)
+    print(f"characterize: {cell_name} at {corner}: ngspice ended with exit code {code} after "
+          f"{time.monotonic() - started:.0f} s", flush=True)
     return judge(cell_name, corner, folder, loads, code)
 
 
@@ -575,7 +587,7 @@ def judge(cell_name, corner, folder, loads, code):
     figures = {"cell": cell_name, "corner": corner, "vdd": CORNERS[corner][0], "temperature": CORNERS[corner][1],
                "slews": SLEWS, "loads": loads, "constraint_slews": CONSTRAINT_SLEWS}
     figures.update(table_figures(values, failed, loads, CORNERS[corner][0]))
-    figures.update(search_figures(samples, CORNERS[corner][0], values))
+    figures.update(search_figures(samples, CORNERS[corner][0], values, failed))
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     print(f"characterize: {cell_name} at {corner}: figures in {folder.relative_to(ROOT)}/figures.json", flush=True)
     return figures
@@ -592,17 +604,11 @@ def value_of(values, failed, name):
     return values[name]
 
 
-# Tables of the delay copies, over input slew and load
-TABLE_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "q_rise_energy", "q_fall_energy")
+def leakage_figures(get, vdd):
+    """Leakage of each state in nW at both gmin values, leaving out each state whose Q leaves its level.
 
-
-def table_figures(values, failed, loads, vdd):
-    """Delay, slew, energy, capacitance and leakage figures from the table transient, in ns, pF, pJ and nW."""
-    get = lambda name: value_of(values, failed, name.lower())
-    figures = {key: [] for key in TABLE_KEYS}
-
-    # Read leakage first, since every energy loses the leakage of its window
-    # A state whose Q leaves its level at the operating point has no leakage of its own there, so it is left out.
+    A state whose Q leaves its level at the operating point has no leakage of its own there. get reads a measure.
+    """
     leakage, default, lost, lost_default = {}, {}, [], []
     for state in leakage_states():
         name = "leakage_" + "".join(map(str, state))
@@ -614,17 +620,29 @@ def table_figures(values, failed, loads, vdd):
                 found[when(state)] = get(f"{name}_{suffix}") * 1e9
     if not leakage:
         raise CharacterizeError("the operating point loses every leakage state")
-    figures["leakage"] = leakage
-    figures["leakage_lost_states"] = lost
-    figures["leakage_default_gmin"] = default
-    figures["leakage_default_gmin_lost_states"] = lost_default
+    return {"leakage": leakage, "leakage_lost_states": lost, "leakage_default_gmin": default,
+            "leakage_default_gmin_lost_states": lost_default}
+
+
+# Tables of the delay copies, over input slew and load
+TABLE_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "q_rise_energy", "q_fall_energy")
+
+
+def table_figures(values, failed, loads, vdd):
+    """Delay, slew, energy, capacitance and leakage figures from the table transient, in ns, pF, pJ and nW."""
+    get = lambda name: value_of(values, failed, name.lower())
+    figures = {key: [] for key in TABLE_KEYS}
+
+    # Read leakage first, since every energy loses the leakage of its window
+    figures.update(leakage_figures(get, vdd))
+    leakage = figures["leakage"]
     mean_leakage = sum(leakage.values()) / len(leakage) * 1e-9
     window = EDGE_SPACING * 1e-9
 
     def energy(name, index):
         return (-vdd * get(f"{name}_charge_{index}") - mean_leakage * window) * 1e12
 
-    # Delays and slews, checking what each copy captured
+    # Read delays and slews, checking what each copy captured
     for slew_index in range(len(SLEWS)):
         rows = {key: [] for key in TABLE_KEYS}
         for load_index, load in enumerate(loads):
@@ -642,7 +660,7 @@ def table_figures(values, failed, loads, vdd):
         for key, row in rows.items():
             figures[key].append(row)
 
-    # Clock and data energy and pin capacitance, the mean of both held levels
+    # Average clock and data energy and pin capacitance over both held levels
     for pin, kind, rises, falls in (("clock", "clock", (2, 4), (1, 3)), ("data", "data", (2,), (4,))):
         rise_energy, fall_energy, rise_charge, fall_charge = [], [], [], []
         source = "clock_charge" if pin == "clock" else "data_charge"
@@ -724,7 +742,7 @@ def judge_search(search, rounds, vdd, reference):
     return least[1], note
 
 
-def search_figures(samples, vdd, values):
+def search_figures(samples, vdd, values, failed):
     """Setup, hold and pulse-width tables in ns from every search's samples and the table copies' clock to Q."""
     size = len(CONSTRAINT_SLEWS)
     figures = {f"{kind}_{sense}": [[None] * size for _ in range(size)] for kind in ("setup", "hold")
@@ -734,7 +752,7 @@ def search_figures(samples, vdd, values):
     for index, search in enumerate(searches()):
         if index not in samples:
             raise CharacterizeError(f"search {index} ({search['kind']} {search['sense']}) printed no line")
-        reference = value_of(values, [], reference_name(search).lower()) * 1e9
+        reference = value_of(values, failed, reference_name(search).lower()) * 1e9
         value, note = judge_search(search, samples[index], vdd, reference)
         if note:
             figures["search_notes"].append(f"{search['kind']} {search['sense']} at clock slew "

@@ -1007,17 +1007,41 @@ def main(cell, corner, root=ROOT):
 
     # Print and write the table
     elapsed = time.monotonic() - started
-    failed = [row for row in rows if not row.passed]
     report = root / FOLDER / f"{cell}_{corner}.md"
     write_report(report, cell, corner, figures, rows, pins, energies, moved, cards, files, scans, elapsed)
     for line in table(rows):
         print(line, flush=True)
     print(f"{NAME}: report in {shown(report, root)}, {elapsed:.0f} s", flush=True)
-    if failed:
-        print(f"{NAME}: FAIL ({len(failed)} of {len(rows)} rows: {', '.join(row.figure for row in failed)})",
-              flush=True)
+    return verdict(rows, cell, corner, root)
+
+
+def miss_key(cell, corner, row):
+    """The pending list's key of a row that misses: misses:second-check:CELL/CORNER/FIGURE, spaces as _."""
+    return f"misses:second-check:{cell}/{corner}/{row.figure.replace(' ', '_')}"
+
+
+def verdict(rows, cell, corner, root):
+    """Print the verdict and return 0 where every row passes or misses under its own pending row, else 1.
+
+    A pending row under which the row passes is an error, so that a row is removed once it is met.
+    """
+    pending = root / "signoff" / "pending"
+    if not pending.is_file():
+        raise SecondCheckError(f"no pending list at {shown(pending, root)}")
+    keys = validity.pending_keys(pending.read_text())
+    listed = [row for row in rows if not row.passed and miss_key(cell, corner, row) in keys]
+    failed = [row for row in rows if not row.passed and row not in listed]
+    stale = [row for row in rows if row.passed and miss_key(cell, corner, row) in keys]
+    for row in listed:
+        print(f"{NAME}: {row.figure}: FAIL, a listed miss ({miss_key(cell, corner, row)})", flush=True)
+    for row in stale:
+        print(f"{NAME}: {row.figure}: PASS, but signoff/pending still lists {miss_key(cell, corner, row)}; "
+              "remove the row", flush=True)
+    if failed or stale:
+        names = ", ".join(row.figure for row in failed + stale)
+        print(f"{NAME}: FAIL ({len(failed) + len(stale)} of {len(rows)} rows: {names})", flush=True)
         return 1
-    print(f"{NAME}: PASS ({len(rows)} rows)", flush=True)
+    print(f"{NAME}: PASS ({len(rows) - len(listed)} rows, {len(listed)} listed misses)", flush=True)
     return 0
 
 
@@ -1044,7 +1068,7 @@ def write_report(path, cell, corner, figures, rows, pins, energies, moved, cards
              "its own. The ratio is the characteriser's value over the second one, and a share bound is a share of "
              "the second value.", "", *table(rows), ""]
 
-    # Setup sweep
+    # Describe the setup sweep
     gap = abs(setup_entry(figures, "rise") - setup_entry(figures, "fall")) * 1e3
     lines += ["## Setup", "",
               f"Each sense sweeps the D edge in {SWEEP_STEP * 1e3:g} ps steps, {SWEEP_STEPS} either side of the entry, "
@@ -1053,7 +1077,7 @@ def write_report(path, cell, corner, figures, rows, pins, energies, moved, cards
               f"The rising and falling entries lie {gap:.3g} ps apart, so a swap of the senses moves each row by "
               "that much.", ""]
 
-    # Pin capacitance parts
+    # List the pin capacitance parts
     lines += ["## Pin capacitance", "", "| pin | part | fF |", "|---|---|---|"]
     for pin, parts in pins.items():
         lines += [f"| {pin} | {part.what} | {part.farads * 1e15:.4g} |" for part in parts]
@@ -1068,7 +1092,7 @@ def write_report(path, cell, corner, figures, rows, pins, energies, moved, cards
                      f"{card.values['epsrox']:g} | {oxide_capacitance(card) * 1e3:.4g} | "
                      f"{card.values['cgso'] * 1e9:.4g} | {card.values['cgdo'] * 1e9:.4g} |")
 
-    # Clock energy parts
+    # List the clock energy parts
     lines += ["", "## Clock energy", "",
               f"Nodes that span more than {MOVE_SHARE * 100:g} % of the supply over one clock cycle, each charged once "
               "a cycle from the supply.", "", "| D | node | low V | high V | linear fF | fJ |",
@@ -1078,7 +1102,7 @@ def write_report(path, cell, corner, figures, rows, pins, energies, moved, cards
                   for node, low, high, linear, energy in moved[level]]
         lines.append(f"| {level} | all | | | | {energies[level] * 1e15:.4g} |")
 
-    # Model validity scans
+    # List the model validity scans
     lines += ["", "## Model validity", "", "| run | scan | result | plots | samples |", "|---|---|---|---|---|"]
     lines += [f"| {name} | {scan.name} | {scan.result} | {scan.plots} | {scan.samples} |"
               for name, scan in scans.items()]

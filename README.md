@@ -6,12 +6,12 @@ anshift is a library of sequential standard cells for SKY130 and the Python tool
 
 | cell | function | template | size | generator and router | sign-off |
 |---|---|---|---|---|---|
-| anshift_tspcdff_1 | rising-edge D flip-flop, true single-phase clock | hd | 13 sites, 5.98 by 2.72 um | gdstk placer, route selection on CP-SAT | drc, abutment, lvs, pex, lef and original pass. The area goal of 12 sites is missed. logic waits for Liberty. |
-| anshift_tspcdff_1_dh | the same flip-flop in double height | dh | 8 sites, 3.68 by 5.44 um | retarget pass, tiers placed anew, route selection | drc, abutment, lvs, pex, lef, original, the area goal and the three own checks pass. logic waits for Liberty. |
-| anshift_tspcdff_2 | the same flip-flop with a stronger output | hd | 14 sites, 6.44 by 2.72 um | gdstk placer, route selection on CP-SAT | drc, abutment, lvs, pex, lef and original pass. The area goal of 13 sites is missed. logic waits for Liberty. |
-| anshift_tspcdff_2_dh | the same in double height | dh | 9 sites, 4.14 by 5.44 um | retarget pass, tiers placed anew, route selection | drc, abutment, lvs, pex, lef, original and the three own checks pass. The area goal of 8 sites is missed. logic waits for Liberty. |
+| anshift_tspcdff_1 | rising-edge D flip-flop, true single-phase clock | hd | 13 sites, 5.98 by 2.72 um | gdstk placer, route selection on CP-SAT | drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass at tt and ss. The area goal of 12 sites is missed. |
+| anshift_tspcdff_1_dh | the same flip-flop in double height | dh | 8 sites, 3.68 by 5.44 um | retarget pass, tiers placed anew, route selection | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, the area goal and the three own checks pass. |
+| anshift_tspcdff_2 | the same flip-flop with a stronger output | hd | 14 sites, 6.44 by 2.72 um | gdstk placer, route selection on CP-SAT | drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass at tt and ss. The area goal of 13 sites is missed. |
+| anshift_tspcdff_2_dh | the same in double height | dh | 9 sites, 4.14 by 5.44 um | retarget pass, tiers placed anew, route selection | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and the three own checks pass. The area goal of 8 sites is missed. |
 
-The times of each layout on two cores are in doc/ci_times.md. doc/schematic.md describes the circuits and their simulation before and after layout. anshift_spdff_1, the static single-phase flip-flop, has a schematic that passes the transient, retention and race checks, but the router found no routing of it, so neither it nor its dh version is drawn. The other cells of the plan (anshift_tspcdff_4, anshift_tspcdffr_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and their dh versions) are not drawn yet either. signoff/pending lists each of them.
+The times of each layout and of the characterisation on two cores are in doc/ci_times.md. doc/characterisation.md describes the characterisation and gives each cell's figures beside the kit's dfxtp. The Liberty files views/lib/anshift_tt.lib and views/lib/anshift_ss.lib and the Verilog models in views/verilog come from it. doc/schematic.md describes the circuits and their simulation before and after layout. anshift_spdff_1, the static single-phase flip-flop, has a schematic that passes the transient, retention and race checks, but the router found no routing of it, so neither it nor its dh version is drawn. The other cells of the plan (anshift_tspcdff_4, anshift_tspcdffr_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and their dh versions) are not drawn yet either. signoff/pending lists each of them.
 
 ### Ports of the flip-flops
 
@@ -66,7 +66,11 @@ Only SIGNOFF PASS on the last line of signoff's output is signed off. SIGNOFF OP
 | views | `anshift cdl CELL` (with `--name CELL_dh` for a dh cell), tech/magic/views.tcl | build/views/cdl, build/views/mag, build/views/lef |
 | check after layout | `signoff extract`, `anshift schematic-check CELL --extracted` | build/extracted/CELL.spice, build/schematic/CELL_extracted.txt |
 | own checks | `anshift retarget-check CELL`, `anshift device-check CELL`, `anshift rail-check CELL_dh` | build/checks/CHECK/CELL.txt |
-| Verilog model | source | views/verilog/CELL.v, functional only until the characteriser writes its timing |
+| characterisation | `anshift characterize CELL --corner CORNER`, one ngspice process per cell and corner | build/characterize/CELL/CORNER/figures.json |
+| Liberty | `anshift liberty CELLS --corner CORNER` | build/lib/anshift_tt.lib, build/lib/anshift_ss.lib |
+| Verilog model | `anshift verilog CELLS --lib build/lib/anshift_tt.lib`, with a specify block from the typical Liberty file | build/views/verilog/CELL.v |
+| race deck | `anshift race-bench CELLS`, the pairs of every drawn flip-flop and the Liberty hold of every corner | build/race/race.sp |
+| second check | `anshift second-check CELL --corner tt` | build/second_check/ |
 
 Each Make target works on every drawn cell, or on one cell as `make views-anshift_tspcdff_1` or `make views-anshift_tspcdff_1_dh`. The Makefile's DH_CELLS lists the hd cells that have a dh version. Every step writes under build/. After a change that moves a view, run `make publish` to copy the views just built over the committed ones in views/ and tech/, and commit them. The sign-off's rebuilt check fails when a committed view differs from the one just built.
 
@@ -114,12 +118,17 @@ lclayout keeps a diffusion contact 200 nm from poly in a square box, so with the
 
 ## Own checks
 
-`make checks` runs three checks of the project's own on the extracted cells. Each writes a report under build/checks/ and fails the build on a fail. signoff's faults check plants a fault for each, listed below.
+`make checks` runs three checks of the project's own on the extracted cells, the second check of the characterisation and the report of the model validity scan. Each writes a report under build/ and fails the build on a fail that signoff/pending does not list. signoff's faults check plants a fault for each check in the table below.
 
 | check | reads | fails when | planted fault |
 |---|---|---|---|
 | retarget equivalence | both netlists from `signoff extract`, wiring R and C removed | netgen, with the kit's setup, finds any device, net, port or property mismatch, or the total W or L of a device model differs by more than 0.5 nm | narrow_finger (one finger 5 nm narrow, which lvs passes within its 1 %) |
 | device set | the extracted netlist, and the GDS's marker layers over each gate | a device is not one of the four allowed, or a marker of tech/device_markers.toml that gives another device lies over a gate | lvid_over_nfet, native_marker_set |
 | rails | a dh cell's GDS and LEF | VGND is not on both outer rails, VPWR not on the middle one, or a rail is not 0.48 um wide over the full width with pin shape and label of its net | vpwr_outer_rail |
+| model validity | the raw file and deck of every ngspice run | a port or supply terminal of an anshift device leaves its range, an internal one goes more than 100 mV past it, or a device's model has no row | stimulus_1v96 (VPWR at 1.96 V on the schematic's transient bench) |
+
+The model validity scan reads the raw file of every ngspice run that the schematic, extracted and characterisation stages and the second check make. It judges each terminal voltage of each anshift device against tech/device_limits.toml, which holds the ranges of "Device info of Skywater130 PDK", section "Operating Voltages where SPICE models are valid". `anshift validity-report` writes build/checks/validity/report.md with the worst terminal, device, run and time of each run. In the run of this commit, the transient, retention and characterisation runs of anshift_tspcdff_1 and anshift_tspcdff_1_dh and the race case of anshift_spdff_1 fail it, each on MP2, whose source rises above its n-well when the clock edge couples into it. Every such run has its own row in signoff/pending, and every other run passes.
+
+`anshift second-check anshift_tspcdff_1 --corner tt` compares the figures that signoff checks only loosely with a second simulation or a hand calculation. doc/characterisation.md gives the rows and their result.
 
 signoff extract writes no netlist for a cell that does not match its schematic. A dh cell that drops a finger therefore fails signoff's lvs (the drop_finger fault) and never reaches the retarget equivalence check, which is listed in signoff/pending. LVID alone over an nFET still extracts as nfet_01v8, so lvs passes lvid_over_nfet, which is listed too.

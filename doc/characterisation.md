@@ -1,0 +1,105 @@
+# Characterisation
+
+You run `anshift characterize CELL --corner CORNER` to measure one drawn flip-flop at one corner in ngspice. It writes the figures that the Liberty and Verilog views are made from. It reads the netlist that `signoff extract` writes (build/extracted/CELL.spice), with the wiring capacitors that Magic extracts, and the kit's combined models (libs.tech/combined, the corner's section of sky130.lib.spice). signoff's logic, liberty and arcs checks simulate the same netlist with the same models.
+
+## Running it
+
+| command | what it does | writes |
+|---|---|---|
+| `make characterize` | characterises every drawn cell at tt and ss, one ngspice process per cell and corner, then writes the views and the race deck. `make test` runs it with one job per core. | build/characterize/CELL/CORNER/figures.json |
+| `anshift characterize CELL --corner tt` | one cell at one corner | build/characterize/CELL/tt/ |
+| `anshift liberty CELLS --corner tt` | the Liberty file of a corner from the figures | build/lib/anshift_tt.lib |
+| `anshift verilog CELLS --lib build/lib/anshift_tt.lib` | the Verilog models, with specify values from the Liberty file | build/views/verilog/CELL.v |
+| `anshift race-bench CELLS` | the race deck of the drawn flip-flops from every corner's Liberty file | build/race/race.sp |
+| `anshift second-check CELL --corner tt` | the second simulations and hand calculations of one cell | build/second_check/ |
+| `make publish` | copies the Liberty files, the Verilog models and the race deck over the committed ones | views/lib, views/verilog, benches/race |
+
+The corners are those of the specification.
+
+| corner | models | supply (V) | temperature (C) |
+|---|---|---|---|
+| tt | tt | 1.80 | 25 |
+| ss | ss | 1.60 | 100 |
+
+## One process per cell and corner
+
+Each process runs one ngspice in batch with one thread. Its .control section runs every measurement in turn, and each transient holds many copies of the cell, each with its own supply source so that its energy can be read alone.
+
+| deck | copies | what it measures |
+|---|---|---|
+| tables.sp | 25 delay copies (5 input slews by 5 loads), 10 clock copies, 10 data copies, 8 leakage copies, in one 27 ns transient | clock-to-Q delay and output slew of both Q edges, the internal energy of Q, CLK and D, the charge into CLK and D, and the node voltages of each leakage state |
+| leakage.sp | one copy per leakage state | an operating point at each gmin, started from the node voltages that the table transient left |
+| search_0.sp, search_1.sp, search_2.sp | one copy per setup, hold or pulse-width search at one clock slew, 16 each | one candidate per search each round, moved by `alter` on the copy's PWL sources |
+
+The table deck sources the leakage deck and then the three search decks, so the process loads the models five times. Each search deck loops over rounds until all of its searches are done or the round count reaches 16, and a search deck at a short clock slew runs a shorter transient than one at 1.5 ns.
+
+Every raw file is scanned for model validity by the process that wrote it and then deleted (see Model validity below). The searches print one line per copy and round, and Python judges each search again from these lines, so a search that ngspice stopped early is refused rather than reported.
+
+## Grids and thresholds
+
+Thresholds and table styles follow the kit's sky130_fd_sc_hd Liberty files.
+
+| item | value |
+|---|---|
+| delay threshold | 50 % of the supply on input and output |
+| slew thresholds | 20 % and 80 %, slew_derate_from_library 1 |
+| input waveform | linear ramp from rail to rail lasting slew / 0.6 |
+| input slew index (delays, energies) | 0.01, 0.04, 0.15, 0.5, 1.5 ns |
+| load index | 5 points, geometric from 0.5 fF to 0.08 pF per um of the Q pull-up pFET's width (80 fF for _1, 160 fF for _2) |
+| constraint slew index (setup, hold, pulse width) | 0.01, 0.5, 1.5 ns on both clock and data |
+| maximum time step | 10 ps, Gear integration |
+| load of the search copies | 0.5 fF |
+| units | ns, pF, pJ, nW, V |
+
+## Setup, hold and pulse width
+
+A setup or hold candidate passes only if all of these hold, after the cell captured the other value at an earlier edge:
+
+| condition | bound |
+|---|---|
+| clock-to-Q | at most 10 % over the table copy's clock-to-Q at the same clock slew and the least load |
+| Q crossings after the measured edge | one, with no second transition |
+| Q at the end of the window | within 10 % of the supply of the captured value |
+| window | from the measured edge through 3 ns of CLK high, the falling clock edge and at least 1 ns after it, to the end of the group's transient |
+
+The last two rows carry case 1 of "Cases from a second review of the plan", "hold overwritten by the pulsed latch". A candidate that captures the value and then loses it fails. CLK stays high for 3 ns, as in the race deck, because a marginal capture can turn back while CLK is high. The copy has no second rising edge, so the window stops short of the next active edge that the case names, and a capture that turns back later than the window is not seen.
+
+| search | bracket, with reach R = 0.4 ns plus 40 % of the clock and data ramps |
+|---|---|
+| setup | -0.5 R to 1.5 R |
+| hold | -1.5 R to 0.5 R |
+| pulse width, high and low, for Q rising and for Q falling | one clock ramp plus 1 ps to 0.8 ns plus 1.5 clock ramps |
+
+Each search takes the bottom of its bracket to fail and the top to pass, and halves the bracket each round. It stops once the bracket is narrower than 2 % of the clock and data ramps, and never narrower than 2 ps, or once a passing candidate's clock-to-Q lies within 1 ps of the 10 % bound. The Liberty value is the least passing candidate above the greatest failing one, so it lies on the safe side of the boundary. A pulse-width search tries the narrowest full-swing pulse first, and a cell that passes there gets that width, since no narrower pulse reaches the rail at that slew. The Liberty pulse width is the wider of the two Q edges.
+
+## Energy, capacitance and leakage
+
+| figure | how it is taken |
+|---|---|
+| Q internal energy | the charge from the copy's VPWR over the window of the edge, times the supply, less the load's C V squared on a rising Q and the mean leakage over the window |
+| CLK internal energy | the same from the clock copies, whose D stays at 0 or at 1 so that Q never moves, the mean of both levels |
+| D internal energy | the same from the data copies, whose clock stops high or low while D rises and falls, the mean of both clock levels |
+| pin capacitance | the charge into the pin over its edge divided by the supply, mean of all slews, rise and fall kept apart |
+| leakage | the power from all sources of each (CLK, D, Q) state at an operating point with gmin 1e-15 S, started from the node voltages of the table transient at 6 ns, 2 ns after the latest input change of any state |
+
+ngspice's default gmin of 1e-12 S adds more than the devices' own leakage, so the Liberty figure is the one at 1e-15 S and figures.json keeps the default one beside it. The operating point stops Newton at abstol 1e-9 A and vntol 1e-5 V, as signoff's leakage deck does. At ngspice's tighter defaults a node that floats between off devices moves towards a level it reaches only after microseconds, and the state's leakage moves with it.
+
+In a TSPC cell the stored level sits on dynamic nodes, so an operating point does not hold every state. A state whose Q leaves its level at the operating point has no leakage_power group in the Liberty file, figures.json lists it under leakage_lost_states, and cell_leakage_power is the mean of the states that hold.
+
+## Model validity
+
+The schematic checks, the extracted checks, the characterisation and the second check write each run's raw file with the nodes of every anshift device saved, and the run's own process scans it against tech/device_limits.toml and deletes it. `make checks` runs `anshift validity-report`, which reads every recorded scan in build/checks/validity, prints a table of them and fails on any failed scan that signoff/pending does not list as a miss. signoff runs the race deck itself, and that run is not scanned.
+
+## Second simulations
+
+signoff simulates delays and slews again within 5 %, but it checks a constraint only for working at the stated value and failing 30 % short of it, and pin capacitance, energy and leakage only within a factor of 1.35. The race deck compares hold, and `anshift second-check` compares the other kinds once each with a second simulation or a hand calculation. Pulse width has no second value.
+
+| figure | second value | bound |
+|---|---|---|
+| hold | the race deck's lone cells, whose D turns back at the Liberty hold and must keep the captured value, and the race pairs, whose margin must be 20 ps or more | kept, and 20 ps |
+| setup, both D edges, at CLK 10 ps and D 500 ps | a deck of its own that sweeps the data edge in 5 ps steps around the Liberty value | one step plus the search's resolution at that point |
+| CLK and D capacitance | gate and wiring capacitance on the pin from the extracted netlist and the corner's model cards | within 30 % |
+| CLK internal energy, rise plus fall, at 10 ps | C V squared of the nodes that swing more than half the supply in one clock cycle, D held at each level | within 40 % |
+| leakage of each state | a separate transient and operating point at ngspice's default tolerances | within 35 % |
+
+A row that misses fails `make checks` unless signoff/pending lists it as `misses:second-check:CELL/CORNER/FIGURE`, and a listed row that passes fails too. The report goes to build/second_check/CELL_CORNER.md with the parts of each hand calculation.
