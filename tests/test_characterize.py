@@ -40,16 +40,16 @@ def test_search_result_does_not_hang_on_the_order_of_samples(seed):
 
 
 def test_search_just_past_its_resolution_is_undecided():
-    print("judging a search that stops 2.1 ps short, with a pass far from the push-out bound")
-    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.0521, 0.105)])
+    print("judging a search that stops 3.1 ps short, with a pass far from the push-out bound")
+    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.0531, 0.105)])
     with pytest.raises(CharacterizeError, match="undecided after 3 rounds"):
         characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
 
 
 def test_search_at_its_resolution_stands():
-    print("judging a search that stops exactly 2 ps short")
-    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.052, 0.105)])
-    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(0.052)
+    print("judging a search that stops exactly 3 ps short")
+    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.053, 0.105)])
+    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(0.053)
 
 
 def test_search_near_the_push_out_bound_stands():
@@ -203,14 +203,14 @@ def creeping(rounds, gap):
 
 
 def test_search_bound_just_past_its_round_count_is_undecided():
-    print(f"judging a search cut off by its bound of {characterize.SEARCH_ROUNDS} rounds, 2.1 ps short")
-    rounds = creeping(characterize.SEARCH_ROUNDS, 0.0021)
+    print(f"judging a search cut off by its bound of {characterize.SEARCH_ROUNDS} rounds, 3.1 ps short")
+    rounds = creeping(characterize.SEARCH_ROUNDS, 0.0031)
     assert len(rounds) == characterize.SEARCH_ROUNDS
     with pytest.raises(CharacterizeError, match=f"undecided after {characterize.SEARCH_ROUNDS} rounds"):
         characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
-    print("judging the same search ending 2 ps short")
-    rounds = creeping(characterize.SEARCH_ROUNDS, 0.002)
-    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(-0.048)
+    print("judging the same search ending 3 ps short")
+    rounds = creeping(characterize.SEARCH_ROUNDS, 0.003)
+    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(-0.047)
 
 
 def test_resolution_follows_the_ramps():

@@ -36,7 +36,8 @@ TABLE_EDGES = [FIRST_EDGE + EDGE_SPACING * index for index in range(5)]
 TABLE_END = TABLE_EDGES[-1] + EDGE_SPACING
 FAST_RAMP = 0.05
 
-# Leakage operating points: ngspice's default gmin, and a low one that leaves the devices' own leakage
+# Leakage operating points: ngspice's default gmin, restored after the run, and a low one that leaves the devices'
+# own leakage, since 1e-12 S across each junction draws currents as large as the leakage
 DEFAULT_GMIN = 1e-12
 LOW_GMIN = 1e-15
 # Time of the node voltages that start each state's operating point, 2 ns after the latest input change of any
@@ -45,19 +46,19 @@ LEAKAGE_SNAPSHOT = FIRST_EDGE + 4.0
 LEAKAGE_OPTIONS = ".option klu abstol=1e-9 vntol=1e-5 itl1=1000"
 
 # Constraint searches: push-out that marks a failure, rounds, resolution and tolerance, in ns
-# A search stops within 2 % of its clock and data ramps, or 2 ps at least, so that slow slews need no more rounds
+# A search stops within 3 % of its clock and data ramps, or 3 ps at least, so that slow slews need no more rounds
 # than fast ones.
 PUSH_OUT = 0.10
 SEARCH_ROUNDS = 16
-RESOLUTION = 0.002
-RESOLUTION_SHARE = 0.02
+RESOLUTION = 0.003
+RESOLUTION_SHARE = 0.03
 PUSH_OUT_TOLERANCE = 0.001
 # Search range: a reach of a fixed part and a share of the clock and data ramps, and the shares of it below and
-# above zero. Setup reaches further before the clock and hold further after it, since D falling needs about 0.3 ns
-# of setup at tt and 10 ps slews, and D rising about 0.2 ns less of hold.
+# above zero. Setup reaches further above zero and hold further below it, since with D falling a TSPC cell needs
+# about 0.3 ns of setup and about -0.2 ns of hold at tt and 10 ps slews.
 RANGE_FIXED = 0.4
-RANGE_SHARE = 0.4
-RANGE_SHARES = {"setup": (-0.5, 1.5), "hold": (-1.5, 0.5)}
+RANGE_SHARE = 0.2
+RANGE_SHARES = {"setup": (-0.5, 1.5), "hold": (-1.5, 0.75)}
 # Widest pulse a pulse-width search tries beyond 1.5 clock ramps, in ns; a low pulse that pulls Q down needs
 # about 0.5 ns at ss
 PULSE_REACH = 0.8
@@ -71,9 +72,12 @@ SETTLE = 1.0
 # high: anshift_tspcdff_2 at tt captured 1 with D falling 199 ps before the edge and lost it 1.2 ns after the edge.
 HIGH_PLATEAU = 3.0
 
-# Transient settings in ns: Gear integration, a 10 ps maximum step and a 10 ps output step
+# Transient settings in ns: Gear integration, a 10 ps output step, and a 10 ps maximum step in the tables and 20 ps
+# in the searches. At 20 ps a 40 ps output slew in the tables reads up to 16 % long, while the searches, which the
+# 10 ps step took past the CI budget, only compare clock to Q with a 10 % bound.
 OPTIONS = ".option method=gear"
 MAX_STEP = 0.01
+SEARCH_MAX_STEP = 0.02
 FIRST_STEP = 0.01
 
 # Band about a rail within which a level counts as settled, a share of the supply
@@ -211,8 +215,8 @@ def leakage_deck(cell, corner, subckt):
     """The deck of the leakage operating points: each state's copy at its final inputs, started from .nodeset lines.
 
     The table deck writes leakage.nodes from its leakage copies before it sources this deck, as signoff's leakage
-    deck starts from a transient's end. The operating point runs at the default gmin and at 1e-15 S, and each copy's
-    power from all its sources is printed for both.
+    deck starts from a transient's end. The operating point runs at a gmin of 1e-15 S, and each copy's power from
+    all its sources is printed.
     """
     vdd, temperature = CORNERS[corner]
     lines = []
@@ -230,16 +234,13 @@ def leakage_deck(cell, corner, subckt):
     # At ngspice's tighter defaults a node that floats between off devices, such as x of a TSPC cell with CLK and D
     # high, moves towards a level it reaches only after microseconds, and the state's leakage changes with it.
     lines.append(LEAKAGE_OPTIONS)
-    control = [".control", "set num_threads=1", "set appendwrite"]
-    for suffix, gmin in (("default", None), ("low_gmin", LOW_GMIN)):
-        control += [f"option gmin={gmin:g}"] if gmin else []
-        control += ["op", "write leakage.raw"]
-        for state in leakage_states():
-            name = "leakage_" + "".join(map(str, state))
-            clock_level, data_level, _ = state
-            control += [f"let {name}_{suffix} = -{vdd} * (i(vpwr_{name}) + {clock_level} * i(vclk_{name}) + "
-                        f"{data_level} * i(vd_{name}))", f"print {name}_{suffix}",
-                        f"let {name}_q_{suffix} = v(q_{name})", f"print {name}_q_{suffix}"]
+    control = [".control", "set num_threads=1", f"option gmin={LOW_GMIN:g}", "op", "write leakage.raw"]
+    for state in leakage_states():
+        name = "leakage_" + "".join(map(str, state))
+        clock_level, data_level, _ = state
+        control += [f"let {name}_low_gmin = -{vdd} * (i(vpwr_{name}) + {clock_level} * i(vclk_{name}) + "
+                    f"{data_level} * i(vd_{name}))", f"print {name}_low_gmin",
+                    f"let {name}_q_low_gmin = v(q_{name})", f"print {name}_q_low_gmin"]
     control += [f"option gmin={DEFAULT_GMIN:g}", "destroy all"]
     body = "\n".join([*lines, "", *control, ".endc", ""])
     text = schematic_check.deck(f"{cell.name} leakage at {corner}", corner, vdd, temperature, subckt, body)
@@ -447,7 +448,7 @@ def search_deck(cell, corner, subckt, load, group):
         control += [f"if round gt {1 if pulse else 0}", f"let value_{index} = (lo_{index} + hi_{index}) / 2", "end"]
         clock, data = search_source(search)
         control += control_points(clock, index, "clk", vdd) + control_points(data, index, "d", vdd)
-    control += [f"tran {FIRST_STEP:g}n {end:.6g}n 0 {MAX_STEP:g}n", f"write search_{group}.raw"]
+    control += [f"tran {FIRST_STEP:g}n {end:.6g}n 0 {SEARCH_MAX_STEP:g}n", f"write search_{group}.raw"]
 
     # Measure each copy, echo it and narrow its bracket
     for index, search in found:
@@ -572,7 +573,7 @@ def judge(cell_name, corner, folder, loads, code):
 
     # Scan every raw file for model validity, record the scans and delete the files
     samples = read_samples(folder / "tables.log")
-    runs = [("tables", 1), ("leakage", 2)]
+    runs = [("tables", 1), ("leakage", 1)]
     for group, members in enumerate(search_groups()):
         runs.append((f"search_{group}", max((len(samples.get(index, [])) for index, _ in members), default=0)))
     for name, plots in runs:
@@ -605,23 +606,21 @@ def value_of(values, failed, name):
 
 
 def leakage_figures(get, vdd):
-    """Leakage of each state in nW at both gmin values, leaving out each state whose Q leaves its level.
+    """Leakage of each state in nW, leaving out each state whose Q leaves its level.
 
     A state whose Q leaves its level at the operating point has no leakage of its own there. get reads a measure.
     """
-    leakage, default, lost, lost_default = {}, {}, [], []
+    leakage, lost = {}, []
     for state in leakage_states():
         name = "leakage_" + "".join(map(str, state))
-        for suffix, found, missing in (("low_gmin", leakage, lost), ("default", default, lost_default)):
-            q = get(f"{name}_q_{suffix}")
-            if abs(q - state[2] * vdd) > LEVEL_SHARE * vdd:
-                missing.append(when(state))
-            else:
-                found[when(state)] = get(f"{name}_{suffix}") * 1e9
+        q = get(f"{name}_q_low_gmin")
+        if abs(q - state[2] * vdd) > LEVEL_SHARE * vdd:
+            lost.append(when(state))
+        else:
+            leakage[when(state)] = get(f"{name}_low_gmin") * 1e9
     if not leakage:
         raise CharacterizeError("the operating point loses every leakage state")
-    return {"leakage": leakage, "leakage_lost_states": lost, "leakage_default_gmin": default,
-            "leakage_default_gmin_lost_states": lost_default}
+    return {"leakage": leakage, "leakage_lost_states": lost}
 
 
 # Tables of the delay copies, over input slew and load

@@ -1,6 +1,6 @@
 # CI times
 
-This page gives the wall time of each stage of `.ci/run` and of each signoff check, so that you can see how the 60-minute budget on two cores is spent as cells are added. From run G on, the library holds four drawn cells, anshift_tspcdff_1 and anshift_tspcdff_2 in the hd template and their dh versions, and no characterisation yet.
+This page gives the wall time of each stage of `.ci/run` and of each signoff check, so that you can see how the 60-minute budget on two cores is spent as cells are added. From run G on, the library holds four drawn cells, anshift_tspcdff_1 and anshift_tspcdff_2 in the hd template and their dh versions. From run M on, CI characterises them at tt and ss.
 
 ## Runs
 
