@@ -10,6 +10,7 @@ import time
 
 from anshift import netlist, schematic_check
 from anshift.benches import characterize
+from anshift.benches.characterize import LEVEL_SHARE, PUSH_OUT, leakage_states, pwl, ramp, when
 from anshift.checks import validity
 
 NAME = "second-check"
@@ -19,16 +20,11 @@ CHARACTERIZED = pathlib.Path("build") / "characterize"
 PORTS = schematic_check.FLIP_FLOP_PORTS
 CORNERS = schematic_check.CORNERS
 
-# Share of the supply between the 20 and 80 % points of a ramp, and the band a settled level lies in
-SLEW_SPAN = 0.6
-LEVEL_SHARE = 0.1
-
 # Setup sweep: the table point (CLK and D slew in ns), the step and the copies either side of the entry
 SETUP_CLOCK_SLEW = 0.01
 SETUP_DATA_SLEW = 0.5
 SWEEP_STEP = 0.005
 SWEEP_STEPS = 8
-PUSH_OUT = 0.10
 
 # Timeline of a setup copy in ns: the capture of the old value, the measured edge, its high time and the end
 CAPTURE_RISE = 0.2
@@ -93,16 +89,6 @@ def spice_number(word):
     if not match:
         raise SecondCheckError(f"'{word}' is not a number")
     return float(match[1]) * UNITS.get((match[2] or "").lower(), 1.0)
-
-
-def ramp(slew):
-    """Full duration of a straight ramp whose 20 to 80 % time is slew."""
-    return slew / SLEW_SPAN
-
-
-def pwl(points):
-    """PWL text of (time in ns, level in V) points."""
-    return " ".join(f"{time:.6g}n {level:.6g}" for time, level in points)
 
 
 # Characterised figures
@@ -183,16 +169,6 @@ def read_figures(path, cell, corner, root):
         else:
             chosen["leakage"][state] = number_at(leakage, when(state))
     return chosen
-
-
-def leakage_states():
-    """Every (CLK, D, Q) state."""
-    return [(clock, data, q) for clock in (0, 1) for data in (0, 1) for q in (0, 1)]
-
-
-def when(state):
-    """The Liberty condition of a (CLK, D, Q) state."""
-    return "&".join(("" if level else "!") + pin for pin, level in zip(("CLK", "D", "Q"), state))
 
 
 # Extracted netlist
