@@ -214,8 +214,8 @@ def nodeset_lines(copy, nets):
 def leakage_deck(cell, corner, subckt):
     """The deck of the leakage operating points: each state's copy at its final inputs, started from .nodeset lines.
 
-    The table deck writes leakage.nodes from its leakage copies before it sources this deck, as signoff's leakage
-    deck starts from a transient's end. The operating point runs at a gmin of 1e-15 S, and each copy's power from
+    The table run writes leakage.nodes from its leakage copies before this deck runs, as signoff's leakage deck
+    starts from a transient's end. The operating point runs at a gmin of 1e-15 S, and each copy's power from
     all its sources is printed.
     """
     vdd, temperature = CORNERS[corner]
@@ -245,7 +245,7 @@ def leakage_deck(cell, corner, subckt):
     body = "\n".join([*lines, "", *control, ".endc", ""])
     text = schematic_check.deck(f"{cell.name} leakage at {corner}", corner, vdd, temperature, subckt, body)
 
-    # Include the .nodeset lines after the deck's saves are chosen, since the table run writes them later
+    # Include the .nodeset lines after the deck's saves are chosen, since the table run writes them
     return text.replace("\n.control", "\n.include leakage.nodes\n.control", 1)
 
 
@@ -260,7 +260,6 @@ def table_deck(cell, corner, subckt, loads):
                   f"X{name} clk_{name} d_{name} 0 0 vpwr_{name} vpwr_{name} q_{name} {cell.name}",
                   f"Cload_{name} q_{name} 0 {copy['load']}p", ""]
     control = [".control", "set num_threads=1"]
-    control += [f"let ref_{index} = 0" for index in range(len(searches()))]
     control += [f"tran {FIRST_STEP:g}n {TABLE_END:.6g}n 0 {MAX_STEP:g}n", "write tables.raw"]
     for copy in table_copies(loads, vdd):
         control += table_measures(copy, vdd)
@@ -270,9 +269,6 @@ def table_deck(cell, corner, subckt, loads):
     for copy in table_copies(loads, vdd):
         if copy["kind"] == "leakage":
             control += nodeset_lines(copy, cell_nets(subckt))
-
-    # Leave each search's reference clock to Q, in ns, where the search deck finds it
-    control += [f"let ref_{index} = {reference_name(search)} * 1e9" for index, search in enumerate(searches())]
     body = "\n".join([OPTIONS, *lines, *control, ".endc", ""])
     return schematic_check.deck(f"{cell.name} characterisation tables at {corner}", corner, vdd, temperature, subckt,
                                 body)
@@ -405,12 +401,12 @@ def reference_name(search):
     return f"delay_{SLEWS.index(search['clock_slew'])}_0_{'rise' if new else 'fall'}_delay"
 
 
-def search_deck(cell, corner, subckt, load, group):
+def search_deck(cell, corner, subckt, load, group, references):
     """The deck of one group of constraint searches: one copy per search, moved round by round in the .control loop.
 
     A candidate passes when Q crosses half supply once, ends within a tenth of the supply of the new value, and its
     clock to Q is at most PUSH_OUT over the reference, the table copy's clock to Q at the same clock slew and the
-    least load (ref_N, which the table deck leaves in the constant plot). The bracket starts as the whole range, its
+    least load (references, in ns by search index, from the table run). The bracket starts as the whole range, its
     bottom taken to fail and its top to pass, and each round halves it. A search stops at its resolution, or once a
     pass lies within PUSH_OUT_TOLERANCE of the push-out bound. A pulse width tries the bottom of its range first,
     since a pulse width often stops there. The search bisects throughout, since a false-position step creeps along
@@ -436,7 +432,8 @@ def search_deck(cell, corner, subckt, load, group):
     # Start every search on its whole range
     for index, search in found:
         lowest, highest = search_range(search)
-        control += [f"let lo_{index} = {lowest:.6g}", f"let hi_{index} = {highest:.6g}", f"let gtrue_{index} = -1",
+        control += [f"let ref_{index} = {references[index]!r}", f"let lo_{index} = {lowest:.6g}",
+                    f"let hi_{index} = {highest:.6g}", f"let gtrue_{index} = -1",
                     f"let value_{index} = 0",
                     f"let done_{index} = 0"]
     control += ["let round = 1", "let open = 1", f"while round le {SEARCH_ROUNDS}", "if open gt 0"]
@@ -524,7 +521,13 @@ def start(folder, name, text):
 
 
 def run(cell_name, corner, folder=None):
-    """Characterise one cell at one corner in one ngspice process, and write folder/figures.json."""
+    """Characterise one cell at one corner in one run folder, and write folder/figures.json.
+
+    The table, leakage and search decks run one after another, each in an ngspice process of its own. ngspice reads
+    the kit's models again for every deck that one process sources, and each read takes longer than the one before
+    (7.4, 24.6 and 47.8 s for three reads of one deck), so five decks sourced by one process cost more than five
+    processes.
+    """
     if corner not in CORNERS:
         raise CharacterizeError(f"no corner {corner}, only {' '.join(CORNERS)}")
     schematic = ROOT / "build" / "views" / "cdl" / f"{cell_name}.cdl"
@@ -542,37 +545,62 @@ def run(cell_name, corner, folder=None):
     folder = folder or ROOT / "build" / "characterize" / cell_name / corner
     started = time.monotonic()
     print(f"characterize: {cell_name} at {corner}, {len(cell.devices)} devices, loads {loads} pF", flush=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("*.raw"), *folder.glob("*.sp"), *folder.glob("*.log"), *folder.glob("leakage.nodes")]:
+        stale.unlink()
 
-    # Write the decks; the table deck sources the leakage deck and each search group once its own transient is measured
-    groups = range(len(search_groups()))
+    # Run the table transient, which writes the leakage nodes and the searches' reference clock to Q
     table = table_deck(cell, corner, subckt, loads)
     names = [copy["name"] for copy in table_copies(loads, CORNERS[corner][0])]
     table = table.replace(".control", save_line(names, nets, ("pwr", "clk", "d")) + "\n.control", 1)
-    sources = "".join(f"source search_{group}.sp\n" for group in groups)
-    table = table.replace("\n.endc", f"\ndestroy all\nsource leakage.sp\n{sources}.endc", 1)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("*.raw"), *folder.glob("search*.sp")]:
-        stale.unlink()
+    codes = {"tables": run_deck(folder, "tables", table, cell_name, corner)}
+    values, failed = read_values(folder, "tables", codes["tables"])
+    references = {index: value_of(values, failed, reference_name(search).lower()) * 1e9
+                  for index, search in enumerate(searches())}
+
+    # Run the leakage operating points and each search group
+    codes["leakage"] = run_deck(folder, "leakage", leakage_deck(cell, corner, subckt), cell_name, corner)
     for group, members in enumerate(search_groups()):
-        search = search_deck(cell, corner, subckt, loads[0], group)
+        search = search_deck(cell, corner, subckt, loads[0], group, references)
         search = search.replace(".control", save_line([str(index) for index, _ in members], nets, ()) + "\n.control", 1)
-        (folder / f"search_{group}.sp").write_text(search)
-    (folder / "leakage.sp").write_text(leakage_deck(cell, corner, subckt))
-    code = start(folder, "tables", table).wait()
-    print(f"characterize: {cell_name} at {corner}: ngspice ended with exit code {code} after "
+        codes[f"search_{group}"] = run_deck(folder, f"search_{group}", search, cell_name, corner)
+    print(f"characterize: {cell_name} at {corner}: every deck ran, {time.monotonic() - started:.0f} s in all",
+          flush=True)
+    return judge(cell_name, corner, folder, loads, codes)
+
+
+def run_deck(folder, name, text, cell_name, corner):
+    """Run one deck in its own ngspice process in folder, and return its exit code."""
+    started = time.monotonic()
+    code = start(folder, name, text).wait()
+    print(f"characterize: {cell_name} at {corner}: ngspice {name} ended with exit code {code} after "
           f"{time.monotonic() - started:.0f} s", flush=True)
-    return judge(cell_name, corner, folder, loads, code)
+    return code
 
 
-def judge(cell_name, corner, folder, loads, code):
-    """Scan the raw files of a finished run, judge its log and write folder/figures.json."""
+def read_values(folder, name, code):
+    """The measured values and failed measures of one deck's log."""
     try:
-        values, _, failed = schematic_check.read_log(folder / "tables.log", code)
+        values, _, failed = schematic_check.read_log(folder / f"{name}.log", code)
     except netlist.NetlistError as error:
         raise CharacterizeError(str(error)) from None
+    return values, failed
+
+
+def judge(cell_name, corner, folder, loads, codes):
+    """Scan the raw files of a finished run, judge its logs and write folder/figures.json.
+
+    codes holds the exit code of each deck's process by deck name.
+    """
+    values, failed, samples = {}, [], {}
+    for name, code in codes.items():
+        found, missed = read_values(folder, name, code)
+        values.update(found)
+        failed += missed
+        if name.startswith("search_"):
+            samples.update(read_samples(folder / f"{name}.log"))
 
     # Scan every raw file for model validity, record the scans and delete the files
-    samples = read_samples(folder / "tables.log")
     runs = [("tables", 1), ("leakage", 1)]
     for group, members in enumerate(search_groups()):
         runs.append((f"search_{group}", max((len(samples.get(index, [])) for index, _ in members), default=0)))

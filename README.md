@@ -66,7 +66,7 @@ Only SIGNOFF PASS on the last line of signoff's output is signed off. SIGNOFF OP
 | views | `anshift cdl CELL` (with `--name CELL_dh` for a dh cell), tech/magic/views.tcl | build/views/cdl, build/views/mag, build/views/lef |
 | check after layout | `signoff extract`, `anshift schematic-check CELL --extracted` | build/extracted/CELL.spice, build/schematic/CELL_extracted.txt |
 | own checks | `anshift retarget-check CELL`, `anshift device-check CELL`, `anshift rail-check CELL_dh` | build/checks/CHECK/CELL.txt |
-| characterisation | `anshift characterize CELL --corner CORNER`, one ngspice process per cell and corner | build/characterize/CELL/CORNER/figures.json |
+| characterisation | `anshift characterize CELL --corner CORNER`, one job per cell and corner | build/characterize/CELL/CORNER/figures.json |
 | Liberty | `anshift liberty CELLS --corner CORNER` | build/lib/anshift_tt.lib, build/lib/anshift_ss.lib |
 | Verilog model | `anshift verilog CELLS --lib build/lib/anshift_tt.lib`, with a specify block from the typical Liberty file | build/views/verilog/CELL.v |
 | race deck | `anshift race-bench CELLS`, the pairs of every drawn flip-flop and the Liberty hold of every corner | build/race/race.sp |

@@ -6,7 +6,7 @@ You run `anshift characterize CELL --corner CORNER` to measure one drawn flip-fl
 
 | command | what it does | writes |
 |---|---|---|
-| `make characterize` | characterises every drawn cell at tt and ss, one ngspice process per cell and corner, then writes the views and the race deck. `make test` runs it with one job per core. | build/characterize/CELL/CORNER/figures.json |
+| `make characterize` | characterises every drawn cell at tt and ss, one job per cell and corner, then writes the views and the race deck. `make test` runs it with one job per core. | build/characterize/CELL/CORNER/figures.json |
 | `anshift characterize CELL --corner tt` | one cell at one corner | build/characterize/CELL/tt/ |
 | `anshift liberty CELLS --corner tt` | the Liberty file of a corner from the figures | build/lib/anshift_tt.lib |
 | `anshift verilog CELLS --lib build/lib/anshift_tt.lib` | the Verilog models, with specify values from the Liberty file | build/views/verilog/CELL.v |
@@ -21,9 +21,9 @@ The corners are those of the specification.
 | tt | tt | 1.80 | 25 |
 | ss | ss | 1.60 | 100 |
 
-## One process per cell and corner
+## One job per cell and corner
 
-Each process runs one ngspice in batch with one thread. Its .control section runs every measurement in turn, and each transient holds many copies of the cell, each with its own supply source so that its energy can be read alone.
+Each job runs five decks one after another in its own run folder, each deck in one ngspice process in batch with one thread. A deck's .control section runs its measurements in turn, and each transient holds many copies of the cell, each with its own supply source so that its energy can be read alone.
 
 | deck | copies | what it measures |
 |---|---|---|
@@ -31,7 +31,7 @@ Each process runs one ngspice in batch with one thread. Its .control section run
 | leakage.sp | one copy per leakage state | an operating point at a gmin of 1e-15 S, started from node voltages of the table transient |
 | search_0.sp, search_1.sp, search_2.sp | one copy per setup, hold or pulse-width search at one clock slew, 16 each | one candidate per search each round, moved by `alter` on the copy's PWL sources |
 
-The table deck sources the leakage deck and then the three search decks, so the process loads the models five times. The plan asks for a 10 ps maximum step. The searches take 20 ps, since at 10 ps the stage took 514 to 632 s for each cell and corner on two cores in run M, which would have put CI past its 60 minutes. The tables keep 10 ps: at 20 ps signoff's arcs check found the fall transition at small loads up to 16 % long. Each search deck loops over rounds until all of its searches are done or the round count reaches 16, and a search deck at a short clock slew runs a shorter transient than one at 1.5 ns.
+The table run writes the leakage deck's starting node voltages, and Python writes each search deck with the table run's clock to Q in it. Each deck runs in a process of its own, since one ngspice process reads the kit's models again for every deck it sources and each read takes longer than the one before. A process that sourced the leakage deck three times took 7.4, 24.6 and 47.8 s to read it. With the code of run N, which sourced all five decks from one process, anshift_tspcdff_1 at tt took 495 s on one core, of which its transients took 144 s. The plan asks for a 10 ps maximum step. The searches take 20 ps, since at 10 ps the stage took 514 to 632 s for each cell and corner on two cores in run M, which would have put CI past its 60 minutes. The tables keep 10 ps: at 20 ps signoff's arcs check found the fall transition at small loads up to 16 % long. Each search deck loops over rounds until all of its searches are done or the round count reaches 16, and a search deck at a short clock slew runs a shorter transient than one at 1.5 ns.
 
 Every raw file is scanned for model validity by the process that wrote it and then deleted (see Model validity below). The searches print one line per copy and round, and Python judges each search again from these lines, so a search that ngspice stopped early is refused rather than reported.
 
