@@ -37,7 +37,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - One ngspice process per measurement pays the 7.7 s model load each time, about 14 h for the 15,600 measurements of 18 cells at 2 corners on 2 cores.
      - high
      - One process per cell and corner with a .control loop, many cell copies per transient and a 10 ps maximum step. Time the stage on two cores before more cells are added (anshift architecture, Characterisation).
-     - ``anshift characterize`` runs one ngspice process per cell and corner, and ``make test`` runs one such job per core. Each transient holds one copy per table point or search candidate, at a 10 ps maximum step in the tables and 20 ps, not the 10 ps of the fix, in the searches, to keep CI within 60 minutes. The searches run in three transients, one per clock slew, each stopping when its own searches are done. "CI times", section "Characterisation on two cores", gives the stage's time and the estimate for 18 cells, which is over the 10 to 20 minutes that the plan allows.
+     - ``anshift characterize`` runs one job per cell and corner, each of its five decks in an ngspice process of its own, and ``make test`` runs one job per core. Each transient holds one copy per table point or search candidate, at a 10 ps maximum step in the tables and 20 ps, not the 10 ps of the fix, in the searches, to keep CI within 60 minutes. The searches run in three transients, one per clock slew, each stopping when its own searches are done. "CI times", section "Characterisation on two cores", gives the stage's time and the estimate for 18 cells, which is over the 10 to 20 minutes that the plan allows.
    * - 5
      - lclayout draws every gate alike, so the raw layout carries no HVTP or LVTN. A cell with pfet_01v8_hvt then extracts as pfet_01v8 and fails LVS.
      - high
