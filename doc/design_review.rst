@@ -32,7 +32,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - Clock edges couple floating nodes above the supply (2.12 V in the kit's dfxtp_1 at tt), so a zero bound on every terminal fails even the kit. The versus bench also scanned the kit cell, whose special_nfet_01v8 devices have no row in the table.
      - high
      - Scan anshift instances only. Allow no sample out of range on ports and supplies and at most 100 mV beyond it on internal terminals. Treat an unknown model as an error. Check the TSPC schematic for coupling before layout (anshift architecture, Checks and Risks).
-     - The model validity scan reads anshift instances only, allows no sample past the range on a port or supply and 100 mV on an internal terminal, and fails on a model with no row (tests/test_validity.py judges a lift 99 and 101 mV past the range on both sides). The stimulus_1v96 fault sets VPWR to 1.96 V on the schematic's transient bench and must fail the scan. The validity rows of the retention, pulse and versus benches wait for those benches. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages at tt and ss, of the schematic and of the extracted layout. The schematic of anshift_tspcdff_1 meets the internal bounds, and its extracted layout does not, which the pending list holds as the miss ``misses:tests:extracted_tran_anshift_tspcdff_1``. The schematic reader refuses unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_netlist.py).
+     - The model validity scan reads anshift instances only, allows no sample past the range on a port or supply and 100 mV on an internal terminal, and fails on a model with no row (tests/test_validity.py judges a lift 99 and 101 mV past the range on both sides). The stimulus_1v96 fault sets VPWR to 1.96 V on the schematic's transient bench and must fail the scan. The validity rows of the retention, pulse and versus benches wait for those benches. The schematic check exists. ``anshift schematic-check`` reports the highest and lowest internal node voltages at tt and ss, of the schematic and of the extracted layout. The schematics and the extracted layouts of all four drawn cells meet the internal bounds. The layout of anshift_tspcdff_1 with full-height li1 on its diffusion contacts did not, and the short contacts of the negotiated-congestion router removed that miss (doc/schematic.md, section "Simulation after layout"). The schematic reader refuses unknown device types, widths under 0.42 um and lengths under 0.15 um (tests/test_netlist.py).
    * - 4
      - One ngspice process per measurement pays the 7.7 s model load each time, about 14 h for the 15,600 measurements of 18 cells at 2 corners on 2 cores.
      - high
@@ -97,12 +97,12 @@ R1, R4 and R5 are covered so far. R2 (the pulse bench) and R3 (the clock energy 
      - A conflict limit bounds no total time in CP-SAT, and a model built from a set of net names changes with PYTHONHASHSEED, which a test in one process cannot see.
      - medium
      - Stop at a fixed deterministic time, accept a feasible answer at the limit, cap the placements per cell, keep a wall-clock watchdog that only fails, build the model in sorted order, and test two fresh processes with different PYTHONHASHSEED (anshift architecture, Synthesis).
-     - anshift/router.py runs CP-SAT on one worker with seed 1 and a deterministic time of 30, and accepts OPTIMAL or FEASIBLE. tests/test_router.py builds a NAND2 in two fresh processes with PYTHONHASHSEED 1 and 2 and compares the GDS and the placement file, which holds the model's SHA-256, byte for byte. A deterministic time of 1e-9 gives a failure and no layout. The placer yields at most 20 placements per cell. ``make layout-CELL`` and ``make retarget-CELL`` run under a watchdog of 3000 s. The synthesis times are in doc/ci_times.md.
+     - The negotiated-congestion router that replaced CP-SAT has no solver limit. It stops after a count of 60 iterations, the placer yields at most 20 placements per cell, and the path search, the net order and every tie are deterministic. tests/test_router.py builds anshift_tspcdff_1 in two fresh processes with PYTHONHASHSEED 1 and 2 and compares the GDS, the pin file and the placement file byte for byte, and routes a placement with one iteration to a failure that names the nets that still clash and draws no layout. ``make layout-CELL`` and ``make retarget-CELL`` run under a watchdog of 3000 s. The synthesis times are in doc/ci_times.md.
    * - R5
      - Compacting the dh cell by rule spacings moves strips off the li1 track grid, and with the column order and tier split fixed a failed dh solve had no next step.
      - medium
      - Compact only in whole 0.46 um sites. On a failed dh route, try the next tier split, then one empty column at the cut, then fail and keep the placement file (anshift architecture, Retarget to double height).
-     - The retarget pass moves blocks in whole sites only (tests/test_retarget.py, test_compact_moves_whole_sites and test_compact_keeps_a_break_between_blocks). It routes each split with the CP-SAT router. With every routing made to fail, it tries its three best splits and then the best one a site wider, fails, and keeps the placement file with four failures (test_failed_routing_tries_each_split_then_a_wider_one). A routing that the finish step refuses counts as a failed try. The pass also ranks splits whose tiers are placed anew by the hd placer, which the plan does not name, because in a trial with splits in hd order only, none of anshift_tspcdff_1 routed within 8 sites.
+     - The retarget pass moves blocks in whole sites only (tests/test_retarget.py, test_compact_moves_whole_sites and test_compact_keeps_a_break_between_blocks). It routes each split with the same router as the hd cell. With every routing made to fail, it tries its three best splits and then the best one a site wider, fails, and keeps the placement file with four failures (test_failed_routing_tries_each_split_then_a_wider_one). A routing that the finish step refuses counts as a failed try. The pass also ranks splits whose tiers are placed anew by the hd placer, which the plan does not name, because in a trial with splits in hd order only, none of anshift_tspcdff_1 routed within 8 sites.
 
 Second review
 -------------
@@ -152,3 +152,28 @@ Each case names the part that must follow the rule and the pending row that stan
      - The kit flip-flop charges its clocked gates from VPWR, but a TSPC cell's clocked gates load the CLK pin and draw from the clock driver. With 20 fJ and a 2 fF pin for the kit against 15 fJ and a 6 fF pin for TSPC, the ratio is 0.75 from the supply alone and 1.30 with each pin's C V squared.
      - not built yet
      - The versus bench adds the energy delivered into the CLK pin in each cycle to each cell's supply energy. The figure is the worse ratio of D held at 0 and D held at 1, since D at 1 avoids the toggling of the precharged node. The limits stay. Pending row ``review:clock_pin_energy``.
+
+Cell style, router and block review
+-----------------------------------
+
+C1 and C5 are covered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 6 28 33
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - C1
+     - The CI estimates added up to 43 minutes on two cores against an aim of 30. signoff runs every bench deck once per corner and mismatch sample, each run loading the models for about 7.5 s, so a race deck per cell and corner with a hold search inside costs an hour on two cores by the schematic stage's own rate.
+     - high
+     - Every bench deck holds every cell that its rows judge, the race deck is one fixed transient per corner with the hold from the Liberty file, and the characteriser stays under 10 minutes on two cores (anshift architecture, CI).
+     - The race deck holds the pairs and lone cells of every drawn flip-flop in one transient per corner. The race case runs on a schematic only while its cell has no layout. Every simulation stage runs one ngspice process per core. The characterisation stage took 845 s on two cores in run O, over the 10 minutes, and doc/ci_times.md gives every stage of runs O and P and names what would bring the stage back.
+   * - C5
+     - A present-congestion factor that starts at zero and grows by a ratio stays zero, so two nets with equal alternatives move together for ever and the cell fails after its iterations.
+     - low
+     - The factor is zero in the first iteration only, then starts at 0.5 and grows by 1.3 to 1.5 each iteration, as in VPR.
+     - anshift/router.py starts the factor at 0.5 in the second iteration and raises it by 1.4 in each one after. In tests/test_router.py two nets, each with a mirror-image alternative of equal cost, settle apart in 3 iterations, and with the factor started at zero they swap sides together in every iteration and fail after 60.

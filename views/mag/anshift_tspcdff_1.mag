@@ -3,241 +3,196 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1298 -1308 2494 1852
+rect -1298 -1308 2402 1852
 << nwell >>
-rect -38 261 1234 582
+rect -38 261 1142 582
 << pwell >>
-rect 0 0 1196 261
+rect 0 0 1104 261
 << scnmos >>
 rect 123 47 153 177
 rect 215 47 245 177
 rect 353 47 383 131
-rect 491 47 521 177
+rect 583 47 613 177
 rect 721 47 751 131
 rect 859 47 889 177
 rect 951 47 981 177
 << scpmoshvt >>
+rect 123 297 153 497
 rect 261 413 291 497
 rect 353 413 383 497
 rect 445 413 475 497
 rect 675 413 705 497
 rect 767 413 797 497
 rect 859 413 889 497
-rect 997 297 1027 497
 << ndiff >>
-rect 63 169 123 177
-rect 63 135 75 169
-rect 109 135 123 169
-rect 63 101 123 135
-rect 63 67 75 101
-rect 109 67 123 101
-rect 63 47 123 67
-rect 153 47 215 177
-rect 245 163 305 177
-rect 245 129 259 163
-rect 293 131 305 163
-rect 431 131 491 177
-rect 293 129 353 131
-rect 245 95 353 129
-rect 245 61 259 95
-rect 293 61 353 95
-rect 245 47 353 61
-rect 383 47 491 131
-rect 521 169 581 177
-rect 521 135 535 169
-rect 569 135 581 169
-rect 521 101 581 135
+rect 63 119 123 177
+rect 63 85 75 119
+rect 109 85 123 119
+rect 63 47 123 85
+rect 153 89 215 177
+rect 153 55 167 89
+rect 201 55 215 89
+rect 153 47 215 55
+rect 245 131 305 177
+rect 245 47 353 131
+rect 383 119 443 131
+rect 383 85 397 119
+rect 431 85 443 119
+rect 383 47 443 85
+rect 523 89 583 177
+rect 523 55 535 89
+rect 569 55 583 89
+rect 523 47 583 55
+rect 613 131 673 177
 rect 799 131 859 177
-rect 521 67 535 101
-rect 569 67 581 101
-rect 521 47 581 67
-rect 661 112 721 131
-rect 661 78 673 112
-rect 707 78 721 112
-rect 661 47 721 78
-rect 751 47 859 131
-rect 889 163 951 177
-rect 889 129 903 163
-rect 937 129 951 163
-rect 889 95 951 129
-rect 889 61 903 95
-rect 937 61 951 95
-rect 889 47 951 61
-rect 981 169 1041 177
-rect 981 135 995 169
-rect 1029 135 1041 169
-rect 981 101 1041 135
-rect 981 67 995 101
-rect 1029 67 1041 101
-rect 981 47 1041 67
+rect 613 47 721 131
+rect 751 89 859 131
+rect 751 55 811 89
+rect 845 55 859 89
+rect 751 47 859 55
+rect 889 47 951 177
+rect 981 153 1041 177
+rect 981 119 995 153
+rect 1029 119 1041 153
+rect 981 47 1041 119
 << pdiff >>
-rect 201 466 261 497
-rect 201 432 213 466
-rect 247 432 261 466
-rect 201 413 261 432
-rect 291 472 353 497
-rect 291 438 305 472
-rect 339 438 353 472
-rect 291 413 353 438
-rect 383 466 445 497
-rect 383 432 397 466
-rect 431 432 445 466
-rect 383 413 445 432
-rect 475 466 535 497
-rect 475 432 489 466
-rect 523 432 535 466
-rect 475 413 535 432
-rect 615 466 675 497
-rect 615 432 627 466
-rect 661 432 675 466
-rect 615 413 675 432
-rect 705 472 767 497
-rect 705 438 719 472
-rect 753 438 767 472
-rect 705 413 767 438
-rect 797 466 859 497
-rect 797 432 811 466
-rect 845 432 859 466
-rect 797 413 859 432
-rect 889 482 997 497
-rect 889 448 949 482
-rect 983 448 997 482
-rect 889 414 997 448
-rect 889 413 949 414
-rect 937 380 949 413
-rect 983 380 997 414
-rect 937 346 997 380
-rect 937 312 949 346
-rect 983 312 997 346
-rect 937 297 997 312
-rect 1027 476 1087 497
-rect 1027 442 1041 476
-rect 1075 442 1087 476
-rect 1027 408 1087 442
-rect 1027 374 1041 408
-rect 1075 374 1087 408
-rect 1027 340 1087 374
-rect 1027 306 1041 340
-rect 1075 306 1087 340
-rect 1027 297 1087 306
+rect 63 425 123 497
+rect 63 391 75 425
+rect 109 391 123 425
+rect 63 357 123 391
+rect 63 323 75 357
+rect 109 323 123 357
+rect 63 297 123 323
+rect 153 489 261 497
+rect 153 455 167 489
+rect 201 455 261 489
+rect 153 413 261 455
+rect 291 489 353 497
+rect 291 455 305 489
+rect 339 455 353 489
+rect 291 413 353 455
+rect 383 489 445 497
+rect 383 455 397 489
+rect 431 455 445 489
+rect 383 413 445 455
+rect 475 459 535 497
+rect 475 425 489 459
+rect 523 425 535 459
+rect 475 413 535 425
+rect 615 459 675 497
+rect 615 425 627 459
+rect 661 425 675 459
+rect 615 413 675 425
+rect 705 459 767 497
+rect 705 425 719 459
+rect 753 425 767 459
+rect 705 413 767 425
+rect 797 489 859 497
+rect 797 455 811 489
+rect 845 455 859 489
+rect 797 413 859 455
+rect 889 459 949 497
+rect 889 425 903 459
+rect 937 425 949 459
+rect 889 413 949 425
+rect 153 297 213 413
 << ndiffc >>
-rect 75 135 109 169
-rect 75 67 109 101
-rect 259 129 293 163
-rect 259 61 293 95
-rect 535 135 569 169
-rect 535 67 569 101
-rect 673 78 707 112
-rect 903 129 937 163
-rect 903 61 937 95
-rect 995 135 1029 169
-rect 995 67 1029 101
+rect 75 85 109 119
+rect 167 55 201 89
+rect 397 85 431 119
+rect 535 55 569 89
+rect 811 55 845 89
+rect 995 119 1029 153
 << pdiffc >>
-rect 213 432 247 466
-rect 305 438 339 472
-rect 397 432 431 466
-rect 489 432 523 466
-rect 627 432 661 466
-rect 719 438 753 472
-rect 811 432 845 466
-rect 949 448 983 482
-rect 949 380 983 414
-rect 949 312 983 346
-rect 1041 442 1075 476
-rect 1041 374 1075 408
-rect 1041 306 1075 340
+rect 75 391 109 425
+rect 75 323 109 357
+rect 167 455 201 489
+rect 305 455 339 489
+rect 397 455 431 489
+rect 489 425 523 459
+rect 627 425 661 459
+rect 719 425 753 459
+rect 811 455 845 489
+rect 903 425 937 459
 << poly >>
+rect 123 497 153 523
 rect 261 497 291 523
 rect 353 497 383 523
 rect 445 497 475 523
 rect 675 497 705 523
 rect 767 497 797 523
 rect 859 497 889 523
-rect 997 497 1027 523
-rect 261 367 291 413
-rect 353 367 383 413
-rect 197 357 291 367
-rect 197 323 213 357
-rect 247 325 291 357
-rect 335 357 401 367
-rect 247 323 263 325
-rect 197 313 263 323
-rect 335 323 351 357
-rect 385 323 401 357
-rect 445 355 475 413
-rect 571 357 625 373
-rect 571 355 581 357
-rect 445 325 581 355
-rect 335 313 401 323
-rect 571 323 581 325
-rect 615 355 625 357
-rect 675 355 705 413
-rect 767 367 797 413
-rect 615 325 705 355
-rect 749 357 815 367
-rect 615 323 625 325
-rect 65 255 119 271
-rect 65 221 75 255
-rect 109 253 119 255
-rect 109 221 153 253
-rect 65 205 153 221
-rect 123 177 153 205
-rect 215 177 245 313
-rect 571 307 625 323
-rect 749 323 765 357
-rect 799 323 815 357
-rect 749 313 815 323
-rect 859 266 889 413
-rect 289 255 355 265
-rect 289 221 305 255
-rect 339 253 355 255
-rect 427 255 493 265
-rect 339 221 383 253
-rect 289 211 383 221
-rect 427 221 443 255
-rect 477 253 493 255
-rect 477 221 521 253
-rect 847 250 901 266
-rect 997 253 1027 297
-rect 1077 253 1131 266
-rect 427 211 521 221
-rect 353 131 383 211
-rect 491 177 521 211
-rect 617 221 671 237
-rect 617 187 627 221
-rect 661 219 671 221
-rect 661 189 751 219
-rect 847 216 857 250
-rect 891 216 901 250
-rect 847 200 901 216
-rect 951 250 1131 253
-rect 951 223 1087 250
-rect 661 187 671 189
-rect 617 171 671 187
-rect 721 131 751 189
-rect 859 177 889 200
-rect 951 177 981 223
-rect 1077 216 1087 223
-rect 1121 216 1131 250
-rect 1077 200 1131 216
+rect 123 266 153 297
+rect 111 250 165 266
+rect 261 265 291 413
+rect 353 373 383 413
+rect 445 389 475 413
+rect 675 389 705 413
+rect 341 357 395 373
+rect 341 323 351 357
+rect 385 323 395 357
+rect 341 307 395 323
+rect 445 359 705 389
+rect 767 373 797 413
+rect 244 255 310 265
+rect 244 253 260 255
+rect 111 216 121 250
+rect 155 216 165 250
+rect 111 200 165 216
+rect 215 221 260 253
+rect 294 221 310 255
+rect 445 237 475 359
+rect 215 211 310 221
+rect 387 221 475 237
+rect 123 177 153 200
+rect 215 177 245 211
+rect 387 187 397 221
+rect 431 189 475 221
+rect 571 255 625 271
+rect 571 221 581 255
+rect 615 221 625 255
+rect 675 253 705 359
+rect 755 357 809 373
+rect 755 323 765 357
+rect 799 323 809 357
+rect 755 307 809 323
+rect 859 265 889 413
+rect 841 255 907 265
+rect 675 223 751 253
+rect 571 205 625 221
+rect 431 187 441 189
+rect 387 185 441 187
+rect 353 171 441 185
+rect 583 177 613 205
+rect 353 155 429 171
+rect 353 131 383 155
+rect 721 131 751 223
+rect 841 221 857 255
+rect 891 221 907 255
+rect 985 255 1039 271
+rect 985 253 995 255
+rect 841 211 907 221
+rect 951 221 995 253
+rect 1029 221 1039 255
+rect 859 177 889 211
+rect 951 205 1039 221
+rect 951 177 981 205
 rect 123 21 153 47
 rect 215 21 245 47
 rect 353 21 383 47
-rect 491 21 521 47
+rect 583 21 613 47
 rect 721 21 751 47
 rect 859 21 889 47
 rect 951 21 981 47
 << polycont >>
-rect 213 323 247 357
 rect 351 323 385 357
-rect 581 323 615 357
-rect 75 221 109 255
+rect 121 216 155 250
+rect 260 221 294 255
+rect 397 187 431 221
+rect 581 221 615 255
 rect 765 323 799 357
-rect 305 221 339 255
-rect 443 221 477 255
-rect 627 187 661 221
-rect 857 216 891 250
-rect 1087 216 1121 250
+rect 857 221 891 255
+rect 995 221 1029 255
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -251,75 +206,68 @@ rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 949 561
 rect 983 527 1041 561
-rect 1075 527 1133 561
-rect 1167 527 1196 561
-rect 213 466 247 482
-rect 213 416 247 425
-rect 305 472 339 527
-rect 305 422 339 438
-rect 397 466 431 482
-rect 397 416 431 425
-rect 489 466 523 482
-rect 213 357 247 373
-rect 351 357 385 373
-rect 489 357 523 432
-rect 627 466 661 482
-rect 627 416 661 425
-rect 719 472 753 527
-rect 949 482 983 527
-rect 719 422 753 438
-rect 811 466 845 482
-rect 811 416 845 425
-rect 949 414 983 448
-rect 765 357 799 373
-rect 339 323 351 357
-rect 59 221 75 255
-rect 109 221 125 255
-rect 213 221 247 323
+rect 1075 527 1104 561
+rect 167 489 201 527
+rect 75 425 109 441
+rect 167 439 201 455
+rect 259 489 355 493
+rect 259 455 305 489
+rect 339 455 355 489
+rect 397 489 431 527
+rect 811 489 845 527
+rect 259 391 293 455
+rect 397 439 431 455
+rect 489 459 523 475
+rect 75 357 109 391
+rect 29 323 75 357
+rect 29 307 109 323
+rect 167 357 293 391
+rect 29 135 63 307
+rect 167 266 201 357
+rect 489 357 523 425
+rect 627 459 661 475
 rect 351 307 385 323
-rect 443 323 523 357
-rect 565 323 581 357
-rect 615 323 631 357
-rect 443 255 477 323
-rect 565 289 615 323
+rect 627 271 661 425
+rect 719 459 753 475
+rect 811 439 845 455
+rect 903 459 937 475
+rect 719 409 753 425
+rect 903 409 937 425
+rect 765 357 799 373
 rect 765 307 799 323
-rect 949 346 983 380
-rect 949 296 983 312
-rect 1041 476 1075 492
-rect 1041 408 1075 442
-rect 1041 357 1075 374
-rect 1041 290 1075 306
-rect 569 255 615 289
-rect 289 221 305 255
-rect 339 221 355 255
-rect 581 221 661 255
-rect 443 187 477 221
-rect 75 169 109 185
-rect 75 101 109 119
-rect 75 51 109 67
-rect 259 163 293 179
-rect 841 250 907 255
-rect 841 216 857 250
-rect 891 216 907 250
-rect 983 221 1029 255
-rect 535 169 569 185
-rect 627 171 661 187
-rect 259 95 293 129
-rect 259 17 293 61
-rect 903 163 937 179
-rect 535 101 569 119
-rect 535 51 569 67
-rect 673 119 707 128
-rect 673 62 707 78
-rect 903 95 937 129
-rect 903 17 937 61
-rect 995 169 1029 221
-rect 1071 216 1087 255
-rect 1121 216 1137 255
-rect 995 119 1029 135
-rect 995 101 1075 119
-rect 1029 85 1075 101
-rect 995 51 1029 67
+rect 121 250 201 266
+rect 581 255 661 271
+rect 155 216 201 250
+rect 244 221 259 255
+rect 294 221 310 255
+rect 397 221 431 255
+rect 121 200 201 216
+rect 167 187 201 200
+rect 615 221 661 255
+rect 857 255 891 271
+rect 581 205 615 221
+rect 857 205 891 221
+rect 995 255 1029 357
+rect 995 205 1029 221
+rect 167 153 293 187
+rect 397 171 431 187
+rect 29 119 109 135
+rect 29 85 75 119
+rect 259 119 293 153
+rect 995 153 1029 169
+rect 397 119 431 135
+rect 75 69 109 85
+rect 167 89 201 105
+rect 259 85 397 119
+rect 397 69 431 85
+rect 811 89 845 105
+rect 995 103 1029 119
+rect 523 85 535 89
+rect 167 17 201 55
+rect 489 55 535 85
+rect 569 55 585 89
+rect 489 51 585 55
+rect 811 17 845 55
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -332,8 +280,7 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
-rect 1075 -17 1133 17
-rect 1167 -17 1196 17
+rect 1075 -17 1104 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -347,33 +294,18 @@ rect 765 527 799 561
 rect 857 527 891 561
 rect 949 527 983 561
 rect 1041 527 1075 561
-rect 1133 527 1167 561
-rect 213 432 247 459
-rect 213 425 247 432
-rect 397 432 431 459
-rect 397 425 431 432
-rect 627 432 661 459
-rect 627 425 661 432
-rect 811 432 845 459
-rect 811 425 845 432
-rect 305 323 339 357
-rect 75 221 109 255
+rect 75 391 109 425
+rect 351 357 385 391
+rect 489 323 523 357
+rect 719 425 753 459
+rect 903 425 937 459
 rect 765 323 799 357
-rect 1041 340 1075 357
-rect 1041 323 1075 340
-rect 535 255 569 289
-rect 857 255 891 289
-rect 305 221 339 255
-rect 75 135 109 153
-rect 75 119 109 135
-rect 443 153 477 187
-rect 949 221 983 255
-rect 535 135 569 153
-rect 535 119 569 135
-rect 673 112 707 119
-rect 673 85 707 112
-rect 1087 250 1121 255
-rect 1087 221 1121 250
+rect 995 357 1029 391
+rect 259 221 260 255
+rect 260 221 293 255
+rect 581 221 615 255
+rect 995 119 1029 153
+rect 489 85 523 119
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -386,9 +318,8 @@ rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
 rect 1041 -17 1075 17
-rect 1133 -17 1167 17
 << metal1 >>
-rect 0 561 1196 592
+rect 0 561 1104 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -401,88 +332,56 @@ rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 949 561
 rect 983 527 1041 561
-rect 1075 527 1133 561
-rect 1167 527 1196 561
-rect 0 496 1196 527
-rect 201 459 259 465
-rect 385 459 443 465
-rect 615 459 673 465
-rect 799 459 857 465
-rect 201 425 213 459
-rect 247 425 397 459
-rect 431 425 443 459
-rect 201 419 259 425
-rect 385 419 443 425
-rect 535 425 627 459
-rect 661 425 707 459
-rect 535 391 569 425
-rect 615 419 707 425
-rect 799 425 811 459
-rect 845 425 1167 459
-rect 799 419 857 425
-rect 121 357 569 391
-rect 121 323 155 357
-rect 75 289 155 323
-rect 299 323 305 357
-rect 339 323 345 357
-rect 299 311 345 323
-rect 523 289 581 295
-rect 75 267 115 289
-rect 69 255 115 267
-rect 69 221 75 255
-rect 109 221 115 255
-rect 69 209 115 221
-rect 299 255 345 267
-rect 443 255 535 289
-rect 569 255 581 289
-rect 299 221 305 255
-rect 339 221 477 255
-rect 523 249 581 255
-rect 299 209 345 221
-rect 431 187 489 193
-rect 673 187 707 419
-rect 759 357 805 369
-rect 1035 357 1081 369
-rect 759 323 765 357
-rect 799 323 1041 357
-rect 1075 323 1081 357
+rect 1075 527 1104 561
+rect 0 496 1104 527
+rect 707 459 765 465
+rect 891 459 949 465
+rect 69 425 115 437
+rect 707 425 719 459
+rect 753 425 903 459
+rect 937 425 949 459
+rect 69 391 75 425
+rect 109 403 385 425
+rect 707 419 765 425
+rect 891 419 949 425
+rect 109 391 391 403
+rect 989 391 1035 403
+rect 69 379 115 391
+rect 345 357 351 391
+rect 385 357 391 391
+rect 765 369 995 391
+rect 345 345 391 357
+rect 483 357 529 369
+rect 759 357 995 369
+rect 1029 357 1035 391
+rect 483 323 489 357
+rect 523 323 765 357
+rect 799 323 805 357
+rect 989 345 1035 357
+rect 483 311 529 323
 rect 759 311 805 323
-rect 995 311 1081 323
-rect 845 289 903 295
-rect 845 255 857 289
-rect 891 255 903 289
-rect 995 261 1029 311
-rect 1133 267 1167 425
-rect 845 249 903 255
-rect 937 255 1029 261
-rect 857 187 891 249
-rect 937 221 949 255
-rect 983 221 1029 255
-rect 1081 255 1167 267
-rect 1081 221 1087 255
-rect 1121 221 1167 255
-rect 937 215 995 221
-rect 1081 209 1127 221
-rect 1081 187 1121 209
-rect 69 153 115 165
-rect 431 153 443 187
-rect 477 153 489 187
-rect 581 165 891 187
-rect 69 119 75 153
-rect 109 147 489 153
-rect 529 153 891 165
-rect 949 153 1121 187
-rect 109 119 477 147
-rect 529 119 535 153
-rect 569 119 615 153
-rect 661 119 719 125
-rect 949 119 983 153
-rect 69 107 115 119
-rect 529 107 575 119
-rect 661 85 673 119
-rect 707 85 983 119
-rect 661 79 719 85
-rect 0 17 1196 48
+rect 253 255 299 267
+rect 253 221 259 255
+rect 293 221 299 255
+rect 253 209 299 221
+rect 259 187 299 209
+rect 259 153 339 187
+rect 489 153 523 311
+rect 575 255 621 267
+rect 575 221 581 255
+rect 615 221 621 255
+rect 575 209 621 221
+rect 305 125 523 153
+rect 581 153 615 209
+rect 989 153 1035 165
+rect 305 119 535 125
+rect 581 119 995 153
+rect 1029 119 1035 153
+rect 477 85 489 119
+rect 523 85 535 119
+rect 989 107 1035 119
+rect 477 79 535 85
+rect 0 17 1104 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -495,26 +394,25 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
-rect 1075 -17 1133 17
-rect 1167 -17 1196 17
-rect 0 -48 1196 -17
+rect 1075 -17 1104 17
+rect 0 -48 1104 -17
 << labels >>
-flabel locali s 305 221 339 255 0 FreeSans 272 0 0 0 CLK
+flabel locali s 397 221 431 255 0 FreeSans 272 0 0 0 CLK
 port 1 nsew clock input
-flabel locali s 213 221 247 255 0 FreeSans 272 0 0 0 D
+flabel locali s 857 221 891 255 0 FreeSans 272 0 0 0 D
 port 2 nsew signal input
-flabel locali s 1041 85 1075 119 0 FreeSans 272 0 0 0 Q
+flabel locali s 29 85 63 119 0 FreeSans 272 0 0 0 Q
 port 7 nsew signal output
-flabel metal1 s 0 -48 1196 48 0 FreeSans 224 0 0 0 VGND
+flabel metal1 s 0 -48 1104 48 0 FreeSans 224 0 0 0 VGND
 port 3 nsew ground bidirectional
-flabel metal1 s 0 496 1196 592 0 FreeSans 224 0 0 0 VPWR
+flabel metal1 s 0 496 1104 592 0 FreeSans 224 0 0 0 VPWR
 port 6 nsew power bidirectional
 flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel pwell s 0 0 1196 261 0 FreeSans 1600 0 0 0 VNB
+flabel pwell s 0 0 1104 261 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1196 544
+string FIXED_BBOX 0 0 1104 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

@@ -3,266 +3,247 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1298 -1308 2126 2396
+rect -1298 -1308 2310 2396
 << nwell >>
-rect -38 261 866 827
+rect -38 261 1050 827
 << pwell >>
-rect 0 827 828 1088
-rect 0 0 828 261
+rect 0 827 1012 1088
+rect 0 0 1012 261
 << scnmos >>
-rect 307 911 337 1041
-rect 445 957 475 1041
-rect 583 911 613 1041
-rect 675 911 705 1041
-rect 169 47 199 131
-rect 307 47 337 177
-rect 399 47 429 177
-rect 491 47 521 177
+rect 123 911 153 1041
+rect 215 911 245 1041
+rect 353 957 383 1041
+rect 491 911 521 1041
+rect 721 957 751 1041
+rect 859 911 889 1041
+rect 123 47 153 177
+rect 215 47 245 177
 << scpmoshvt >>
 rect 169 591 199 675
-rect 399 591 429 675
-rect 491 591 521 675
+rect 261 591 291 675
+rect 353 591 383 675
 rect 583 591 613 675
-rect 169 413 199 497
-rect 307 369 337 497
-rect 445 297 475 497
-rect 537 297 567 497
+rect 813 591 843 719
+rect 123 297 153 497
+rect 215 297 245 497
+rect 491 413 521 497
 << ndiff >>
-rect 247 1021 307 1041
-rect 247 987 259 1021
-rect 293 987 307 1021
-rect 247 953 307 987
-rect 247 919 259 953
-rect 293 919 307 953
-rect 247 911 307 919
-rect 337 957 445 1041
-rect 475 1027 583 1041
-rect 475 993 535 1027
-rect 569 993 583 1027
-rect 475 959 583 993
-rect 475 957 535 959
-rect 337 911 397 957
-rect 523 925 535 957
-rect 569 925 583 959
-rect 523 911 583 925
-rect 613 911 675 1041
-rect 705 1021 765 1041
-rect 705 987 719 1021
-rect 753 987 765 1021
-rect 705 953 765 987
-rect 705 919 719 953
-rect 753 919 765 953
-rect 705 911 765 919
-rect 247 131 307 177
-rect 109 112 169 131
-rect 109 78 121 112
-rect 155 78 169 112
-rect 109 47 169 78
-rect 199 47 307 131
-rect 337 163 399 177
-rect 337 129 351 163
-rect 385 129 399 163
-rect 337 95 399 129
-rect 337 61 351 95
-rect 385 61 399 95
-rect 337 47 399 61
-rect 429 169 491 177
-rect 429 135 443 169
-rect 477 135 491 169
-rect 429 101 491 135
-rect 429 67 443 101
-rect 477 67 491 101
-rect 429 47 491 67
-rect 521 163 581 177
-rect 521 129 535 163
-rect 569 129 581 163
-rect 521 95 581 129
-rect 521 61 535 95
-rect 569 61 581 95
-rect 521 47 581 61
+rect 63 969 123 1041
+rect 63 935 75 969
+rect 109 935 123 969
+rect 63 911 123 935
+rect 153 911 215 1041
+rect 245 1033 353 1041
+rect 245 999 259 1033
+rect 293 999 353 1033
+rect 245 957 353 999
+rect 383 957 491 1041
+rect 245 911 305 957
+rect 431 911 491 957
+rect 521 969 581 1041
+rect 521 935 535 969
+rect 569 935 581 969
+rect 661 1003 721 1041
+rect 661 969 673 1003
+rect 707 969 721 1003
+rect 661 957 721 969
+rect 751 957 859 1041
+rect 521 911 581 935
+rect 799 911 859 957
+rect 889 1033 949 1041
+rect 889 999 903 1033
+rect 937 999 949 1033
+rect 889 965 949 999
+rect 889 931 903 965
+rect 937 931 949 965
+rect 889 911 949 931
+rect 63 89 123 177
+rect 63 55 75 89
+rect 109 55 123 89
+rect 63 47 123 55
+rect 153 153 215 177
+rect 153 119 167 153
+rect 201 119 215 153
+rect 153 47 215 119
+rect 245 157 305 177
+rect 245 123 259 157
+rect 293 123 305 157
+rect 245 89 305 123
+rect 245 55 259 89
+rect 293 55 305 89
+rect 245 47 305 55
 << pdiff >>
-rect 109 650 169 675
-rect 109 616 121 650
-rect 155 616 169 650
-rect 109 591 169 616
-rect 199 656 259 675
-rect 199 622 213 656
-rect 247 622 259 656
-rect 199 591 259 622
-rect 339 656 399 675
-rect 339 622 351 656
-rect 385 622 399 656
-rect 339 591 399 622
-rect 429 656 491 675
-rect 429 622 443 656
-rect 477 622 491 656
-rect 429 591 491 622
-rect 521 650 583 675
-rect 521 616 535 650
-rect 569 616 583 650
-rect 521 591 583 616
-rect 613 656 673 675
-rect 613 622 627 656
-rect 661 622 673 656
-rect 613 591 673 622
-rect 109 472 169 497
-rect 109 438 121 472
-rect 155 438 169 472
-rect 109 413 169 438
-rect 199 444 307 497
-rect 199 413 259 444
-rect 247 410 259 413
-rect 293 410 307 444
-rect 247 369 307 410
-rect 337 482 445 497
-rect 337 448 397 482
-rect 431 448 445 482
-rect 337 414 445 448
-rect 337 380 397 414
-rect 431 380 445 414
-rect 337 369 445 380
-rect 385 346 445 369
-rect 385 312 397 346
-rect 431 312 445 346
-rect 385 297 445 312
-rect 475 476 537 497
-rect 475 442 489 476
-rect 523 442 537 476
-rect 475 408 537 442
-rect 475 374 489 408
-rect 523 374 537 408
-rect 475 340 537 374
-rect 475 306 489 340
-rect 523 306 537 340
-rect 475 297 537 306
-rect 567 482 627 497
-rect 567 448 581 482
-rect 615 448 627 482
-rect 567 414 627 448
-rect 567 380 581 414
-rect 615 380 627 414
-rect 567 346 627 380
-rect 567 312 581 346
-rect 615 312 627 346
-rect 567 297 627 312
+rect 109 663 169 675
+rect 109 629 121 663
+rect 155 629 169 663
+rect 109 591 169 629
+rect 199 633 261 675
+rect 199 599 213 633
+rect 247 599 261 633
+rect 199 591 261 599
+rect 291 663 353 675
+rect 291 629 305 663
+rect 339 629 353 663
+rect 291 591 353 629
+rect 383 663 443 675
+rect 383 629 397 663
+rect 431 629 443 663
+rect 383 591 443 629
+rect 523 663 583 675
+rect 523 629 535 663
+rect 569 629 583 663
+rect 523 591 583 629
+rect 613 633 673 675
+rect 613 599 627 633
+rect 661 599 673 633
+rect 613 591 673 599
+rect 753 633 813 719
+rect 753 599 765 633
+rect 799 599 813 633
+rect 753 591 813 599
+rect 843 701 949 719
+rect 843 667 903 701
+rect 937 667 949 701
+rect 843 633 949 667
+rect 843 599 903 633
+rect 937 599 949 633
+rect 843 591 949 599
+rect 63 489 123 497
+rect 63 455 75 489
+rect 109 455 123 489
+rect 63 297 123 455
+rect 153 425 215 497
+rect 153 391 167 425
+rect 201 391 215 425
+rect 153 357 215 391
+rect 153 323 167 357
+rect 201 323 215 357
+rect 153 297 215 323
+rect 245 489 305 497
+rect 245 455 259 489
+rect 293 455 305 489
+rect 245 421 305 455
+rect 245 387 259 421
+rect 293 387 305 421
+rect 385 459 491 497
+rect 385 425 397 459
+rect 431 425 491 459
+rect 385 413 491 425
+rect 521 489 581 497
+rect 521 455 535 489
+rect 569 455 581 489
+rect 521 413 581 455
+rect 245 353 305 387
+rect 245 319 259 353
+rect 293 319 305 353
+rect 245 297 305 319
 << ndiffc >>
-rect 259 987 293 1021
-rect 259 919 293 953
-rect 535 993 569 1027
-rect 535 925 569 959
-rect 719 987 753 1021
-rect 719 919 753 953
-rect 121 78 155 112
-rect 351 129 385 163
-rect 351 61 385 95
-rect 443 135 477 169
-rect 443 67 477 101
-rect 535 129 569 163
-rect 535 61 569 95
+rect 75 935 109 969
+rect 259 999 293 1033
+rect 535 935 569 969
+rect 673 969 707 1003
+rect 903 999 937 1033
+rect 903 931 937 965
+rect 75 55 109 89
+rect 167 119 201 153
+rect 259 123 293 157
+rect 259 55 293 89
 << pdiffc >>
-rect 121 616 155 650
-rect 213 622 247 656
-rect 351 622 385 656
-rect 443 622 477 656
-rect 535 616 569 650
-rect 627 622 661 656
-rect 121 438 155 472
-rect 259 410 293 444
-rect 397 448 431 482
-rect 397 380 431 414
-rect 397 312 431 346
-rect 489 442 523 476
-rect 489 374 523 408
-rect 489 306 523 340
-rect 581 448 615 482
-rect 581 380 615 414
-rect 581 312 615 346
+rect 121 629 155 663
+rect 213 599 247 633
+rect 305 629 339 663
+rect 397 629 431 663
+rect 535 629 569 663
+rect 627 599 661 633
+rect 765 599 799 633
+rect 903 667 937 701
+rect 903 599 937 633
+rect 75 455 109 489
+rect 167 391 201 425
+rect 167 323 201 357
+rect 259 455 293 489
+rect 259 387 293 421
+rect 397 425 431 459
+rect 535 455 569 489
+rect 259 319 293 353
 << poly >>
-rect 307 1041 337 1067
-rect 445 1041 475 1067
-rect 583 1041 613 1067
-rect 675 1041 705 1067
-rect 307 883 337 911
-rect 295 867 349 883
-rect 295 833 305 867
-rect 339 833 349 867
-rect 445 865 475 957
-rect 583 877 613 911
-rect 295 817 349 833
-rect 399 835 475 865
-rect 565 867 631 877
-rect 399 729 429 835
-rect 565 833 581 867
-rect 615 833 631 867
-rect 565 823 631 833
-rect 675 849 705 911
-rect 675 833 763 849
-rect 31 699 429 729
-rect 473 765 539 775
-rect 473 731 489 765
-rect 523 731 539 765
-rect 473 721 539 731
-rect 31 271 61 699
-rect 169 675 199 699
-rect 399 675 429 699
-rect 491 675 521 721
-rect 583 675 613 823
-rect 675 801 719 833
-rect 709 799 719 801
-rect 753 799 763 833
-rect 709 783 763 799
+rect 123 1041 153 1067
+rect 215 1041 245 1067
+rect 353 1041 383 1067
+rect 491 1041 521 1067
+rect 721 1041 751 1067
+rect 859 1041 889 1067
+rect 123 775 153 911
+rect 215 883 245 911
+rect 353 883 383 957
+rect 491 883 521 911
+rect 721 899 751 957
+rect 203 867 257 883
+rect 203 833 213 867
+rect 247 865 257 867
+rect 341 867 395 883
+rect 247 833 291 865
+rect 203 817 291 833
+rect 341 833 351 867
+rect 385 833 395 867
+rect 341 817 395 833
+rect 479 867 533 883
+rect 479 833 489 867
+rect 523 833 533 867
+rect 479 817 533 833
+rect 675 869 751 899
+rect 123 765 217 775
+rect 123 733 167 765
+rect 151 731 167 733
+rect 201 731 217 765
+rect 151 721 217 731
+rect 169 675 199 721
+rect 261 675 291 817
+rect 353 729 383 817
+rect 675 729 705 869
+rect 859 816 889 911
+rect 801 800 889 816
+rect 801 766 811 800
+rect 845 767 889 800
+rect 845 766 855 767
+rect 801 750 855 766
+rect 353 699 705 729
+rect 813 719 843 750
+rect 353 675 383 699
+rect 583 675 613 699
 rect 169 565 199 591
-rect 399 565 429 591
-rect 491 565 521 591
+rect 261 565 291 591
+rect 353 565 383 591
 rect 583 565 613 591
-rect 169 497 199 523
-rect 307 497 337 523
-rect 445 497 475 523
-rect 537 497 567 523
-rect 169 389 199 413
-rect 123 367 199 389
-rect 105 359 199 367
-rect 105 357 171 359
-rect 105 323 121 357
-rect 155 323 171 357
-rect 105 313 171 323
-rect 31 255 119 271
-rect 307 266 337 369
-rect 31 223 75 255
-rect 65 221 75 223
-rect 109 221 119 255
-rect 65 205 119 221
-rect 77 185 119 205
-rect 295 250 349 266
-rect 445 253 475 297
-rect 537 266 567 297
-rect 537 253 625 266
-rect 295 216 305 250
-rect 339 216 349 250
-rect 295 200 349 216
-rect 399 250 625 253
-rect 399 223 581 250
-rect 77 155 199 185
-rect 307 177 337 200
-rect 399 177 429 223
-rect 491 177 521 223
-rect 571 216 581 223
-rect 615 216 625 250
-rect 571 200 625 216
-rect 169 131 199 155
-rect 169 21 199 47
-rect 307 21 337 47
-rect 399 21 429 47
-rect 491 21 521 47
+rect 813 565 843 591
+rect 123 497 153 523
+rect 215 497 245 523
+rect 491 497 521 523
+rect 491 373 521 413
+rect 479 357 533 373
+rect 479 323 489 357
+rect 523 323 533 357
+rect 479 307 533 323
+rect 123 253 153 297
+rect 215 253 245 297
+rect 381 255 447 265
+rect 381 253 397 255
+rect 123 223 397 253
+rect 123 177 153 223
+rect 215 177 245 223
+rect 381 221 397 223
+rect 431 221 447 255
+rect 381 211 447 221
+rect 123 21 153 47
+rect 215 21 245 47
 << polycont >>
-rect 305 833 339 867
-rect 581 833 615 867
-rect 489 731 523 765
-rect 719 799 753 833
-rect 121 323 155 357
-rect 75 221 109 255
-rect 305 216 339 250
-rect 581 216 615 250
+rect 213 833 247 867
+rect 351 833 385 867
+rect 489 833 523 867
+rect 167 731 201 765
+rect 811 766 845 800
+rect 489 323 523 357
+rect 397 221 431 255
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -273,82 +254,85 @@ rect 431 1071 489 1105
 rect 523 1071 581 1105
 rect 615 1071 673 1105
 rect 707 1071 765 1105
-rect 799 1071 828 1105
-rect 259 1021 293 1037
-rect 535 1027 569 1071
-rect 259 953 293 987
-rect 213 919 259 935
-rect 213 901 293 919
-rect 213 731 247 901
-rect 351 867 385 969
-rect 535 959 569 993
-rect 535 909 569 925
-rect 719 1021 753 1037
-rect 719 953 753 969
-rect 719 903 753 919
-rect 289 833 305 867
-rect 339 833 385 867
-rect 565 833 581 867
-rect 615 833 631 867
-rect 719 833 753 849
-rect 121 650 155 666
-rect 121 561 155 616
-rect 213 656 247 697
-rect 213 606 247 622
-rect 351 656 385 833
-rect 489 765 523 781
-rect 489 715 523 731
-rect 719 731 753 799
-rect 351 606 385 622
-rect 443 663 477 672
-rect 443 606 477 622
-rect 535 650 569 666
-rect 535 561 569 616
-rect 627 663 661 672
-rect 627 606 661 622
-rect 121 472 155 527
-rect 569 527 615 561
-rect 397 482 431 527
-rect 121 422 155 438
-rect 259 444 293 460
-rect 213 410 259 425
-rect 213 391 293 410
-rect 397 414 431 448
-rect 121 357 155 373
-rect 121 307 155 323
-rect 75 255 109 271
-rect 29 221 75 255
-rect 75 205 109 221
-rect 213 187 247 391
-rect 397 346 431 380
-rect 397 296 431 312
-rect 489 476 523 492
-rect 489 408 523 425
-rect 489 340 523 374
-rect 489 255 523 306
-rect 581 482 615 527
-rect 581 414 615 448
-rect 581 346 615 380
-rect 719 357 753 697
-rect 581 296 615 312
-rect 289 216 305 255
-rect 339 216 355 255
-rect 397 221 523 255
-rect 167 153 247 187
-rect 351 163 385 179
-rect 121 119 167 153
-rect 121 112 155 119
-rect 121 62 155 78
-rect 351 95 385 129
-rect 351 17 385 61
-rect 443 169 477 221
-rect 565 216 581 255
-rect 615 216 631 255
-rect 443 101 477 135
-rect 443 51 477 67
-rect 535 163 569 179
-rect 535 95 569 129
-rect 535 17 569 61
+rect 799 1071 857 1105
+rect 891 1071 949 1105
+rect 983 1071 1012 1105
+rect 259 1033 293 1071
+rect 903 1033 937 1071
+rect 75 969 109 985
+rect 259 983 293 999
+rect 673 1003 707 1019
+rect 535 969 569 985
+rect 707 969 753 1003
+rect 75 919 109 935
+rect 443 883 477 935
+rect 569 935 615 969
+rect 673 953 753 969
+rect 535 919 615 935
+rect 213 867 247 883
+rect 351 867 385 883
+rect 305 833 351 867
+rect 213 817 247 833
+rect 351 817 385 833
+rect 443 867 523 883
+rect 443 833 489 867
+rect 443 817 523 833
+rect 167 765 201 781
+rect 167 715 201 731
+rect 443 679 477 817
+rect 581 799 615 919
+rect 581 731 615 765
+rect 121 663 155 679
+rect 305 663 339 679
+rect 121 613 155 629
+rect 213 633 247 649
+rect 305 613 339 629
+rect 397 663 477 679
+rect 431 629 477 663
+rect 535 697 615 731
+rect 719 697 753 953
+rect 903 965 937 999
+rect 903 915 937 931
+rect 811 800 845 816
+rect 811 750 845 765
+rect 903 701 937 717
+rect 535 663 569 697
+rect 719 663 799 697
+rect 397 613 431 629
+rect 535 613 569 629
+rect 627 633 661 649
+rect 213 561 247 599
+rect 627 561 661 599
+rect 247 527 293 561
+rect 75 489 109 527
+rect 75 439 109 455
+rect 259 489 293 527
+rect 765 633 799 663
+rect 535 489 569 527
+rect 167 425 201 441
+rect 167 357 201 391
+rect 121 323 167 357
+rect 121 307 201 323
+rect 259 421 293 455
+rect 259 353 293 387
+rect 121 187 155 307
+rect 259 303 293 319
+rect 397 459 431 475
+rect 535 439 569 455
+rect 765 459 799 599
+rect 903 633 937 667
+rect 903 561 937 599
+rect 397 255 431 425
+rect 489 357 523 373
+rect 489 307 523 323
+rect 397 205 431 221
+rect 121 153 201 187
+rect 75 89 109 105
+rect 167 103 201 119
+rect 259 157 293 173
+rect 75 17 109 55
+rect 259 89 293 123
+rect 259 17 293 55
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -358,7 +342,9 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 828 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1012 17
 << viali >>
 rect 29 1071 63 1105
 rect 121 1071 155 1105
@@ -369,28 +355,25 @@ rect 489 1071 523 1105
 rect 581 1071 615 1105
 rect 673 1071 707 1105
 rect 765 1071 799 1105
-rect 351 969 385 1003
-rect 719 987 753 1003
-rect 719 969 753 987
-rect 213 697 247 731
-rect 489 731 523 765
-rect 719 697 753 731
-rect 443 656 477 663
-rect 443 629 477 656
-rect 627 656 661 663
-rect 627 629 661 656
-rect 121 527 155 561
-rect 397 527 431 561
+rect 857 1071 891 1105
+rect 949 1071 983 1105
+rect 75 935 109 969
+rect 443 935 477 969
+rect 167 731 201 765
+rect 581 765 615 799
+rect 121 629 155 663
+rect 305 629 339 663
+rect 811 766 845 799
+rect 811 765 845 766
+rect 75 527 109 561
+rect 213 527 247 561
 rect 535 527 569 561
-rect 121 323 155 357
-rect 489 442 523 459
-rect 489 425 523 442
-rect 719 323 753 357
-rect 305 250 339 255
-rect 305 221 339 250
-rect 167 119 201 153
-rect 581 250 615 255
-rect 581 221 615 250
+rect 627 527 661 561
+rect 167 323 201 357
+rect 397 425 431 459
+rect 903 527 937 561
+rect 765 425 799 459
+rect 489 323 523 357
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -400,8 +383,10 @@ rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
 rect 765 -17 799 17
+rect 857 -17 891 17
+rect 949 -17 983 17
 << metal1 >>
-rect 0 1105 828 1136
+rect 0 1105 1012 1136
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -411,67 +396,58 @@ rect 431 1071 489 1105
 rect 523 1071 581 1105
 rect 615 1071 673 1105
 rect 707 1071 765 1105
-rect 799 1071 828 1105
-rect 0 1040 828 1071
-rect 339 1003 397 1009
-rect 707 1003 765 1009
-rect 339 969 351 1003
-rect 385 969 719 1003
-rect 753 969 765 1003
-rect 339 963 397 969
-rect 707 963 765 969
-rect 483 765 529 777
-rect 207 731 253 743
-rect 483 731 489 765
-rect 523 731 529 765
-rect 713 731 759 743
-rect 207 697 213 731
-rect 247 697 719 731
-rect 753 697 759 731
-rect 207 685 253 697
-rect 713 685 759 697
-rect 431 663 489 669
-rect 615 663 673 669
-rect 431 629 443 663
-rect 477 629 627 663
-rect 661 629 673 663
-rect 431 623 489 629
-rect 615 623 673 629
-rect 0 561 828 592
-rect 0 527 121 561
-rect 155 527 397 561
-rect 431 527 535 561
-rect 569 527 828 561
-rect 0 496 828 527
-rect 477 459 535 465
-rect 259 425 489 459
-rect 523 425 535 459
-rect 121 391 293 425
-rect 477 419 535 425
-rect 121 369 161 391
-rect 115 357 161 369
-rect 713 357 759 369
-rect 115 323 121 357
-rect 155 323 161 357
-rect 115 311 161 323
-rect 305 323 719 357
-rect 753 323 759 357
-rect 305 267 339 323
-rect 713 311 759 323
-rect 299 255 345 267
-rect 575 255 621 267
-rect 299 221 305 255
-rect 339 221 345 255
-rect 299 209 345 221
-rect 489 221 581 255
-rect 615 221 621 255
-rect 161 153 207 165
-rect 489 153 523 221
-rect 575 209 621 221
-rect 161 119 167 153
-rect 201 119 523 153
-rect 161 107 207 119
-rect 0 17 828 48
+rect 799 1071 857 1105
+rect 891 1071 949 1105
+rect 983 1071 1012 1105
+rect 0 1040 1012 1071
+rect 69 969 115 981
+rect 437 969 483 981
+rect 69 935 75 969
+rect 109 935 443 969
+rect 477 935 483 969
+rect 69 923 115 935
+rect 437 923 483 935
+rect 575 799 621 811
+rect 805 799 851 811
+rect 161 765 207 777
+rect 575 765 581 799
+rect 615 765 811 799
+rect 845 765 851 799
+rect 161 731 167 765
+rect 201 753 621 765
+rect 805 753 851 765
+rect 201 731 615 753
+rect 161 719 207 731
+rect 109 663 167 669
+rect 293 663 351 669
+rect 109 629 121 663
+rect 155 629 305 663
+rect 339 629 351 663
+rect 109 623 167 629
+rect 293 623 351 629
+rect 0 561 1012 592
+rect 0 527 75 561
+rect 109 527 213 561
+rect 247 527 535 561
+rect 569 527 627 561
+rect 661 527 903 561
+rect 937 527 1012 561
+rect 0 496 1012 527
+rect 385 459 443 465
+rect 753 459 811 465
+rect 385 425 397 459
+rect 431 425 765 459
+rect 799 425 811 459
+rect 385 419 443 425
+rect 753 419 811 425
+rect 161 357 207 369
+rect 483 357 529 369
+rect 161 323 167 357
+rect 201 323 489 357
+rect 523 323 529 357
+rect 161 311 207 323
+rect 483 311 529 323
+rect 0 17 1012 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -481,29 +457,31 @@ rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
-rect 799 -17 828 17
-rect 0 -48 828 -17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1012 17
+rect 0 -48 1012 -17
 << labels >>
-flabel locali s 29 221 63 255 0 FreeSans 272 0 0 0 CLK
+flabel locali s 305 833 339 867 0 FreeSans 272 0 0 0 CLK
 port 1 nsew clock input
-flabel locali s 581 833 615 867 0 FreeSans 272 0 0 0 D
+flabel locali s 213 833 247 867 0 FreeSans 272 0 0 0 D
 port 2 nsew signal input
-flabel locali s 397 221 431 255 0 FreeSans 272 0 0 0 Q
+flabel locali s 121 153 155 187 0 FreeSans 272 0 0 0 Q
 port 7 nsew signal output
-flabel metal1 s 0 -48 828 48 0 FreeSans 224 0 0 0 VGND
+flabel metal1 s 0 -48 1012 48 0 FreeSans 224 0 0 0 VGND
 port 3 nsew ground bidirectional
-flabel metal1 s 0 496 828 592 0 FreeSans 224 0 0 0 VPWR
+flabel metal1 s 0 496 1012 592 0 FreeSans 224 0 0 0 VPWR
 port 6 nsew power bidirectional
-flabel metal1 s 0 1040 828 1136 0 FreeSans 224 0 0 0 VGND
+flabel metal1 s 0 1040 1012 1136 0 FreeSans 224 0 0 0 VGND
 port 3 nsew ground bidirectional
 flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew power bidirectional
-flabel pwell s 0 0 828 261 0 FreeSans 1600 0 0 0 VNB
+flabel pwell s 0 0 1012 261 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel pwell s 0 827 828 1088 0 FreeSans 1600 0 0 0 VNB
+flabel pwell s 0 827 1012 1088 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 828 1088
+string FIXED_BBOX 0 0 1012 1088
 string LEFclass CORE
 string LEFsite anshift_dh
 string LEFsymmetry X Y

@@ -6,12 +6,12 @@ anshift is a library of sequential standard cells for SKY130 and the Python tool
 
 | cell | function | template | size | generator and router | sign-off |
 |---|---|---|---|---|---|
-| anshift_tspcdff_1 | rising-edge D flip-flop, true single-phase clock | hd | 13 sites, 5.98 by 2.72 um | gdstk placer, route selection on CP-SAT | drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass at tt and ss. The area goal of 12 sites is missed. |
-| anshift_tspcdff_1_dh | the same flip-flop in double height | dh | 8 sites, 3.68 by 5.44 um | retarget pass, tiers placed anew, route selection | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, the area goal and the three own checks pass. |
-| anshift_tspcdff_2 | the same flip-flop with a stronger output | hd | 14 sites, 6.44 by 2.72 um | gdstk placer, route selection on CP-SAT | drc, abutment, lvs, pex, lef, original, logic, liberty and arcs pass at tt and ss. The area goal of 13 sites is missed. |
-| anshift_tspcdff_2_dh | the same in double height | dh | 9 sites, 4.14 by 5.44 um | retarget pass, tiers placed anew, route selection | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and the three own checks pass. The area goal of 8 sites is missed. |
+| anshift_tspcdff_1 | rising-edge D flip-flop, true single-phase clock | hd | 12 sites, 5.52 by 2.72 um | gdstk placer, negotiated-congestion router | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and the area goal pass at tt and ss. |
+| anshift_tspcdff_1_dh | the same flip-flop in double height | dh | 7 sites, 3.22 by 5.44 um | retarget pass, tiers placed anew, the same router | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, the area goal and the three own checks pass. |
+| anshift_tspcdff_2 | the same flip-flop with a stronger output | hd | 13 sites, 5.98 by 2.72 um | gdstk placer, negotiated-congestion router | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and the area goal pass at tt and ss. |
+| anshift_tspcdff_2_dh | the same in double height | dh | 11 sites, 5.06 by 5.44 um | retarget pass, tiers placed anew, the same router | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and the three own checks pass. The area goal of 8 sites is missed. |
 
-The times of each layout and of the characterisation on two cores are in doc/ci_times.md. doc/characterisation.md describes the characterisation and gives each cell's figures beside the kit's dfxtp. The Liberty files views/lib/anshift_tt.lib and views/lib/anshift_ss.lib and the Verilog models in views/verilog come from it. doc/schematic.md describes the circuits and their simulation before and after layout. anshift_spdff_1, the static single-phase flip-flop, has a schematic that passes the transient, retention and race checks, but the router found no routing of it, so neither it nor its dh version is drawn. The other cells of the plan (anshift_tspcdff_4, anshift_tspcdffr_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and their dh versions) are not drawn yet either. signoff/pending lists each of them.
+The times of each layout and of the characterisation on two cores are in doc/ci_times.md. doc/characterisation.md describes the characterisation and gives each cell's figures beside the kit's dfxtp. The Liberty files views/lib/anshift_tt.lib and views/lib/anshift_ss.lib and the Verilog models in views/verilog come from it. doc/schematic.md describes the circuits and their simulation before and after layout. anshift_spdff_1, the static single-phase flip-flop, has a schematic that passes the transient, retention and race checks, but no placement that the placer finds leaves room to route it, so neither it nor its dh version is drawn. The other cells of the plan (anshift_tspcdff_4, anshift_tspcdffr_1, anshift_pulsegen_1, anshift_plat_1, _2, anshift_plat4_1 and their dh versions) are not drawn yet either. signoff/pending lists each of them.
 
 ### Ports of the flip-flops
 
@@ -78,24 +78,38 @@ The rule table tech/sky130_rules.toml holds every number that the generators dra
 
 ## Generators
 
-The synthesis step lays a cell out with anshift's own generator in gdstk (anshift/generator.py), and routes it with route selection on CP-SAT (anshift/router.py). The finish step (anshift/finish.py) adds implants, npc, the n-well, the threshold marker, the rails, areaid.standardc, the prBoundary and the pins.
+The synthesis step lays a cell out with anshift's own generator in gdstk (anshift/generator.py), and routes it with a negotiated-congestion router (anshift/router.py). The finish step (anshift/finish.py) adds implants, npc, the n-well, the threshold marker, the rails, areaid.standardc, the prBoundary and the pins.
 
 ### Placer
 
 The placer orders the transistors along Euler trails of the nMOS and pMOS graphs so that diffusion is shared, and lines up gates of one net in columns. It ranks placements by the busiest column (the most nets whose terminals span it), then by the crossings over all columns, joined gates and wire length. A placement wider than the narrowest puts its spare columns, two grid steps each, where the most nets cross. Every gate must have room for a poly contact, and a placement counts only where a path reaches each terminal past the drawn devices. Site counts are tried from the narrowest, and each search is bounded by a count.
 
+### Cell style
+
+The generator draws in the style of the kit's cells, so that li1 stays free over the diffusion bands.
+
+| item | how it is drawn |
+|---|---|
+| signal diffusion node | a terminal over the whole height of its strip. The router draws one licon, with an li1 landing that meets li.5 and li.6, where its route reaches the strip. |
+| supply diffusion node | one licon at the end of its strip next to its rail, with li1 out to the rail |
+| gate contact | a poly licon with its poly and li1 landings at any clear centre within a quarter step of its grid node along the column and within 40 nm across it |
+| more licons | after routing, a second and third licon on each diffusion node, one licon pitch along the column, wherever the enclosures, the cut spacing, licon.11 to gate poly, the npc keep-out of poly contacts and the li1 spacing leave room. The placement file lists the licons of each node. |
+
+Before a layout is written, the generator refuses a piece of poly, li1 or met1 that leaves a neck under its least width, which two shapes of one net that meet only at a corner would leave, and a licon that its li1 encloses by less than li.5 on both pairs of sides.
+
 ### Router
 
-The router chooses one route for every net at once.
+The router is PathFinder, after McMurchie and Ebeling. It routes on poly, li1 and met1 over the half-track grid, with licon to poly, licon to diffusion and mcon as vias.
 
-1. Candidates. The path search of poly, li1 and met1 on the half-track grid makes each net's tree, first to a pin point for a port and then to each other terminal, nearest first. Six cost profiles (plain, li1 first, no met1, met1 first, poly first, few vias) vary it. A rip-up pass routes one net at a time, and a new tree takes the room of the trees in its way, which are routed again. It stops after 120 trees or when every net stands apart, and runs under each profile in turn until one such routing is found. Negotiated passes then route every net under each profile, with a cost per other net nearby of 0, 8, 64 and 400 in four passes, and once more with seeded noise. They keep each tree and a second tree that avoids the first. For each net, the selection chooses from the trees of every routing in which all nets stood apart, topped up with the cheapest other trees to 40.
-2. Selection. Two trees of different nets conflict where any of their shapes break the rule table's spacing. CP-SAT picks one tree per net with no conflicting pair, at the least cost: wire per layer and direction, vias, CLK wire three times, and CLK within two grid steps of a net that the schematic marks as dynamic (`*.DYNAMIC` in the CDL). It runs on one worker with a fixed seed and stops at a deterministic time of 30.
-3. Rounds. When no selection exists, a relaxed solve routes as many nets as it can and names the nets left out. They get new trees around that partial selection, and the trees they run into get new trees around them, for two rounds. These trees stay among the candidates whatever their cost. No selection after that is a failure of the placement, and the generator tries the next one.
-4. Check. An independent checker draws each wire again from its steps and fails the build on a net not connected, a grid node of two nets, or a spacing broken.
+1. Every iteration routes every net again in a fixed order, busiest first, with the path search of the grid: first to a pin point for a port, then to each other terminal, nearest first.
+2. A step costs its base cost plus its history, times one plus the present factor times the other nets whose shapes it would bring within the rule table's spacing. The base cost is per layer and direction and per via, three times for CLK, and more for CLK within two grid steps of a net that the schematic marks as dynamic (`*.DYNAMIC` in the CDL), and for that net beside CLK.
+3. The present factor is zero in the first iteration, 0.5 in the second and 1.4 times larger in each one after. Every spot where two nets clash gains 2 of history per iteration.
+4. The router stops when no two nets clash. After 60 iterations it fails the placement, names the nets that still clash, and the generator tries the next placement.
+5. An independent checker draws each wire again from its steps and fails the build on a net not connected, a grid node of two nets, or a spacing broken.
 
-Candidates and the model are built in sorted order, so a cell built in two processes with different PYTHONHASHSEED gives the same model and the same GDS (tests/test_router.py). The placement file records the model's SHA-256. `make layout-CELL` runs under a watchdog of 3000 s, which can only fail the build.
+The path search, the order of the nets and every tie are deterministic, so a cell built in two processes with different PYTHONHASHSEED gives the same GDS byte for byte (tests/test_router.py). `make layout-CELL` runs under a watchdog of 3000 s, which can only fail the build.
 
-The finish step joins the npc boxes of poly contacts pair by pair, taking the fullest of three bridges (the pair's bounding box, or one of two L shapes) that keeps licon.4's 0.09 um from every diffusion contact. It then checks npc for width, spacing and that keep-out with KLayout, and refuses the layout if any fails.
+The finish step covers the poly contacts with npc and joins, one pair a round, the two shapes at the first place where npc would break its width or spacing, including a shape that overlaps another in a neck. Each pair takes the fullest of three bridges (the pair's bounding box, or one of two L shapes) that keeps licon.4's 0.09 um from every diffusion contact and leaves the pair within the rules. KLayout then checks the whole npc for width, spacing and that keep-out, and the finish step refuses the layout if any fails.
 
 ### Retarget pass
 
@@ -106,7 +120,7 @@ The finish step joins the npc boxes of poly contacts pair by pair, taking the fu
 3. Stack and route. Both tiers are drawn into one dh cell, each VPWR contact is landed on the middle rail with its own li1 pad and mcon, and the router connects the nets. A routing that the finish step refuses counts as a failed try. li1 keeps 0.17 um from the cell's sides beside the middle rail, where an hd neighbour runs its li1 rail to its edge.
 4. Fall back. When a split does not route, the pass tries the next of the three best, then the best with one more site at the right edge, and then fails and keeps the placement file with each failure.
 
-Every move is a whole site, so each contact, gate and pin stays on the track grid. Both searches of step 1 try every share, so the pass refuses a cell of more than 14 devices for now. For the 13-device anshift_tspcdff_1 of the issue before, every split in hd order crossed four nets (CLK, qb, x, y), and within 8 sites the column test found none that left each of them a column of its own, so the pass placed the tiers anew. It does so for both cells now. anshift_tspcdff_1_dh has the first stages with MN7, MP1, MP2 and MP3 in the lower tier and the rest in the upper one, so only CLK and y cross. Its three best splits, all of 7 sites, gave no selection or no path to a gate of qb, and the best one a site wider routed in 8 sites. anshift_tspcdff_2_dh routed in 9 sites with its second split, after the finish step refused the npc of the first. build/gds/CELL_dh.placement.json records each split and each failure.
+Every move is a whole site, so each contact, gate and pin stays on the track grid. Both searches of step 1 try every share, so the pass refuses a cell of more than 14 devices for now. For the 13-device anshift_tspcdff_1 of the issue before, every split in hd order crossed four nets (CLK, qb, x, y), and within 8 sites the column test found none that left each of them a column of its own, so the pass placed the tiers anew. It does so for both cells now. anshift_tspcdff_1_dh has the first stages with MN1, MN2, MN3, MN7, MP1, MP2 and MP3 in the lower tier and the rest in the upper one, so only CLK and y cross, and its best split routes in 7 sites. The best split of anshift_tspcdff_2_dh, of 10 sites, leaves a strip of the lower tier, opened where MN5 went to the upper tier, 0.17 um from the next, under the 0.27 um diffusion spacing, and the generator refuses it. Its next split routes in 11 sites. build/gds/CELL_dh.placement.json records each split and each failure.
 
 lclayout 0.0.18 was tried first, with the technology file written from the rule table, and did not give a usable cell.
 

@@ -106,52 +106,52 @@ A row that misses fails `make checks` unless signoff/pending lists it as `misses
 
 ## Figures
 
-The tables give each cell's figures at the first entry of each table, 10 ps input slews and 0.5 fF on Q, beside the kit's sky130_fd_sc_hd Liberty value of dfxtp_1 or dfxtp_2 at the same corner and entry. A dh cell is listed beside its hd cell. The figures come from views/lib as committed with this page, made by `make characterize` on eight cores, which run N rebuilt from a clean clone (see "CI times"). Leakage is the mean over the states whose Q holds at the operating point, six of eight for the _1 cells and eight for the _2 cells, against the kit's cell_leakage_power.
+The tables give each cell's figures at the first entry of each table, 10 ps input slews and 0.5 fF on Q, beside the kit's sky130_fd_sc_hd Liberty value of dfxtp_1 or dfxtp_2 at the same corner and entry. A dh cell is listed beside its hd cell. The figures come from views/lib as committed with this page, made by `make characterize` on six cores after the cell-style change, which run P rebuilt from a clean clone (see "CI times"). Leakage is the mean over the states whose Q holds at the operating point, against the kit's cell_leakage_power. At tt the four states with Q high are lost in every cell. At ss the _1 cells lose the two with CLK and Q high, and the _2 cells all four with Q high.
 
 | tt, 10 ps slews, 0.5 fF | tspcdff_1 | tspcdff_1_dh | dfxtp_1 | tspcdff_2 | tspcdff_2_dh | dfxtp_2 |
 |---|---|---|---|---|---|---|
-| clock to Q, Q rising (ps) | 115.6 | 112.6 | 269.2 | 125.7 | 123.6 | 279.2 |
-| clock to Q, Q falling (ps) | 243.4 | 240.6 | 265.2 | 214.2 | 221.6 | 279.6 |
-| setup, D rising (ps) | -0.794 | -0.794 | 50.8 | 3.18 | 2.38 | 55.7 |
-| setup, D falling (ps) | 280.4 | 291.5 | 103.3 | 295.5 | 303.4 | 105.8 |
-| hold, D rising (ps) | 25.3 | 28.0 | -28.5 | 26.2 | 29.8 | -28.5 |
-| hold, D falling (ps) | -174.8 | -185.6 | -46.8 | -186.5 | -190.0 | -39.5 |
-| CLK high pulse (ps) | 135.9 | 139.1 | 168.7 | 131.2 | 140.7 | 178.6 |
-| CLK low pulse (ps) | 270.0 | 277.8 | 208.2 | 270.0 | 276.3 | 209.3 |
-| CLK capacitance (fF) | 3.28 | 3.7 | 1.79 | 2.78 | 3.09 | 1.79 |
-| D capacitance (fF) | 1.81 | 1.81 | 1.68 | 1.72 | 1.71 | 1.68 |
-| CLK energy, rise plus fall (fJ) | 16.2 | 16.0 | 40.5 | 15.0 | 16.0 | 40.5 |
+| clock to Q, Q rising (ps) | 100.4 | 107.5 | 269.2 | 116.0 | 124.1 | 279.2 |
+| clock to Q, Q falling (ps) | 223.2 | 233.9 | 265.2 | 208.2 | 209.7 | 279.6 |
+| setup, D rising (ps) | 0.0 | 3.18 | 50.8 | 5.56 | 4.77 | 55.7 |
+| setup, D falling (ps) | 290.7 | 292.3 | 103.3 | 311.4 | 282.8 | 105.8 |
+| hold, D rising (ps) | 26.2 | 25.3 | -28.5 | 26.2 | 23.5 | -28.5 |
+| hold, D falling (ps) | -187.3 | -184.7 | -46.8 | -195.4 | -181.1 | -39.5 |
+| CLK high pulse (ps) | 135.9 | 140.7 | 168.7 | 129.6 | 129.6 | 178.6 |
+| CLK low pulse (ps) | 265.2 | 268.4 | 208.2 | 284.2 | 257.3 | 209.3 |
+| CLK capacitance (fF) | 2.76 | 3.11 | 1.79 | 2.76 | 2.74 | 1.79 |
+| D capacitance (fF) | 1.7 | 1.71 | 1.68 | 1.83 | 1.75 | 1.68 |
+| CLK energy, rise plus fall (fJ) | 15.0 | 15.4 | 40.5 | 14.9 | 14.4 | 40.5 |
 | leakage, mean of the states given (pW) | 4.99 | 4.99 | 8.44 | 7.7 | 7.7 | 8.44 |
 
 | ss, 10 ps slews, 0.5 fF | tspcdff_1 | tspcdff_1_dh | dfxtp_1 | tspcdff_2 | tspcdff_2_dh | dfxtp_2 |
 |---|---|---|---|---|---|---|
-| clock to Q, Q rising (ps) | 202.1 | 196.9 | 565.7 | 224.2 | 220.5 | 584.9 |
-| clock to Q, Q falling (ps) | 417.7 | 414.1 | 523.4 | 349.7 | 364.0 | 550.4 |
-| setup, D rising (ps) | 2.38 | 3.18 | 122.8 | 10.3 | 10.3 | 135.7 |
-| setup, D falling (ps) | 481.3 | 502.8 | 260.2 | 505.2 | 519.5 | 265.7 |
-| hold, D rising (ps) | 42.3 | 45.9 | -67.6 | 43.2 | 50.3 | -67.6 |
-| hold, D falling (ps) | -313.3 | -331.2 | -96.9 | -329.4 | -332.1 | -82.2 |
-| CLK high pulse (ps) | 290.5 | 309.4 | 375.2 | 263.7 | 288.9 | 395.0 |
-| CLK low pulse (ps) | 462.3 | 478.1 | 454.3 | 460.8 | 471.8 | 460.9 |
-| CLK capacitance (fF) | 3.22 | 3.64 | 1.66 | 2.72 | 3.03 | 1.66 |
-| D capacitance (fF) | 1.76 | 1.76 | 1.58 | 1.67 | 1.66 | 1.56 |
-| CLK energy, rise plus fall (fJ) | 12.7 | 12.6 | 32.5 | 11.8 | 12.5 | 32.5 |
+| clock to Q, Q rising (ps) | 174.6 | 187.7 | 565.7 | 206.5 | 222.2 | 584.9 |
+| clock to Q, Q falling (ps) | 385.5 | 403.3 | 523.4 | 341.7 | 342.5 | 550.4 |
+| setup, D rising (ps) | 6.35 | 11.1 | 122.8 | 50.8 | 15.9 | 135.7 |
+| setup, D falling (ps) | 498.8 | 500.4 | 260.2 | 533.8 | 483.7 | 265.7 |
+| hold, D rising (ps) | 44.1 | 44.1 | -67.6 | 43.2 | 38.7 | -67.6 |
+| hold, D falling (ps) | -331.2 | -329.4 | -96.9 | -344.6 | -319.6 | -82.2 |
+| CLK high pulse (ps) | 287.3 | 304.6 | 375.2 | 295.2 | 247.9 | 395.0 |
+| CLK low pulse (ps) | 454.4 | 459.2 | 454.3 | 492.3 | 440.3 | 460.9 |
+| CLK capacitance (fF) | 2.69 | 3.05 | 1.66 | 2.7 | 2.68 | 1.66 |
+| D capacitance (fF) | 1.65 | 1.66 | 1.58 | 1.78 | 1.7 | 1.56 |
+| CLK energy, rise plus fall (fJ) | 11.7 | 12.0 | 32.5 | 11.7 | 11.4 | 32.5 |
 | leakage, mean of the states given (pW) | 84.1 | 84.1 | 14652 | 17.6 | 17.6 | 15388 |
 
-The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty CLK internal energy is under half the kit's, at the price of a CLK pin about twice as large and a long setup for D falling. For D falling the window in which D must be stable, setup plus hold, is 106 ps at tt against 57 ps for dfxtp_1, and for D rising it is 25 ps against 22 ps. At tt the hold of anshift_tspcdff_2 for D falling at 10 ps slews, -186.5 ps, lies on the edge where a capture turns back: the race deck's lone cell, whose D turns back there, lost Q 2.9 ns after the clock edge, and signoff/pending lists the row.
+The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty CLK internal energy is under half the kit's, at the price of a CLK pin about twice as large and a long setup for D falling. For D falling the window in which D must be stable, setup plus hold, is 103 ps at tt against 57 ps for dfxtp_1, and for D rising it is 26 ps against 22 ps. At tt the hold of anshift_tspcdff_2 for D falling at 10 ps slews, -195.4 ps, lies on the edge where a capture turns back: the race deck's lone cell, whose D turns back there, lost Q within 2.5 ns of the clock edge, and signoff/pending lists the row.
 
 ## Second check of anshift_tspcdff_1 at tt
 
 | figure | characteriser | second | bound | result |
 |---|---|---|---|---|
-| setup, D rising, CLK 10 ps, D 500 ps | 44.5 ps | 45 ps | within 30.5 ps | pass |
-| setup, D falling, CLK 10 ps, D 500 ps | 472.0 ps | 470 ps | within 30.5 ps | pass |
-| CLK capacitance, rise and fall | 3.28 fF | 3.97 fF | within 30 % | pass, ratio 0.83 |
-| D capacitance, rise and fall | 1.84 and 1.78 fF | 2.16 fF | within 30 % | pass, ratio 0.85 and 0.82 |
-| CLK energy, rise plus fall, D held | 16.15 fJ | 12.10 fJ | within 40 % | pass, ratio 1.34 |
+| setup, D rising, CLK 10 ps, D 500 ps | 35.6 ps | 35 ps | within 30.5 ps | pass |
+| setup, D falling, CLK 10 ps, D 500 ps | 480.9 ps | 480 ps | within 30.5 ps | pass |
+| CLK capacitance, rise and fall | 2.75 and 2.76 fF | 3.55 fF | within 30 % | pass, ratio 0.78 |
+| D capacitance, rise and fall | 1.73 and 1.67 fF | 2.05 fF | within 30 % | pass, ratio 0.84 and 0.81 |
+| CLK energy, rise plus fall, D held | 14.96 fJ | 11.63 fJ | within 40 % | pass, ratio 1.29 |
 | leakage, !CLK&!D&!Q, !CLK&D&!Q, CLK&!D&!Q | 2.99, 3.04, 6.94 pW | the same | within 35 % | pass |
 | leakage, CLK&D&!Q | 6.97 pW | 13.05 pW | within 35 % | miss, listed in signoff/pending |
 | leakage, the four states with Q high | left out | lost | lost in both | pass |
 
-The hand calculation takes the full gate oxide capacitance, so it reads about 17 % over the charge that the characteriser measures. The energy calculation counts only the nodes that swing more than half the supply, so it leaves out x and e, which swing about 0.4 V each cycle. The leakage miss is the floating node x: the second check's operating point runs at ngspice's default tolerances, and the characteriser's at signoff's.
+The hand calculation takes the full gate oxide capacitance, so it reads 19 to 29 % over the charge that the characteriser measures. The energy calculation counts only the nodes that swing more than half the supply, so it leaves out x and e, which swing about 0.4 V each cycle. The leakage miss is the floating node x: the second check's operating point runs at ngspice's default tolerances, and the characteriser's at signoff's.
 

@@ -161,32 +161,31 @@ The probe is not the retention bench of the specification, which is not built ye
 
 ## Simulation after layout
 
-`make extracted` runs `signoff extract` on each finished layout and then the transient and retention runs on build/extracted/CELL.spice, which holds Magic's wiring capacitance and keeps the schematic's net names. The reports are build/schematic/CELL_extracted.txt and CELL_extracted_retention.txt. The figures below come from run G of doc/ci_times.md.
+`make extracted` runs `signoff extract` on each finished layout and then the transient and retention runs on build/extracted/CELL.spice, which holds Magic's wiring capacitance and keeps the schematic's net names. The reports are build/schematic/CELL_extracted.txt and CELL_extracted_retention.txt. The figures below come from the layouts of the negotiated-congestion router with short diffusion contacts, which run P built again from a clean clone.
 
 | figure | _1 at tt | _1 at ss | _1_dh at tt | _1_dh at ss | _2 at tt | _2 at ss | _2_dh at tt | _2_dh at ss |
 |---|---|---|---|---|---|---|---|---|
 | captures correct, of 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 |
-| clock to Q, Q rising (ps) | 169 | 278 | 166 | 273 | 163 | 278 | 160 | 273 |
-| clock to Q, Q falling (ps) | 280 | 470 | 277 | 467 | 241 | 387 | 248 | 400 |
-| highest internal node (V) | x, 2.030 | x, 1.844 | x, 2.008 | x, 1.820 | x, 1.966 | x, 1.782 | x, 1.949 | x, 1.762 |
-| lowest internal node (V) | e, -0.242 | e, -0.242 | e, -0.222 | e, -0.223 | b, -0.177 | b, -0.180 | b, -0.175 | b, -0.177 |
-| MP2's source over its body (V) | 0.230 | 0.244 | 0.208 | 0.220 | 0.166 | 0.182 | 0.149 | 0.162 |
+| clock to Q, Q rising (ps) | 153 | 249 | 161 | 263 | 152 | 258 | 162 | 277 |
+| clock to Q, Q falling (ps) | 258 | 436 | 269 | 454 | 234 | 377 | 237 | 381 |
+| highest internal node (V) | x, 1.965 | x, 1.783 | x, 1.975 | x, 1.790 | x, 1.957 | x, 1.774 | x, 1.966 | x, 1.784 |
+| lowest internal node (V) | x, -0.177 | e, -0.179 | x, -0.178 | e, -0.180 | x, -0.176 | b, -0.178 | b, -0.175 | b, -0.178 |
+| MP2's source over its body (V) | 0.165 | 0.183 | 0.175 | 0.190 | 0.157 | 0.174 | 0.166 | 0.184 |
 
-Every extracted cell captures every value, and every extracted retention run holds Q past the 2 us window in all eight cases. anshift_tspcdff_2 and anshift_tspcdff_2_dh meet the internal bounds. anshift_tspcdff_1 and its dh version do not. The rising clock edge lifts x, the node between MP2 and MN7, and MP2's source rises more than 0.2 V over its body. These failing runs are the listed misses misses:tests:extracted_tran_anshift_tspcdff_1 and misses:tests:extracted_tran_anshift_tspcdff_1_dh. The 13-device layout failed the same bounds by more, with qb at 2.052 V and y at -0.335 V at tt.
+Every extracted cell captures every value, every extracted retention run holds Q past the 2 us window in all eight cases, and every cell meets the internal bounds. The rising clock edge still lifts x, the node between MP2 and MN7, most, and MP2's source rises up to 0.190 V over its body, under the 0.2 V bound. With full-height li1 on every diffusion contact and route selection on CP-SAT, anshift_tspcdff_1 reached 0.230 V at tt and 0.244 V at ss, and its dh version 0.208 and 0.220 V.
 
 ### CLK wiring
 
-The table sums the wiring capacitors on CLK in the netlists that `signoff extract` wrote in run G. The kit's sky130_fd_sc_hd__dfxtp_1 has 0.49 fF.
+The table sums the wiring capacitors on CLK in the netlists that `signoff extract` wrote, for the layouts of route selection on CP-SAT in run G and for those of the negotiated-congestion router with short diffusion contacts. The kit's sky130_fd_sc_hd__dfxtp_1 has 0.49 fF.
 
-| cell | CLK wiring (fF) | of it to x (fF) | of it to y (fF) |
-|---|---|---|---|
-| anshift_tspcdff_1, 13 devices, maze router | 1.56 | 0.37 | 0.32 |
-| anshift_tspcdff_1 | 1.38 | 0.26 | 0.36 |
-| anshift_tspcdff_1_dh | 1.81 | 0.20 | 0.32 |
-| anshift_tspcdff_2 | 0.98 | 0.12 | 0.14 |
-| anshift_tspcdff_2_dh | 1.31 | 0.08 | 0.11 |
+| cell | CLK wiring, run G (fF) | of it to x | of it to y | CLK wiring, now (fF) | of it to x | of it to y |
+|---|---|---|---|---|---|---|
+| anshift_tspcdff_1 | 1.38 | 0.26 | 0.36 | 0.96 | 0.11 | 0.14 |
+| anshift_tspcdff_1_dh | 1.81 | 0.20 | 0.32 | 1.32 | 0.14 | 0.12 |
+| anshift_tspcdff_2 | 0.98 | 0.12 | 0.14 | 0.98 | 0.11 | 0.11 |
+| anshift_tspcdff_2_dh | 1.31 | 0.08 | 0.11 | 0.96 | 0.11 | 0.10 |
 
-The router weighs CLK wire three times and CLK beside a dynamic net more, yet CLK still couples a quarter of a femtofarad into x in anshift_tspcdff_1.
+With li1 free over the bands, CLK no longer runs beside x for long, and its coupling into x in anshift_tspcdff_1 fell from 0.26 to 0.11 fF.
 
 ### Race after layout
 
