@@ -31,6 +31,10 @@ def _tiers(geometry, x0, x1, y0, y1, layer):
     return gdstk.boolean(boxes, [], "or", precision=1e-4, layer=number, datatype=datatype)
 
 
+# Rounds of npc bridging, each joining one pair of shapes whose union breaks a rule
+BRIDGE_ROUNDS = 200
+
+
 def _gaps(first, second):
     return max(second[0] - first[2], first[0] - second[2]), max(second[1] - first[3], first[1] - second[3])
 
@@ -50,40 +54,82 @@ def _bridges(first, second):
     return shapes
 
 
-def _npc(geometry, licons, diffusion_licons, layer):
-    """Return npc over poly contacts, joining boxes closer than the npc spacing clear of diffusion contacts.
+def _region(rects):
+    """A merged KLayout region of rectangles given in um."""
+    region = kdb.Region()
+    for x0, y0, x1, y1 in rects:
+        region.insert(kdb.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    return region.merged()
 
-    Each close pair takes the fullest bridge that keeps the licon.4 spacing to every diffusion
-    contact. Joining pairs rather than growing one bounding box keeps a chain of contacts at
-    different heights from covering the diffusion contacts between them. The result is checked
-    for width, spacing and overlap with KLayout before it is drawn.
+
+def _broken(rects, width, spacing):
+    """Say whether the union of rectangles breaks the npc width or spacing."""
+    region = _region(rects)
+    return not (region.width_check(width, False, kdb.Metrics.Euclidian).is_empty()
+                and region.space_check(spacing, False, kdb.Metrics.Euclidian).is_empty())
+
+
+def _faulty_pair(shapes, width, spacing):
+    """Return the two shapes at the first place where their union breaks the npc width or spacing, or None.
+
+    Each edge of an error belongs to the first shape whose box holds the edge's middle. Two boxes too close to stand
+    apart, and two shapes that overlap in a neck narrower than the npc width, both give such a pair.
+    """
+    region = _region(shapes)
+    errors = list(region.width_check(width, False, kdb.Metrics.Euclidian).each())
+    errors += list(region.space_check(spacing, False, kdb.Metrics.Euclidian).each())
+    boxes = [kdb.Box(*(round(value * 1000) for value in shape)) for shape in shapes]
+    for error in sorted(errors, key=str):
+        owners = []
+        for edge in (error.first, error.second):
+            middle = kdb.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+            owners.append([index for index, box in enumerate(boxes) if box.contains(middle)])
+        for first in owners[0]:
+            for second in owners[1]:
+                if first != second:
+                    return shapes[first], shapes[second]
+    return None
+
+
+def _npc(geometry, licons, diffusion_licons, layer):
+    """Return npc over poly contacts, joining shapes whose union would break the npc width or spacing.
+
+    Each such pair takes the fullest bridge that keeps the licon.4 spacing to every diffusion contact and leaves the
+    pair's union within the rules. A bridge is a shape of its own, so a contact that a bridge passes close to, or
+    overlaps in a narrow neck, is joined to it in a later round. Joining pairs rather than growing one bounding box
+    keeps a chain of contacts at different heights from covering the diffusion contacts between them. The result is
+    checked for width, spacing and overlap with KLayout before it is drawn.
     """
     g = geometry
     grow = g.rule("npc_enclosure_licon") / 1000
-    spacing = g.rule("npc_spacing") / 1000
+    width, spacing = g.rule("npc_width"), g.rule("npc_spacing")
     keep = g.rule("npc_spacing_diff_licon") / 1000
-    boxes = sorted([x0 - grow, y0 - grow, x1 + grow, y1 + grow] for (x0, y0), (x1, y1) in licons)
+    shapes = sorted([x0 - grow, y0 - grow, x1 + grow, y1 + grow] for (x0, y0), (x1, y1) in licons)
     keepout = [gdstk.rectangle((x0 - keep, y0 - keep), (x1 + keep, y1 + keep))
                for (x0, y0), (x1, y1) in diffusion_licons]
 
-    # Bridge each close pair
-    shapes = [gdstk.rectangle(box[:2], box[2:]) for box in boxes]
-    for a, first in enumerate(boxes):
-        for second in boxes[a + 1:]:
-            gap_x, gap_y = _gaps(first, second)
-            if gap_x >= spacing - 1e-6 or gap_y >= spacing - 1e-6 or (gap_x < 0 and gap_y < 0):
-                continue
-            for bridge in _bridges(first, second):
-                pieces = [gdstk.rectangle(rect[:2], rect[2:]) for rect in bridge]
-                if not gdstk.boolean(pieces, keepout, "and", precision=1e-4):
-                    shapes.extend(pieces)
-                    break
-            else:
-                raise generator.LayoutError(
-                    f"npc boxes at ({first[0]:.3f}, {first[1]:.3f}) and ({second[0]:.3f}, {second[1]:.3f}) "
-                    "can't be joined clear of diffusion contacts")
+    # Bridge one faulty pair a round until none is left
+    for _ in range(BRIDGE_ROUNDS):
+        pair = _faulty_pair(shapes, width, spacing)
+        if pair is None:
+            break
+        first, second = pair
+        for bridge in _bridges(first, second):
+            pieces = [gdstk.rectangle(rect[:2], rect[2:]) for rect in bridge]
+            new = [rect for rect in bridge if rect not in shapes]
+            if new and not gdstk.boolean(pieces, keepout, "and", precision=1e-4) and not _broken(
+                    [first, second, *bridge], width, spacing):
+                shapes.extend(new)
+                break
+        else:
+            raise generator.LayoutError(
+                f"npc shapes at ({first[0]:.3f}, {first[1]:.3f}) and ({second[0]:.3f}, {second[1]:.3f}) "
+                "can't be joined clear of diffusion contacts")
+    else:
+        raise generator.LayoutError(f"npc bridging leaves a faulty pair after {BRIDGE_ROUNDS} rounds")
     number, datatype = layer
-    merged = gdstk.boolean(shapes, [], "or", precision=1e-4, layer=number, datatype=datatype)
+    merged = gdstk.boolean([gdstk.rectangle(rect[:2], rect[2:]) for rect in shapes], [], "or", precision=1e-4,
+                           layer=number, datatype=datatype)
     _check_npc(geometry, merged, keepout)
     return merged
 

@@ -970,16 +970,38 @@ def _diffusion(geometry, placement):
         elif right is not None:
             x1 = g.x(gate + (2 if right.width == device.width else 3))
         found.append((device.polarity, Rect(x0, y0, x1, y1)))
+
+    # Close each strip end on the side away from its device's gate, which a compacted placement may put more than
+    # one step from the node
+    gate_of = {finger.name: gate for finger, gate, *_ in placement.devices}
     for (polarity, index), (net, neighbours) in sorted(placement.nodes.items(), key=lambda item: item[0]):
         if len(neighbours) != 1:
             continue
         y0, y1 = _band_span(g, neighbours[0])
         x = g.x(index)
-        if (polarity, index + 1) in placement.gates:
+        if gate_of[neighbours[0].name] > index:
             found.append((polarity, Rect(x - g.licon_end, y0, x, y1)))
         else:
             found.append((polarity, Rect(x, y0, x + g.licon_end, y1)))
     return found
+
+
+def _check_diffusion(geometry, diffusion):
+    """Refuse two strips of one band closer than the diffusion spacing.
+
+    A split of a placement into tiers can open a strip where a finger went to the other tier, less than a break from
+    the strip beside it.
+    """
+    for polarity in "np":
+        region = kdb.Region()
+        for found, rect in diffusion:
+            if found == polarity:
+                region.insert(kdb.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+        errors = region.merged().space_check(geometry.spacing["diff"], False, kdb.Metrics.Euclidian)
+        if not errors.is_empty():
+            box = errors.bbox()
+            raise LayoutError(f"{polarity}diff strips closer than {geometry.spacing['diff']} nm near "
+                              f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um")
 
 
 class _ContactModel:
@@ -1407,7 +1429,9 @@ class Layout:
         counts = _net_uses(self.circuit)
 
         # Diffusion under each device and at each strip end
-        for polarity, rect in _diffusion(g, self.placement):
+        diffusion = _diffusion(g, self.placement)
+        _check_diffusion(g, diffusion)
+        for polarity, rect in diffusion:
             self.add(polarity + "diff", rect, None)
 
         # Contacts
@@ -1431,41 +1455,33 @@ class Layout:
         return _band_span(self.g, device)
 
     def _contact(self, net, polarity, x, y0, y1, index):
-        g = self.g
-        enclosure = g.rule("diff_enclosure_licon")
-        pitch = g.licon + g.spacing["licon"]
-        low, high = y0 + enclosure, y1 - enclosure
+        """Draw a supply node's contact at its rail, or make a signal node a terminal over its whole strip.
 
-        # Keep a signal's stub a spacing away from both rails' li1
+        The router draws a signal node's licon and li1 landing where its route reaches the strip, so li1 stays free
+        over the rest of the band.
+        """
+        g = self.g
         if net not in (SUPPLY, GROUND):
-            li_end = g.rule("li_enclosure_licon_end")
-            low = max(low, g.li_half + g.spacing["li1"] + li_end)
-            high = min(high, g.tier_height - g.li_half - g.spacing["li1"] - li_end)
-        count = (high - low - g.licon) // pitch + 1
-        if count < 1:
-            raise LayoutError(f"no room for a contact on {net} at x = {x / 1000} um")
-        span = (count - 1) * pitch + g.licon
-        bottom = _snap(low + (high - low - span) / 2)
-        for k in range(count):
-            yc = bottom + k * pitch
-            self.add("licon", Rect(x - g.licon_half, yc, x + g.licon_half, yc + g.licon), net)
+            self.terminal(net, [("diff", index, j) for j in range(1, g.tier_height // g.step_y) if y0 < g.y(j) < y1])
+            return
+
+        # Put a supply node's licon at the end of its strip next to its rail, and li1 out to the rail
+        enclosure = g.rule("diff_enclosure_licon")
         li_end = g.rule("li_enclosure_licon_end")
-        stub = Rect(x - g.li_half, bottom - li_end, x + g.li_half, bottom + span + li_end)
         if net == GROUND:
             if polarity != "n":
                 raise LayoutError(f"a pMOS source on {GROUND} is not supported")
-            stub = Rect(stub.x0, 0, stub.x1, stub.y1)
-        elif net == SUPPLY:
+            cut = Rect(x - g.licon_half, y0 + enclosure, x + g.licon_half, y0 + enclosure + g.licon)
+            stub = Rect(x - g.li_half, 0, x + g.li_half, cut.y1 + li_end)
+        else:
             if polarity != "p":
                 raise LayoutError(f"an nMOS source on {SUPPLY} is not supported")
-            stub = Rect(stub.x0, stub.y0, stub.x1, g.tier_height)
+            cut = Rect(x - g.licon_half, y1 - enclosure - g.licon, x + g.licon_half, y1 - enclosure)
+            stub = Rect(x - g.li_half, cut.y0 - li_end, x + g.li_half, g.tier_height)
+        if cut.y0 < y0 + enclosure or cut.y1 > y1 - enclosure:
+            raise LayoutError(f"no room for a contact on {net} at x = {x / 1000} um")
+        self.add("licon", cut, net)
         self.add("li1", stub, net)
-        nodes = []
-        for j in range(1, g.tier_height // g.step_y):
-            if g.y(j) - g.li_half < stub.y1 and g.y(j) + g.li_half > stub.y0:
-                nodes.append(("li1", index, j))
-        if net not in (SUPPLY, GROUND):
-            self.terminal(net, nodes)
 
     def _gate(self, gate, pair, joined):
         g = self.g
@@ -1577,11 +1593,52 @@ def _check_areas(layout):
                 raise LayoutError(f"{layer} piece of {net} at ({x:.3f}, {y:.3f}) is under the least area")
 
 
+def _check_widths(layout):
+    """Refuse a net's drawn pieces where they leave a neck narrower than the layer's least width.
+
+    Two shapes of one net that overlap only near a corner merge into a piece with a neck, which the width check
+    finds, and two that touch only at a corner stay two pieces, which the space check finds.
+    """
+    g = layout.g
+    for layer, rule in (("poly", "poly_width"), ("li1", "li_width"), ("met1", "met1_width")):
+        least = g.rule(rule)
+        by_net = {}
+        for net, polygon in _merged(layout, layer):
+            points = [kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]
+            by_net.setdefault(net, kdb.Region()).insert(kdb.Polygon(points))
+        for net, region in sorted(by_net.items(), key=lambda item: str(item[0])):
+            errors = region.width_check(least, False, kdb.Metrics.Euclidian).edges()
+            errors += region.space_check(g.spacing[layer], False, kdb.Metrics.Euclidian).edges()
+            if not errors.is_empty():
+                box = errors.bbox()
+                raise LayoutError(f"{layer} of {net} leaves a neck under {least} nm near "
+                                  f"({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um")
+
+
+def _check_contacts(layout):
+    """Refuse a licon that its net's li1 does not enclose by li.5 on one of two opposite pairs of sides."""
+    g = layout.g
+    end = g.rule("li_enclosure_licon_end")
+    li1 = {}
+    for net, polygon in _merged(layout, "li1"):
+        points = [kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]
+        li1.setdefault(net, kdb.Region()).insert(kdb.Polygon(points))
+    for rect, net, owner in layout.shapes.items.get("licon", []):
+        covered = li1.get(_net_of(net), kdb.Region())
+        ways = [kdb.Box(rect.x0 - end, rect.y0, rect.x1 + end, rect.y1),
+                kdb.Box(rect.x0, rect.y0 - end, rect.x1, rect.y1 + end)]
+        if all(not (kdb.Region(box) - covered).is_empty() for box in ways):
+            raise LayoutError(f"li1 of {net} encloses the licon at ({rect.x0 / 1000:.3f}, {rect.y0 / 1000:.3f}) um "
+                              f"by less than {end} nm on both pairs of sides")
+
+
 # Output
 
 def write(layout, cell, gds_path, pins_path, command=None):
-    """Write the raw GDS and the pin file."""
+    """Write the raw GDS and the pin file, once every piece keeps its layer's least width."""
     g = layout.g
+    _check_widths(layout)
+    _check_contacts(layout)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(cell)
     for layer in ("diff", "poly", "licon", "li1", "mcon", "met1"):

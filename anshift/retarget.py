@@ -393,14 +393,16 @@ def retarget(cell, root):
         lower = sorted(name for name in entry.lower)
         print(f"retarget: lower tier {' '.join(lower)}, {entry.width // geometry.site} sites, "
               f"crossing {' '.join(entry.crossing) or 'no net'}")
-        layout = draw(geometry, circuit, entry.tiers, entry.width)
+        layout = None
         try:
+            layout = draw(geometry, circuit, entry.tiers, entry.width)
             failed = router.route(layout)
         except router.RoutingError:
             raise
         except generator.LayoutError as error:
             failed = str(error)
-        notes = {"lower_tier": lower, "crossing": entry.crossing, "failures": failures, **layout.selection}
+        notes = {"lower_tier": lower, "crossing": entry.crossing, "failures": failures,
+                 **(layout.selection if layout else {})}
 
         # Write the raw layout and finish it; a routing that the finish step refuses counts as a failed try
         if failed is None:

@@ -1,13 +1,11 @@
-"""Route selection on CP-SAT"""
+"""Negotiated-congestion router"""
 
 import dataclasses
-import hashlib
 import heapq
 import itertools
 import math
-import random
 
-from ortools.sat.python import cp_model
+import klayout.db as kdb
 
 from anshift import generator
 from anshift.generator import BODIES, GROUND, KEEPOUT, SUPPLY, LayoutError, Rect
@@ -15,55 +13,34 @@ from anshift.generator import BODIES, GROUND, KEEPOUT, SUPPLY, LayoutError, Rect
 # Costs per grid step (along x, along y) and per via
 # Horizontal li1 costs more than horizontal met1 so that li1 stays free for gate contacts.
 STEP_COST = {"poly": (4, 4), "li1": (6, 2), "met1": (2, 3)}
-VIA_COST = {"licon": 4, "mcon": 4}
-CUTS = (("poly", "li1", "licon"), ("li1", "met1", "mcon"))
+# A diffusion contact is a licon that a route may draw at any grid node of its net's diffusion strip.
+VIA_COST = {"licon": 4, "diffusion_licon": 4, "mcon": 4}
+CUTS = (("poly", "li1", "licon"), ("diff", "li1", "diffusion_licon"), ("li1", "met1", "mcon"))
+CUT_LAYERS = {"licon": "licon", "diffusion_licon": "licon", "mcon": "mcon"}
 
-# Cost profiles of the candidate runs: step costs, via costs, and whether met1 is open
-PROFILES = [
-    ("base", STEP_COST, VIA_COST, True),
-    ("li1", {"poly": (4, 4), "li1": (3, 2), "met1": (6, 6)}, VIA_COST, True),
-    ("no met1", STEP_COST, VIA_COST, False),
-    ("met1", {"poly": (6, 6), "li1": (8, 3), "met1": (1, 2)}, {"licon": 3, "mcon": 2}, True),
-    ("poly", {"poly": (2, 2), "li1": (6, 3), "met1": (3, 3)}, {"licon": 3, "mcon": 6}, True),
-    ("few vias", STEP_COST, {"licon": 12, "mcon": 12}, True),
-]
+# Largest shift of a gate contact across its column, in nm
+GATE_CONTACT_SHIFT = 40
 
-# Negotiated congestion: the penalty on a node that another net uses, per pass
-PRESENT_COST = (0, 8, 64, 400)
-HISTORY_COST = 10
+# Negotiated congestion (PathFinder): a count of iterations, the present factor, zero in the first iteration and
+# then from PRESENT_FIRST up by PRESENT_RATIO, and the history added per iteration to each spot where nets clash.
+# A factor that starts at zero and only grows by a ratio stays zero, and two nets with equal alternatives then move
+# together for ever.
+ITERATIONS = 60
+PRESENT_FIRST = 0.5
+PRESENT_RATIO = 1.4
+HISTORY_STEP = 2
 
-# Rip-up: cost per net in the way, and routes per run
-RIPUP_COST = 40
-RIPUP_LIMIT = 120
-
-# Seeded cost noise, per grid node
-NOISE_RUNS = 1
-NOISE_COST = 6
-SEED = 1
-
-# Rounds of new candidates for nets that a relaxed solve leaves out, and their cost per node taken
-ROUNDS = 2
-SELECTED_COST = 30
-REPAIR_DEPTH = 2
-
-# Extra cost per node of a net's first tree when a second tree of the net is sought
-ASIDE_COST = 20
-
-# Weigh clock wire, and clock wire beside a dynamic net, in the selection
+# Weigh clock wire, and clock wire within two grid steps of a dynamic net
 CLOCK_NETS = ("CLK",)
 CLOCK_WEIGHT = 3
 BESIDE_STEPS = 2
 BESIDE_COST = 12
 
-# Trees per net that the selection chooses from
-CANDIDATES_PER_NET = 40
+# Licons on a diffusion node, its first among them, that a finished routing adds where room remains
+LICONS_PER_NODE = 3
 
 # Bucket size of the crowd's spatial index, in nm
 CROWD_BUCKET = 500
-
-# Solver limits, in CP-SAT's deterministic time, one worker, fixed seed
-DETERMINISTIC_TIME = 30.0
-SOLVER_SEED = 1
 
 SINK = ("sink", 0, 0)
 
@@ -106,6 +83,8 @@ class PathSearch:
         self.i_max = width // geometry.step_x - 1
         self.j_max = geometry.height // geometry.step_y - 1
         self.licon_centres = {}
+        self.diffusion_centres = {}
+        self.diffusion = None
         self.moves = {}
         self.pins = {}
 
@@ -154,20 +133,31 @@ class PathSearch:
         g = self.g
         x, y = g.x(i), g.y(j)
         ways = []
-        if lower == "poly":
+        if lower == "diff":
+            half = g.licon_half
+            li_end = g.rule("li_enclosure_licon_end")
+            li_point = self.point("li1", i, j)
+            for yc in self._diffusion_centres(i, j):
+                ways.append([
+                    [("licon", Rect(x - half, yc - half, x + half, yc + half))],
+                    [("li1", generator._hull(Rect(x - half - li_x, yc - half - li_y, x + half + li_x,
+                                                  yc + half + li_y), li_point))
+                     for li_x, li_y in ((0, li_end), (li_end, 0))],
+                ])
+        elif lower == "poly":
             half = g.licon_half
             side = g.rule("poly_enclosure_licon")
             end = g.rule("poly_enclosure_licon_end")
             li_end = g.rule("li_enclosure_licon_end")
             poly_point = self.point("poly", i, j)
             li_point = self.point("li1", i, j)
-            for yc in self._licon_centres(i, j):
+            for xc, yc in self._licon_centres(i, j):
                 ways.append([
-                    [("licon", Rect(x - half, yc - half, x + half, yc + half))],
-                    [("poly", generator._hull(Rect(x - half - poly_x, yc - half - poly_y, x + half + poly_x,
+                    [("licon", Rect(xc - half, yc - half, xc + half, yc + half))],
+                    [("poly", generator._hull(Rect(xc - half - poly_x, yc - half - poly_y, xc + half + poly_x,
                                                    yc + half + poly_y), poly_point))
                      for poly_x, poly_y in ((side, end), (end, side))],
-                    [("li1", generator._hull(Rect(x - half - li_x, yc - half - li_y, x + half + li_x,
+                    [("li1", generator._hull(Rect(xc - half - li_x, yc - half - li_y, xc + half + li_x,
                                                   yc + half + li_y), li_point))
                      for li_x, li_y in ((0, li_end), (li_end, 0))],
                 ])
@@ -184,33 +174,68 @@ class PathSearch:
         return ways
 
     def _licon_centres(self, i, j):
-        """Return the y centres near (i, j) where a poly contact keeps clear of diffusion.
+        """Return the (x, y) centres near (i, j) where a poly contact keeps clear of diffusion.
 
-        The cut may slide off the grid point by up to a quarter step, in 5 nm steps, and takes
-        the point itself or else the nearest clear centre on each side.
+        The cut may slide along the column by up to a quarter step and across it by up to GATE_CONTACT_SHIFT, in 5 nm
+        steps. It takes the point itself where that is clear, or else the nearest clear centre below and above it,
+        and the nearest clear centre at each side.
         """
         key = (i, j)
         if key not in self.licon_centres:
             g = self.g
             x, y = g.x(i), g.y(j)
             half = g.licon_half
+            rules_by_diff = (("ndiff", "poly_licon_spacing_diff"), ("pdiff", "poly_licon_spacing_pdiff"))
+
+            def clear(dx, dy):
+                cut = Rect(x + dx - half, y + dy - half, x + dx + half, y + dy + half)
+                return self._inside("licon", cut) and all(
+                    generator.conflicts(self.shapes, diff, cut, None, g.rule(rule), merge=False) is not None
+                    for diff, rule in rules_by_diff)
+
+            along = sorted(range(-(g.step_y // 4) // 5 * 5, g.step_y // 4 + 1, 5), key=lambda s: (abs(s), s))
             centres = []
-            for shift in sorted(range(-(g.step_y // 4) // 5 * 5, g.step_y // 4 + 1, 5), key=lambda s: (abs(s), s)):
-                cut = Rect(x - half, y + shift - half, x + half, y + shift + half)
-                if not self._inside("licon", cut):
-                    continue
-                rules_by_diff = (("ndiff", "poly_licon_spacing_diff"), ("pdiff", "poly_licon_spacing_pdiff"))
-                if all(generator.conflicts(self.shapes, diff, cut, None, g.rule(rule), merge=False) is not None
-                       for diff, rule in rules_by_diff):
-                    centres.append(y + shift)
-            if y in centres:
-                centres = [y]
+            if clear(0, 0):
+                centres.append((x, y))
             else:
-                below = [centre for centre in centres if centre < y]
-                above = [centre for centre in centres if centre > y]
-                centres = below[:1] + above[:1]
+                below = [dy for dy in along if dy < 0 and clear(0, dy)]
+                above = [dy for dy in along if dy > 0 and clear(0, dy)]
+                centres += [(x, y + dy) for dy in below[:1] + above[:1]]
+            for side in (-1, 1):
+                for dx in range(side * 5, side * (GATE_CONTACT_SHIFT + 5), side * 5):
+                    dy = next((dy for dy in along if clear(dx, dy)), None)
+                    if dy is not None:
+                        centres.append((x + dx, y + dy))
+                        break
             self.licon_centres[key] = centres
         return self.licon_centres[key]
+
+    def _diffusion_centres(self, i, j):
+        """Return the y centre nearest (i, j) where a licon keeps its enclosure inside the diffusion, or none.
+
+        The cut may slide off the grid point by up to half a step, in 5 nm steps. The diffusion must enclose it by
+        licon.5c across the column and by licon.5a along it.
+        """
+        key = (i, j)
+        if key not in self.diffusion_centres:
+            g = self.g
+            if self.diffusion is None:
+                self.diffusion = kdb.Region()
+                for layer in ("ndiff", "pdiff"):
+                    for rect, _, _ in self.shapes.items.get(layer, []):
+                        self.diffusion.insert(kdb.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+                self.diffusion.merge()
+            x, y = g.x(i), g.y(j)
+            across = g.licon_half + g.rule("diff_enclosure_licon_end")
+            along = g.licon_half + g.rule("diff_enclosure_licon")
+            found = []
+            for shift in sorted(range(-(g.step_y // 2) // 5 * 5, g.step_y // 2 + 1, 5), key=lambda s: (abs(s), s)):
+                box = kdb.Box(x - across, y + shift - along, x + across, y + shift + along)
+                if (self.diffusion & kdb.Region(box)).area() == box.area():
+                    found = [y + shift]
+                    break
+            self.diffusion_centres[key] = found
+        return self.diffusion_centres[key]
 
     def via(self, lower, i, j, net):
         """Return the first way of drawing a via at (i, j) that fits, as (layer, rect) shapes, or None."""
@@ -242,8 +267,8 @@ class PathSearch:
         if found is not False:
             return found
         kind = key[0]
-        if kind in ("licon", "mcon"):
-            lower = "poly" if kind == "licon" else "li1"
+        if kind in CUT_LAYERS:
+            lower = {"licon": "poly", "diffusion_licon": "diff", "mcon": "li1"}[kind]
             ways = self.vias(lower, key[1], key[2], net)
             found = tuple(tuple((layer, rect, net) for layer, rect in way) for way in ways) or None
         else:
@@ -270,21 +295,22 @@ class PathSearch:
     def search(self, net, sources, targets, profile, penalty, sink=False, cuts=(), crowd=None):
         """Return the cheapest path from a source node to a target node, or to a pin point with sink.
 
-        penalty maps a node to the extra cost of entering it, and cuts holds the contacts of the
-        net's tree so far, which a new contact keeps its spacing from. crowd, where given, prices
-        each move by the other routes it comes too close to. Return (nodes, steps, shapes) or None.
+        penalty maps a node to the history cost of entering it, and cuts holds the contacts of the
+        net's tree so far, which a new contact keeps its spacing from. crowd, where given, multiplies
+        each move's base and history by one plus its present factor times the other routes it comes
+        too close to. Return (nodes, steps, shapes) or None.
         """
         g = self.g
         priced = {}
 
         def cheapest(key, ways):
-            """Return the way of drawing a move that comes near the fewest other routes, with its price."""
+            """Return the way of drawing a move that comes near the fewest other routes, with its factor."""
             if crowd is None:
                 return ways[0], 0
             if key not in priced:
-                prices = [(crowd.price(way), index) for index, way in enumerate(ways)]
-                price, index = min(prices)
-                priced[key] = (ways[index], price)
+                factors = [(crowd.factor(way), index) for index, way in enumerate(ways)]
+                factor, index = min(factors)
+                priced[key] = (ways[index], factor)
             return priced[key]
 
         _, step_cost, via_cost, met1_open = profile
@@ -297,6 +323,9 @@ class PathSearch:
                 return 0
             _, i, j = node
             return min(abs(i - ti) + abs(j - tj) for ti, tj in target_points) * least
+
+        # Let a route reach diffusion only at its own net's strips
+        strips = {node for node in itertools.chain(sources, targets) if node[0] == "diff"}
 
         order = itertools.count()
         frontier = []
@@ -314,7 +343,7 @@ class PathSearch:
                 return self._path(node, parent)
             layer, i, j = node
             moves = []
-            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)) if layer != "diff" else ():
                 ni, nj = i + di, j + dj
                 if not (1 <= ni <= self.i_max and 1 <= nj <= self.j_max):
                     continue
@@ -325,10 +354,13 @@ class PathSearch:
             for lower, upper, cut in CUTS:
                 if layer not in (lower, upper) or (cut == "mcon" and not met1_open):
                     continue
+                if lower == "diff" and layer == upper and ("diff", i, j) not in strips:
+                    continue
                 spot = (cut, i, j)
                 moves.append(((upper if layer == lower else lower, i, j), via_cost[cut] + penalty.get(spot, 0), spot))
             for next_node, step, key in moves:
-                total = cost + step + penalty.get(next_node, 0)
+                base = step + penalty.get(next_node, 0)
+                total = cost + base
                 if total >= best.get(next_node, math.inf):
                     continue
                 ways = self.move(net, key)
@@ -338,8 +370,8 @@ class PathSearch:
                     ways = [way for way in ways if self._cut_apart(way, cuts)]
                     if not ways:
                         continue
-                drawn, price = cheapest(key, ways)
-                total += price
+                drawn, factor = cheapest(key, ways)
+                total = cost + base * (1 + factor)
                 if total >= best.get(next_node, math.inf):
                     continue
                 best[next_node] = total
@@ -347,7 +379,7 @@ class PathSearch:
                 heapq.heappush(frontier, (total + estimate(next_node), total, next(order), next_node))
             if sink and layer == "li1" and g.is_pin_point(i, j):
                 drawn = self.pin_room(net, i, j)
-                total = cost if drawn is None else cost + cheapest(("pin", i, j), [drawn])[1]
+                total = cost if drawn is None else cost + VIA_COST["mcon"] * (1 + cheapest(("pin", i, j), [drawn])[1])
                 if drawn is not None and total < best.get(SINK, math.inf):
                     best[SINK] = total
                     parent[SINK] = (node, drawn)
@@ -380,9 +412,9 @@ class PathSearch:
 
 
 class Crowd:
-    """The current routes of the other links, which price a move by the nets it comes too close to.
+    """The current routes of the other nets, which weigh a move by the nets it comes too close to.
 
-    Prices are kept until a route is placed or lifted.
+    Factors are kept until a route is placed or lifted.
     """
 
     def __init__(self, geometry, present):
@@ -390,20 +422,20 @@ class Crowd:
         self.present = present
         self.shapes = generator.Shapes()
         self.shapes.BUCKET = CROWD_BUCKET
-        self.prices = {}
+        self.factors = {}
 
     def place(self, candidate):
-        self.prices = {}
+        self.factors = {}
         for layer, rect, net in candidate.shapes:
             self.shapes.add(layer, rect, net, owner=candidate.net)
 
     def lift(self, net):
-        self.prices = {}
+        self.factors = {}
         self.shapes.remove(net)
 
-    def price(self, drawn):
-        """Return the present cost of drawing shapes: the cost per other net that they come too close to."""
-        found = self.prices.get(drawn)
+    def factor(self, drawn):
+        """Return the present factor times the other nets that shapes come too close to."""
+        found = self.factors.get(drawn)
         if found is not None:
             return found
         nets = set()
@@ -414,7 +446,7 @@ class Crowd:
                 if generator._net_of(other_net) != net and not _apart(rect, other, space):
                     nets.add(owner)
         found = self.present * len(nets)
-        self.prices[drawn] = found
+        self.factors[drawn] = found
         return found
 
 
@@ -500,12 +532,17 @@ def _busy(link):
     return (-len(link.groups), -(max(columns) - min(columns)), link.net)
 
 
+def cut_of(layer, other):
+    """The via between two layers of a route step."""
+    return next(cut for lower, upper, cut in CUTS if {lower, upper} == {layer, other})
+
+
 def spots(candidate):
     """Return a route's wire nodes and via spots."""
     found = list(candidate.nodes)
     for (layer, i, j), (other, _, _) in candidate.steps:
         if layer != other:
-            found.append(("licon" if "poly" in (layer, other) else "mcon", i, j))
+            found.append((cut_of(layer, other), i, j))
     return found
 
 
@@ -530,7 +567,7 @@ def cost(net, steps):
     total = 0
     for (layer, i, j), (other, ni, nj) in steps:
         if layer != other:
-            total += VIA_COST["licon" if "poly" in (layer, other) else "mcon"]
+            total += VIA_COST[cut_of(layer, other)]
         else:
             total += STEP_COST[layer][0 if i != ni else 1]
     return total * (CLOCK_WEIGHT if net in CLOCK_NETS else 1)
@@ -544,223 +581,36 @@ def reaches(geometry):
     mcon_met1 = g.mcon_half + max(g.rule("met1_enclosure_mcon"), g.rule("met1_enclosure_mcon_end"))
     return {
         "poly": [("poly", g.half_width["poly"]), ("licon", licon_poly)],
-        "li1": [("li1", g.li_half), ("licon", licon_li1), ("mcon", g.li_half)],
+        "li1": [("li1", g.li_half), ("licon", licon_li1), ("diffusion_licon", licon_li1), ("mcon", g.li_half)],
         "met1": [("met1", g.met1_half), ("mcon", mcon_met1)],
-        "licon": [("licon", g.licon_half)],
+        "licon": [("licon", g.licon_half), ("diffusion_licon", g.licon_half)],
         "mcon": [("mcon", g.mcon_half)],
     }
 
 
-class Generator:
-    """Candidate trees for every net of a drawn layout."""
+def touch(geometry, width, candidate, cache):
+    """Return the wire nodes and via spots where another net would break a spacing to a tree.
 
-    def __init__(self, layout, nets):
-        self.layout = layout
-        self.g = layout.g
-        self.links = links(layout, nets)
-        self.search = PathSearch(layout.g, layout.width, layout.shapes)
-        self.by_net = {link.net: link for link in self.links}
-        self.found = {link.net: {} for link in self.links}
-        self.touched = {}
-        self.reaches = reaches(layout.g)
-        self.full = 0
-        self.apart = set()
-        self.made = set()
-        self.runs = 0
-
-    def add(self, candidate, around=False):
-        """Keep a new tree; return 1 if it is new. A tree made around a selection is marked so."""
-        if candidate is None:
-            return 0
-        kept = self.found[candidate.net]
-        key = (candidate.nodes, candidate.pin, tuple(_shape_key(shape) for shape in candidate.shapes))
-        if around:
-            self.made.add((candidate.net, key))
-        if key in kept:
-            return 0
-        kept[key] = candidate
-        return 1
-
-    def _route(self, search, link, profile, penalty, crowd=None):
-        self.runs += 1
-        return route_link(search, link, profile, penalty, crowd)
-
-    def touch(self, candidate):
-        """Return the wire nodes and via spots where another net would break a spacing to this tree.
-
-        A wire node is (layer, i, j) and a via spot (cut, i, j), each judged by the largest shape
-        that a wire or via puts on the layer there.
-        """
-        key = (candidate.net, candidate.nodes, candidate.pin, len(candidate.shapes))
-        if key not in self.touched:
-            g = self.g
-            nodes = set()
-            for layer, rect, _ in candidate.shapes:
-                for spot, half in self.reaches[layer]:
-                    reach = half + g.spacing[layer]
-                    i0 = max(1, (rect.x0 - reach) // g.step_x + 1)
-                    i1 = min(self.search.i_max, -(-(rect.x1 + reach) // g.step_x) - 1)
-                    j0 = max(1, (rect.y0 - reach) // g.step_y + 1)
-                    j1 = min(self.search.j_max, -(-(rect.y1 + reach) // g.step_y) - 1)
-                    for i in range(i0, i1 + 1):
-                        for j in range(j0, j1 + 1):
-                            nodes.add((spot, i, j))
-            self.touched[key] = sorted(nodes)
-        return self.touched[key]
-
-    def _raise(self, history, first, second):
-        """Raise the cost of the nodes and via spots of one tree that come near another."""
-        near = set(self.touch(second))
-        for node in spots(first):
-            if node in near:
-                history[node] = history.get(node, 0) + HISTORY_COST
-
-    def negotiate(self, profile, seed=None):
-        """Route every net in turn under a profile, with growing costs where trees of different nets meet.
-
-        Each tree found is kept, and so is a second tree of the net that avoids the first.
-        """
-        history = {}
-        if seed is not None:
-            rng = random.Random(seed)
-            for layer in ("poly", "li1", "met1"):
-                for i in range(1, self.search.i_max + 1):
-                    for j in range(1, self.search.j_max + 1):
-                        history[(layer, i, j)] = rng.randrange(NOISE_COST + 1)
-        routes = {}
-        crowd = Crowd(self.g, 0)
-        for present in PRESENT_COST:
-            crowd.present = present
-            for link in self.links:
-                if link.net in routes:
-                    crowd.lift(link.net)
-                candidate = self._route(self.search, link, profile, history, crowd)
-                if candidate is None:
-                    routes.pop(link.net, None)
-                    continue
-                routes[link.net] = candidate
-                self.add(candidate)
-
-                # Keep a second tree that avoids the first
-                apart = dict(history)
-                for node in candidate.nodes:
-                    apart[node] = apart.get(node, 0) + ASIDE_COST
-                self.add(self._route(self.search, link, profile, apart, crowd))
-                crowd.place(candidate)
-
-            # Raise the cost where trees still meet
-            ordered = [routes[net] for net in sorted(routes)]
-            clashes = conflict_pairs(self.g, ordered)
-            if len(routes) == len(self.links) and not clashes:
-                self.full += 1
-                self.apart.update((route.net, route.shapes) for route in ordered)
-                return
-            for a, b in clashes:
-                self._raise(history, ordered[a], ordered[b])
-                self._raise(history, ordered[b], ordered[a])
-
-    def ripup(self, profile, limit):
-        """Route nets one at a time, taking the room of the trees in the way and routing those again.
-
-        Return True when every net stands apart from the others within limit trees.
-        """
-        history = {}
-        routes = {}
-        crowd = Crowd(self.g, RIPUP_COST)
-        queue = [link.net for link in sorted(self.links, key=_busy)]
-        for _ in range(limit):
-            if not queue:
-                self.full += 1
-                self.apart.update((route.net, route.shapes) for route in routes.values())
-                return True
-            net = queue.pop(0)
-            candidate = self._route(self.search, self.by_net[net], profile, history, crowd)
-            if candidate is None:
-                queue.append(net)
-                continue
-            self.add(candidate)
-            for other in sorted(routes):
-                if conflict_pairs(self.g, [routes[other], candidate]):
-                    self._raise(history, candidate, routes[other])
-                    crowd.lift(other)
-                    del routes[other]
-                    queue.append(other)
-            routes[net] = candidate
-            crowd.place(candidate)
-        return not queue
-
-    def around(self, selection, left_out):
-        """Make new trees for the nets left out, and new trees for the chosen nets they run into.
-
-        A left-out net is routed against the partial selection at a cost per node it takes. Each
-        chosen net that the new tree runs into is routed again with the new tree and the rest
-        of the selection drawn, and then with only the new tree drawn, one level deeper.
-        """
-        penalty = self._penalty(selection)
-        made = 0
-        for link in left_out:
-            for profile in PROFILES:
-                candidate = self._route(self.search, link, profile, penalty)
-                if candidate is None:
-                    continue
-                made += self.add(candidate, around=True)
-                made += self._repair(selection, [candidate], profile, REPAIR_DEPTH)
-        return made
-
-    def _repair(self, selection, fixed, profile, depth):
-        """Route the chosen nets that the fixed trees run into, around them; return the new trees."""
-        made = 0
-        hit = [chosen for chosen in selection if any(conflict_pairs(self.g, [chosen, new]) for new in fixed)]
-        for other in hit:
-            link = self.by_net[other.net]
-            rest = [chosen for chosen in selection if chosen is not other]
-            candidate = self._route(self._blocked(fixed + rest), link, profile, {})
-            made += self.add(candidate, around=True)
-            if candidate is not None or depth == 0:
-                continue
-            candidate = self._route(self._blocked(fixed), link, profile, self._penalty(rest))
-            if candidate is None:
-                continue
-            made += self.add(candidate, around=True)
-            made += self._repair(rest, fixed + [candidate], profile, depth - 1)
-        return made
-
-    def _blocked(self, routes):
-        """Return a path search in which the given trees are drawn like fixed shapes."""
-        shapes = generator.Shapes()
-        for layer, entries in sorted(self.layout.shapes.items.items()):
-            for rect, net, owner in entries:
-                shapes.add(layer, rect, net, owner)
-        for candidate in routes:
-            for layer, rect, net in candidate.shapes:
-                shapes.add(layer, rect, net)
-        return PathSearch(self.g, self.layout.width, shapes)
-
-    def _penalty(self, routes):
-        penalty = {}
-        for candidate in routes:
-            for node in self.touch(candidate):
-                penalty[node] = SELECTED_COST
-        return penalty
-
-    def candidates(self):
-        """Return each net's trees in a fixed order.
-
-        Trees of routings with every net apart come first, then every tree made around a
-        selection, then the cheapest others up to CANDIDATES_PER_NET. The trees made around a
-        selection stay whatever their cost, since they are the detours that the rounds are for.
-        """
-        found = {}
-        for net, kept in sorted(self.found.items()):
-            entries = sorted(kept)
-            first = [kept[entry] for entry in entries if (net, kept[entry].shapes) in self.apart]
-            made = [kept[entry] for entry in entries
-                    if (net, entry) in self.made and (net, kept[entry].shapes) not in self.apart]
-            rest = sorted((kept[entry] for entry in entries
-                           if (net, kept[entry].shapes) not in self.apart and (net, entry) not in self.made),
-                          key=lambda route: (route.cost, route.nodes, tuple(_shape_key(shape) for shape in route.shapes)))
-            found[net] = first + made + rest[:max(0, CANDIDATES_PER_NET - len(first))]
-        return found
+    A wire node is (layer, i, j) and a via spot (cut, i, j), each judged by the largest shape that a wire or via puts
+    on the layer there. cache keeps the answer per tree.
+    """
+    key = (candidate.net, candidate.nodes, candidate.pin, candidate.shapes)
+    if key not in cache:
+        g = geometry
+        i_max, j_max = width // g.step_x - 1, g.height // g.step_y - 1
+        nodes, table = set(), reaches(g)
+        for layer, rect, _ in candidate.shapes:
+            for spot, half in table[layer]:
+                reach = half + g.spacing[layer]
+                i0 = max(1, (rect.x0 - reach) // g.step_x + 1)
+                i1 = min(i_max, -(-(rect.x1 + reach) // g.step_x) - 1)
+                j0 = max(1, (rect.y0 - reach) // g.step_y + 1)
+                j1 = min(j_max, -(-(rect.y1 + reach) // g.step_y) - 1)
+                for i in range(i0, i1 + 1):
+                    for j in range(j0, j1 + 1):
+                        nodes.add((spot, i, j))
+        cache[key] = sorted(nodes)
+    return cache[key]
 
 
 # Conflicts
@@ -802,76 +652,27 @@ def _apart(a, b, space):
     return b.x0 - a.x1 >= space or a.x0 - b.x1 >= space or b.y0 - a.y1 >= space or a.y0 - b.y1 >= space
 
 
-def beside(candidates, dynamic):
-    """Return (clock index, dynamic index, count) for clock routes within reach of a dynamic net's route."""
-    reach = [(di, dj) for di in range(-BESIDE_STEPS, BESIDE_STEPS + 1) for dj in range(-BESIDE_STEPS, BESIDE_STEPS + 1)]
-    near = {}
-    for index, candidate in enumerate(candidates):
-        if candidate.net in CLOCK_NETS:
-            near[index] = {(layer, i + di, j + dj) for layer, i, j in candidate.nodes for di, dj in reach}
-    found = []
-    for index, candidate in enumerate(candidates):
-        if candidate.net not in dynamic:
-            continue
-        for clock_index, zone in sorted(near.items()):
-            count = sum(1 for node in candidate.nodes if node in zone)
-            if count:
-                found.append((clock_index, index, count))
+def beside(net, routes, dynamic):
+    """Return the extra cost of the nodes within BESIDE_STEPS of the routes that a net must keep away from.
+
+    Clock wire keeps away from every dynamic net, and a dynamic net from clock wire.
+    """
+    if net in CLOCK_NETS:
+        others = [route for other, route in sorted(routes.items()) if other in dynamic]
+    elif net in dynamic:
+        others = [route for other, route in sorted(routes.items()) if other in CLOCK_NETS]
+    else:
+        return {}
+    found = {}
+    for route in others:
+        for layer, i, j in route.nodes:
+            for di in range(-BESIDE_STEPS, BESIDE_STEPS + 1):
+                for dj in range(-BESIDE_STEPS, BESIDE_STEPS + 1):
+                    found[(layer, i + di, j + dj)] = BESIDE_COST
     return found
 
 
-# Selection
-
-@dataclasses.dataclass
-class Selection:
-    status: str
-    chosen: list         # trees, one per routed net
-    left_out: list       # links of the nets with no tree chosen
-    model: str = ""      # SHA-256 of the CP-SAT model
-    cost: int = 0
-
-
-def select(geometry, links, by_net, dynamic, relaxed=False, limit=None):
-    """Pick one tree per net with no conflicting pair, at least cost; relaxed routes as many nets as it can."""
-    keys = [link.net for link in links]
-    if not relaxed and any(not by_net[key] for key in keys):
-        return Selection("no candidate", [], [link for link in links if not by_net[link.net]])
-    candidates = [candidate for key in keys for candidate in by_net[key]]
-    model = cp_model.CpModel()
-    chosen = [model.NewBoolVar(f"c{index}") for index in range(len(candidates))]
-    start = 0
-    for key in keys:
-        group = chosen[start:start + len(by_net[key])]
-        start += len(by_net[key])
-        if relaxed:
-            model.AddAtMostOne(group)
-        else:
-            model.AddExactlyOne(group)
-    for a, b in conflict_pairs(geometry, candidates):
-        model.AddBoolOr([chosen[a].Not(), chosen[b].Not()])
-    terms = [candidate.cost * chosen[index] for index, candidate in enumerate(candidates)]
-    for a, b, count in beside(candidates, dynamic):
-        both = model.NewBoolVar(f"b{a}_{b}")
-        model.AddBoolOr([chosen[a].Not(), chosen[b].Not(), both])
-        terms.append(BESIDE_COST * count * both)
-    if relaxed:
-        weight = sum(candidate.cost for candidate in candidates) + 1
-        terms.append(-weight * sum(chosen))
-    model.Minimize(sum(terms))
-    digest = hashlib.sha256(str(model.Proto()).encode()).hexdigest()
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = SOLVER_SEED
-    solver.parameters.max_deterministic_time = DETERMINISTIC_TIME if limit is None else limit
-    status = solver.Solve(model)
-    name = solver.StatusName(status)
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        return Selection(name, [], list(links), digest)
-    picked = [candidate for index, candidate in enumerate(candidates) if solver.Value(chosen[index])]
-    routed = {candidate.net for candidate in picked}
-    return Selection(name, picked, [link for link in links if link.net not in routed], digest,
-                     round(solver.ObjectiveValue()))
-
+# Routing
 
 def unreachable(layout):
     """Return the terminals that no path can join to their net's first terminal, or to a pin point.
@@ -882,58 +683,82 @@ def unreachable(layout):
     found = []
     for link in links(layout, routed_nets(layout)):
         first = link.groups[0]
-        if link.port and search.search(link.net, first, (), PROFILES[0], {}, sink=True) is None:
+        if link.port and search.search(link.net, first, (), profile(link.net), {}, sink=True) is None:
             found.append((link.net, first[0]))
         for group in link.groups[1:]:
-            if search.search(link.net, first, group, PROFILES[0], {}) is None:
+            if search.search(link.net, first, group, profile(link.net), {}) is None:
                 found.append((link.net, group[0]))
     return found
 
 
-def route(layout, limit=None, rounds=ROUNDS, log=print):
-    """Route every net of a drawn layout by route selection; return None, or the reason it failed.
+def profile(net):
+    """The step and via costs of a net, three times the base for clock wire."""
+    weight = CLOCK_WEIGHT if net in CLOCK_NETS else 1
+    steps = {layer: tuple(weight * cost for cost in costs) for layer, costs in STEP_COST.items()}
+    return (net, steps, {cut: weight * cost for cut, cost in VIA_COST.items()}, True)
 
-    On success the chosen routes are drawn into the layout, with pins and area fill, and checked.
+
+def raise_history(history, geometry, width, first, second, cache):
+    """Add HISTORY_STEP to the nodes and via spots of one tree that come too close to another."""
+    near = set(touch(geometry, width, second, cache))
+    for node in spots(first):
+        if node in near:
+            history[node] = history.get(node, 0) + HISTORY_STEP
+
+
+def route(layout, iterations=None, log=print):
+    """Route every net of a drawn layout by negotiated congestion; return None, or the reason it failed.
+
+    Every iteration routes every net again in a fixed order, each against the present routes of the others and the
+    history of the spots where nets clashed. The routing stops once no two nets clash, and fails after a count of
+    iterations. On success the routes are drawn into the layout, with pins and area fill, and checked.
     """
-    nets = routed_nets(layout)
-    dynamic = set(layout.circuit.dynamic)
+    g = layout.g
+    iterations = ITERATIONS if iterations is None else iterations
     blocked = unreachable(layout)
     if blocked:
         return "no path reaches " + ", ".join(f"{net} at {node}" for net, node in blocked)
-    maker = Generator(layout, nets)
-    for profile in PROFILES:
-        if maker.ripup(profile, RIPUP_LIMIT):
-            break
-    for profile in PROFILES:
-        maker.negotiate(profile)
-    for seed in range(SEED, SEED + NOISE_RUNS):
-        maker.negotiate(PROFILES[0], seed=seed)
-    log(f"router: {maker.runs} runs, {maker.full} routings with every net apart")
-    for round_number in range(rounds + 1):
-        by_net = maker.candidates()
-        count = sum(len(found) for found in by_net.values())
-        selection = select(layout.g, maker.links, by_net, dynamic, limit=limit)
-        log(f"router: round {round_number}, {count} candidates for {len(maker.links)} nets, {selection.status}")
-        if selection.chosen and not selection.left_out:
-            draw(layout, selection.chosen)
-            check(layout, selection.chosen)
-            layout.selection = {"router_status": selection.status, "router_cost": selection.cost,
-                                "router_candidates": count, "router_model_sha256": selection.model}
+    order = sorted(links(layout, routed_nets(layout)), key=_busy)
+    dynamic = set(layout.circuit.dynamic)
+    search = PathSearch(g, layout.width, layout.shapes)
+    crowd = Crowd(g, 0)
+    history, routes, cache = {}, {}, {}
+    present = 0
+    for iteration in range(1, iterations + 1):
+        crowd.present = present
+
+        # Route every net again against the others
+        for link in order:
+            crowd.lift(link.net)
+            penalty = dict(history)
+            for node, extra in beside(link.net, routes, dynamic).items():
+                penalty[node] = penalty.get(node, 0) + extra
+            candidate = route_link(search, link, profile(link.net), penalty, crowd)
+
+            # Keep a net's last route where the new tree breaks its own contact spacing
+            if candidate is None and link.net not in routes:
+                return f"{link.net} found no path in iteration {iteration}"
+            routes[link.net] = candidate or routes[link.net]
+            crowd.place(routes[link.net])
+
+        # Stop once no two nets clash, or raise the history where they do
+        chosen = [routes[link.net] for link in order]
+        clashes = conflict_pairs(g, chosen)
+        if not clashes:
+            log(f"router: every net apart after {iteration} iterations")
+            draw(layout, chosen)
+            added = add_licons(layout)
+            check(layout, chosen)
+            generator._check_widths(layout)
+            generator._check_contacts(layout)
+            layout.selection = {"router_iterations": iteration, "licons": added}
             return None
-        if round_number == rounds:
-            break
-        partial = select(layout.g, maker.links, by_net, dynamic, relaxed=True, limit=limit)
-        if partial.status not in ("OPTIMAL", "FEASIBLE"):
-            return f"the relaxed selection found nothing ({partial.status})"
-        made = maker.around(partial.chosen, partial.left_out)
-        log(f"router: left out {' '.join(_names(partial.left_out))}, {made} new candidates")
-    partial = select(layout.g, maker.links, by_net, dynamic, relaxed=True, limit=limit)
-    return (f"no selection after {rounds} rounds ({selection.status}; the relaxed selection "
-            f"leaves out {' '.join(_names(partial.left_out)) or 'nothing'})")
-
-
-def _names(left_out):
-    return [link.net for link in left_out]
+        for a, b in clashes:
+            raise_history(history, g, layout.width, chosen[a], chosen[b], cache)
+            raise_history(history, g, layout.width, chosen[b], chosen[a], cache)
+        present = PRESENT_FIRST if iteration == 1 else present * PRESENT_RATIO
+    pairs = sorted({tuple(sorted((chosen[a].net, chosen[b].net))) for a, b in clashes})
+    return f"nets still clash after {iterations} iterations: " + ", ".join(f"{a} and {b}" for a, b in pairs)
 
 
 def draw(layout, chosen):
@@ -959,6 +784,62 @@ def draw(layout, chosen):
                     layout.shapes.add(layer, rect, net, owner=net)
                     break
     generator._check_areas(layout)
+
+
+def add_licons(layout):
+    """Add a second and third licon on each diffusion node wherever the finished layout leaves room.
+
+    A new licon sits one licon pitch along the column from one of the node's licons, inside the diffusion by its
+    enclosures, a licon spacing from every other cut, clear of gate poly by licon.11 and of poly contacts by their npc
+    keep-out, and its net's li1 grows along the column to cover it by li.5. Return the licons of each node, keyed
+    by net and column centre.
+    """
+    g = layout.g
+    search = PathSearch(g, layout.width, layout.shapes)
+    pitch = g.licon + g.spacing["licon"]
+    end = g.rule("li_enclosure_licon_end")
+    keep = g.rule("npc_enclosure_licon") + g.rule("npc_spacing_diff_licon")
+    poly = [rect for rect, _, _ in layout.shapes.items.get("poly", [])]
+    on_poly = [rect for rect, _, _ in layout.shapes.items.get("licon", [])
+               if any(not _apart(rect, gate, 0) for gate in poly)]
+
+    def inside(cut):
+        box = kdb.Box(cut.x0 - g.rule("diff_enclosure_licon_end"), cut.y0 - g.rule("diff_enclosure_licon"),
+                      cut.x1 + g.rule("diff_enclosure_licon_end"), cut.y1 + g.rule("diff_enclosure_licon"))
+        search._diffusion_centres(0, 0)
+        return (search.diffusion & kdb.Region(box)).area() == box.area()
+
+    def clear(layer, rect, net, spacing, merge):
+        return generator.conflicts(layout.shapes, layer, rect, net, spacing, merge) == set()
+
+    # Group the diffusion licons of each node
+    nodes = {}
+    for rect, net, owner in sorted(layout.shapes.items.get("licon", []), key=lambda item: (item[0].x0, item[0].y0, str(item[1]))):
+        if rect not in on_poly and inside(rect):
+            nodes.setdefault((generator._net_of(net), rect.x0), []).append(rect)
+
+    # Step away from each node's licons, nearest first
+    added = {}
+    for (net, x0), cuts in sorted(nodes.items(), key=lambda item: (str(item[0][0]), item[0][1])):
+        for distance in (1, 2):
+            for cut in list(cuts):
+                for sense in (-1, 1):
+                    if len(cuts) >= LICONS_PER_NODE:
+                        break
+                    dy = sense * distance * pitch
+                    new = Rect(cut.x0, cut.y0 + dy, cut.x1, cut.y1 + dy)
+                    cover = generator._hull(Rect(cut.x0, cut.y0 - end, cut.x1, cut.y1 + end),
+                                            Rect(new.x0, new.y0 - end, new.x1, new.y1 + end))
+                    if (new in cuts or not inside(new) or not clear("licon", new, net, g.spacing["licon"], False)
+                            or not clear("poly", new, None, g.rule("licon_spacing_gate"), False)
+                            or any(not _apart(new, other, keep) for other in on_poly)
+                            or not clear("li1", cover, net, g.spacing["li1"], True)):
+                        continue
+                    layout.shapes.add("licon", new, net, owner=net)
+                    layout.shapes.add("li1", cover, net, owner=net)
+                    cuts.append(new)
+        added[f"{net} at {(x0 + g.licon_half) / 1000:.3f} um"] = len(cuts)
+    return added
 
 
 # Routing checker
@@ -987,7 +868,7 @@ def check(layout, chosen):
         for a, b in steps.get(net, ()):
             (layer, i, j), (other, ni, nj) = a, b
             same = layer == other and abs(i - ni) + abs(j - nj) == 1
-            via = (i, j) == (ni, nj) and {layer, other} in ({"poly", "li1"}, {"li1", "met1"})
+            via = (i, j) == (ni, nj) and {layer, other} in ({"poly", "li1"}, {"diff", "li1"}, {"li1", "met1"})
             if not (same or via):
                 raise RoutingError(f"{net}: step {a} to {b} is neither a grid step nor a via")
             links.setdefault(a, set()).add(b)

@@ -483,7 +483,7 @@ def read_log(path, returncode):
 
 
 def run_decks(decks, folder, prefix, plots):
-    """Run (name, text) decks, two ngspice processes at a time, each in its own folder.
+    """Run (name, text) decks, one ngspice process per core at a time, each in its own folder.
 
     Scan each run's raw file, which must hold the given number of plots, for model validity as its process ends.
     Record the scan as PREFIX_NAME under build/checks/validity and delete the raw file. Return {name: read_log result}
@@ -491,7 +491,7 @@ def run_decks(decks, folder, prefix, plots):
     """
     codes, scans, waiting, running = {}, {}, list(decks), []
     while waiting or running:
-        while waiting and len(running) < 2:
+        while waiting and len(running) < len(os.sched_getaffinity(0)):
             name, text = waiting.pop(0)
             print(f"schematic-check: ngspice {name} started", flush=True)
             running.append((name, start_ngspice(folder / name, name, text)))

@@ -1,6 +1,7 @@
 """Finish step tests."""
 
 import gdstk
+import klayout.db as kdb
 import pytest
 
 from anshift import finish, generator, rules
@@ -88,3 +89,20 @@ def test_npc_keepout_limit(geometry, gap, passes):
     else:
         with pytest.raises(generator.LayoutError, match="licon.4"):
             finish._check_npc(geometry, [polygon], keepout)
+
+
+def test_npc_bridge_that_meets_a_third_contact_in_a_neck_is_joined(geometry):
+    # Two poly contacts bridged by their bounding box, whose corner a third contact overlaps in a 0.24 um neck
+    poly_contacts = [contact(0.69, 1.19), contact(1.38, 1.02), contact(1.15, 1.70)]
+    print("npc: poly contacts at (0.69, 1.19), (1.38, 1.02) and (1.15, 1.70) um")
+    polygons = finish._npc(geometry, poly_contacts, [contact(1.38, 2.245)], NPC)
+    region = kdb.Region()
+    for polygon in polygons:
+        region.insert(kdb.Polygon([kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]))
+    width = region.width_check(geometry.rule("npc_width"), False, kdb.Metrics.Euclidian)
+    space = region.space_check(geometry.rule("npc_spacing"), False, kdb.Metrics.Euclidian)
+    print(f"npc: {len(polygons)} polygon(s), {width.count()} npc.1 and {space.count()} npc.2 errors from KLayout")
+    assert width.is_empty() and space.is_empty()
+    for box in poly_contacts:
+        (x0, y0), (x1, y1) = box
+        assert covered(polygons, ((x0 - 0.1, y0 - 0.1), (x1 + 0.1, y1 + 0.1)))

@@ -115,3 +115,85 @@ def test_bad_schematic_is_refused(tmp_path, name, words):
     print(f"generating from tests/cases/{name}")
     with pytest.raises(netlist.NetlistError, match=words.replace(".", r"\.")):
         generator.generate("test_inv_1", "hd", tmp_path)
+
+
+def routed_nand(geometry, tmp_path):
+    """The drawn and routed NAND2 of the best placement, and its circuit."""
+    write_case(tmp_path, "test_nand2_1", NAND2)
+    circuit = netlist.read(tmp_path / "cells" / "test_nand2_1.cdl", "test_nand2_1")
+    found = generator.fingers(circuit, geometry)
+    placement = next(generator.placements(geometry, [f for f in found if f.polarity == "n"],
+                                          [f for f in found if f.polarity == "p"]))
+    layout = generator.Layout(geometry, circuit, placement)
+    layout.draw_devices()
+    assert router.route(layout) is None
+    return layout
+
+
+def landing(geometry, layout, net, extension, width):
+    """Add a licon beside a routed layout, with an li1 landing reaching extension nm past two ends."""
+    size = geometry.licon
+    x, y = layout.width + 1000, 1200
+    layout.add("licon", generator.Rect(x, y, x + size, y + size), net)
+    layout.add("li1", generator.Rect(x + (size - width) // 2, y - extension, x + (size + width) // 2,
+                                     y + size + extension), net)
+
+
+@pytest.mark.parametrize("short, passes", [(0, True), (5, False)])
+def test_contact_landing_at_li5(geometry, tmp_path, short, passes):
+    layout = routed_nand(geometry, tmp_path)
+    extension = geometry.rule("li_enclosure_licon_end") - short
+    print(f"a licon of A with a landing {extension} nm past its ends")
+    landing(geometry, layout, "A", extension, geometry.licon)
+    if passes:
+        generator._check_contacts(layout)
+        generator._check_areas(layout)
+        return
+    with pytest.raises(generator.LayoutError, match="by less than 80 nm"):
+        generator._check_contacts(layout)
+
+
+@pytest.mark.parametrize("short, passes", [(0, True), (5, False)])
+def test_contact_landing_at_li6(geometry, tmp_path, short, passes):
+    layout = routed_nand(geometry, tmp_path)
+
+    # Narrow the landing so that its area falls one grid step short of li.6
+    width = geometry.rule("li_width") - short
+    print(f"a licon of A with a landing {width} nm wide, {width * (geometry.licon + 160)} nm2")
+    landing(geometry, layout, "A", geometry.rule("li_enclosure_licon_end"), width)
+    if passes:
+        generator._check_areas(layout)
+        return
+    with pytest.raises(generator.LayoutError, match="under the least area"):
+        generator._check_areas(layout)
+
+
+def test_signal_diffusion_is_a_terminal_over_its_strip(geometry, tmp_path):
+    layout = routed_nand(geometry, tmp_path)
+    nodes = [node for groups in layout.terminals.values() for group in groups for node in group if node[0] == "diff"]
+    print(f"{len(nodes)} diffusion terminal nodes, routed licons at",
+          sorted((rect.x0, rect.y0) for rect, net, owner in layout.shapes.items["licon"] if owner is not None))
+    assert nodes
+    for rect, net, owner in layout.shapes.items["li1"]:
+        if owner is None and net not in (generator.SUPPLY, generator.GROUND):
+            pytest.fail(f"a fixed li1 stub of {net} at {rect}")
+
+
+@pytest.mark.parametrize("overlap, refused", [(0, True), (20, True), (170, False)])
+def test_corner_touch_neck_is_refused(geometry, tmp_path, overlap, refused):
+    layout = routed_nand(geometry, tmp_path)
+
+    # Add beside the cell two li1 squares of one net that touch or overlap at a corner, or meet along a full side
+    net = "A"
+    size = geometry.rule("li_width")
+    x, y = layout.width + 1000, 1100
+    layout.add("li1", generator.Rect(x, y, x + size, y + size), net)
+    rise = size - overlap if overlap < size else 0
+    layout.add("li1", generator.Rect(x + size - overlap % size, y + rise, x + 2 * size - overlap % size, y + rise + size),
+               net)
+    print(f"li1 of {net}: two squares overlapping {overlap} nm at {'a corner' if overlap < size else 'a full side'}")
+    if refused:
+        with pytest.raises(generator.LayoutError, match="li1 of A leaves a neck under 170 nm"):
+            generator._check_widths(layout)
+    else:
+        generator._check_widths(layout)
