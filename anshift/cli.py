@@ -5,7 +5,8 @@ import importlib
 import pathlib
 import sys
 
-from anshift import generator, netlist, rules
+from anshift import netlist, rules
+from anshift.layout.geometry import LayoutError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -27,19 +28,19 @@ def _fold(args):
 
 
 def _synthesize(args):
-    from anshift import synthesize
+    from anshift.layout import synthesize
     for cell in args.cells:
         synthesize.main(cell, args.template, ROOT)
 
 
 def _finish(args):
-    from anshift import finish
+    from anshift.layout import finish
     for cell in args.cells:
         finish.main(cell, args.template, ROOT)
 
 
 def _retarget(args):
-    from anshift import retarget
+    from anshift.layout import retarget
     for cell in args.cells:
         retarget.retarget(cell, ROOT)
 
@@ -59,7 +60,7 @@ def _verilog(args):
 
 
 def _schematic_check(args):
-    from anshift import schematic_check
+    from anshift.benches import schematic_check
     options = ["--retention"] * args.retention + ["--race"] * args.race + ["--extracted"] * args.extracted
     results = []
     for cell in args.cells:
@@ -72,11 +73,11 @@ def _schematic_check(args):
 
 # Own checks: command, module, exception and help
 CHECKS = (
-    ("retarget-check", "retarget_check", "RetargetCheckError",
+    ("retarget-check", "checks.retarget_check", "RetargetCheckError",
      "prove with netgen and total W and L per model that CELL_dh holds the same circuit as CELL"),
-    ("device-check", "device_check", "DeviceCheckError",
+    ("device-check", "checks.device_check", "DeviceCheckError",
      "check that the extracted devices of CELL, and the markers over its gates, give only the four allowed types"),
-    ("rail-check", "rail_check", "RailCheckError", "check the met1 rails of a dh cell in its GDS and LEF"),
+    ("rail-check", "checks.rail_check", "RailCheckError", "check the met1 rails of a dh cell in its GDS and LEF"),
 )
 
 
@@ -227,7 +228,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result = args.run(args)
-    except (netlist.NetlistError, rules.RuleError, generator.LayoutError) as error:
+    except (netlist.NetlistError, rules.RuleError, LayoutError) as error:
         print(f"anshift {args.command}: {error}", file=sys.stderr)
         return 1
     return result or 0

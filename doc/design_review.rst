@@ -97,7 +97,7 @@ R1, R4 and R5 are covered so far. R2 (the pulse bench) and R3 (the clock energy 
      - A conflict limit bounds no total time in CP-SAT, and a model built from a set of net names changes with PYTHONHASHSEED, which a test in one process cannot see.
      - medium
      - Stop at a fixed deterministic time, accept a feasible answer at the limit, cap the placements per cell, keep a wall-clock watchdog that only fails, build the model in sorted order, and test two fresh processes with different PYTHONHASHSEED (anshift architecture, Synthesis).
-     - anshift/router.py runs CP-SAT on one worker with seed 1 and a deterministic time of 30, and accepts OPTIMAL or FEASIBLE. tests/test_router.py builds a NAND2 in two fresh processes with PYTHONHASHSEED 1 and 2 and compares the GDS and the placement file, which holds the model's SHA-256, byte for byte. A deterministic time of 1e-9 gives a failure and no layout. The placer yields at most 20 placements per cell. ``make layout-CELL`` and ``make retarget-CELL`` run under a watchdog of 3000 s. The synthesis times are in doc/ci_times.md.
+     - anshift/layout/route.py runs CP-SAT on one worker with seed 1 and a deterministic time of 30, and accepts OPTIMAL or FEASIBLE. tests/test_router.py builds a NAND2 in two fresh processes with PYTHONHASHSEED 1 and 2 and compares the GDS and the placement file, which holds the model's SHA-256, byte for byte. A deterministic time of 1e-9 gives a failure and no layout. The placer yields at most 20 placements per cell. ``make layout-CELL`` and ``make retarget-CELL`` run under a watchdog of 3000 s. The synthesis times are in doc/ci_times.md.
    * - R5
      - Compacting the dh cell by rule spacings moves strips off the li1 track grid, and with the column order and tier split fixed a failed dh solve had no next step.
      - medium

@@ -6,7 +6,8 @@ import shutil
 import gdstk
 import pytest
 
-from anshift import device_check, finish, generator
+from anshift.checks import device_check
+from anshift.layout import finish, synthesize
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases" / "device_check"
@@ -35,7 +36,7 @@ def built(tmp_path_factory):
     (root / "cells").mkdir()
     shutil.copy(CASES / f"{CELL}.cdl", root / "cells" / f"{CELL}.cdl")
     print(f"laying {CELL} out for the device-set check tests")
-    generator.generate(CELL, "hd", root)
+    synthesize.generate(CELL, "hd", root)
     finish.main(CELL, "hd", root)
     return root
 

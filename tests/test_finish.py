@@ -4,14 +4,16 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
-from anshift import finish, generator, rules
+from anshift import rules
+from anshift.layout import finish
+from anshift.layout.geometry import Geometry, LayoutError
 
 NPC = (95, 20)
 
 
 @pytest.fixture(scope="module")
 def geometry():
-    return generator.Geometry(rules.load(), "hd")
+    return Geometry(rules.load(), "hd")
 
 
 def contact(x, y):
@@ -53,7 +55,7 @@ def test_npc_pair_that_cannot_be_joined_fails(geometry):
     # A diffusion contact between the two boxes leaves no clear bridge
     poly_contacts = [contact(0.69, 1.06), contact(1.15, 1.40)]
     print("npc: a diffusion contact at (0.92, 1.66) um blocks every bridge")
-    with pytest.raises(generator.LayoutError, match="can't be joined clear of diffusion contacts"):
+    with pytest.raises(LayoutError, match="can't be joined clear of diffusion contacts"):
         finish._npc(geometry, poly_contacts, [contact(0.92, 1.66)], NPC)
 
 
@@ -64,7 +66,7 @@ def test_npc_width_limit(geometry, width, passes):
     if passes:
         finish._check_npc(geometry, [polygon], [])
     else:
-        with pytest.raises(generator.LayoutError, match="npc.1 width"):
+        with pytest.raises(LayoutError, match="npc.1 width"):
             finish._check_npc(geometry, [polygon], [])
 
 
@@ -75,7 +77,7 @@ def test_npc_spacing_limit(geometry, gap, passes):
     if passes:
         finish._check_npc(geometry, polygons, [])
     else:
-        with pytest.raises(generator.LayoutError, match="npc.2 spacing"):
+        with pytest.raises(LayoutError, match="npc.2 spacing"):
             finish._check_npc(geometry, polygons, [])
 
 
@@ -87,7 +89,7 @@ def test_npc_keepout_limit(geometry, gap, passes):
     if passes:
         finish._check_npc(geometry, [polygon], keepout)
     else:
-        with pytest.raises(generator.LayoutError, match="licon.4"):
+        with pytest.raises(LayoutError, match="licon.4"):
             finish._check_npc(geometry, [polygon], keepout)
 
 

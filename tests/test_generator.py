@@ -6,7 +6,10 @@ import shutil
 
 import pytest
 
-from anshift import generator, netlist, router, rules
+from anshift import netlist, rules
+from anshift.layout import place, route, synthesize
+from anshift.layout.geometry import (GROUND, SUPPLY, Geometry, LayoutError, Rect, _check_areas, _check_contacts,
+                                     _check_widths)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 FLIP_FLOP = CASES / "router" / "test_tspc_1.cdl"
@@ -33,7 +36,7 @@ MP2 Y m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1
 
 @pytest.fixture(scope="module")
 def geometry():
-    return generator.Geometry(rules.load(), "hd")
+    return Geometry(rules.load(), "hd")
 
 
 def write_case(folder, cell, text):
@@ -44,8 +47,8 @@ def write_case(folder, cell, text):
 
 
 def strips_of(circuit, geometry, polarity):
-    edges = [f for f in generator.fingers(circuit, geometry) if f.polarity == polarity]
-    return generator.trail_covers(edges)[0]
+    edges = [f for f in place.fingers(circuit, geometry) if f.polarity == polarity]
+    return place.trail_covers(edges)[0]
 
 
 @pytest.mark.parametrize("cell, text", [("test_nand2_1", NAND2), ("test_chain_1", CHAIN)])
@@ -64,7 +67,7 @@ def test_euler_order_shares_diffusion(tmp_path, geometry, cell, text):
 def test_nand2_routes(tmp_path, geometry):
     write_case(tmp_path, "test_nand2_1", NAND2)
     print("laying out a NAND2")
-    path = generator.generate("test_nand2_1", "hd", tmp_path)
+    path = synthesize.generate("test_nand2_1", "hd", tmp_path)
     record = json.loads(path.with_name("test_nand2_1.pins.json").read_text())
     print(record)
     assert sorted(pin["net"] for pin in record["pins"]) == ["A", "B", "Y"]
@@ -72,30 +75,30 @@ def test_nand2_routes(tmp_path, geometry):
 
 def test_stubs_share_columns_only_where_they_keep_apart(geometry):
     def finger(polarity, width):
-        return generator.Finger(f"M{polarity}", polarity, "d", "g", "s", width, 150)
+        return place.Finger(f"M{polarity}", polarity, "d", "g", "s", width, 150)
 
     print("checking gate stub clearance by width")
-    assert generator._stubs_clear(geometry, finger("n", 650), finger("p", 420))
-    assert generator._stubs_clear(geometry, finger("n", 420), finger("p", 420))
-    assert not generator._stubs_clear(geometry, finger("n", 650), finger("p", 1000))
-    assert not generator._stubs_clear(geometry, finger("n", 420), finger("p", 1000))
+    assert place._stubs_clear(geometry, finger("n", 650), finger("p", 420))
+    assert place._stubs_clear(geometry, finger("n", 420), finger("p", 420))
+    assert not place._stubs_clear(geometry, finger("n", 650), finger("p", 1000))
+    assert not place._stubs_clear(geometry, finger("n", 420), finger("p", 1000))
 
 
 def test_flip_flop_routes_in_twelve_sites(tmp_path, geometry):
     if not FLIP_FLOP.is_file():
         pytest.fail(f"{FLIP_FLOP} is missing")
     record = json.loads(TWELVE_SITES.read_text())
-    placement = generator.read_placement(record)
+    placement = place.read_placement(record)
     circuit = netlist.read(FLIP_FLOP, "test_tspc_1")
     print(f"routing the 13-device TSPC flip-flop of tests/cases/router on its placement of "
           f"{placement.width // geometry.site} sites")
-    layout = generator.Layout(geometry, circuit, placement)
+    layout = place.Layout(geometry, circuit, placement)
     layout.draw_devices()
-    assert router.route(layout) is None
+    assert route.route(layout) is None
     assert placement.width == 12 * geometry.site
 
     # Each pin holds an li1 track point
-    generator.write(layout, "test_tspc_1", tmp_path / "test_tspc_1.gds", tmp_path / "test_tspc_1.pins.json")
+    synthesize.write(layout, "test_tspc_1", tmp_path / "test_tspc_1.gds", tmp_path / "test_tspc_1.pins.json")
     pins = json.loads((tmp_path / "test_tspc_1.pins.json").read_text())["pins"]
     assert {pin["net"] for pin in pins} == {"CLK", "D", "Q"}
     for pin in pins:
@@ -114,19 +117,19 @@ def test_bad_schematic_is_refused(tmp_path, name, words):
     shutil.copy(CASES / name, tmp_path / "cells" / "test_inv_1.cdl")
     print(f"generating from tests/cases/{name}")
     with pytest.raises(netlist.NetlistError, match=words.replace(".", r"\.")):
-        generator.generate("test_inv_1", "hd", tmp_path)
+        synthesize.generate("test_inv_1", "hd", tmp_path)
 
 
 def routed_nand(geometry, tmp_path):
     """The drawn and routed NAND2 of the best placement, and its circuit."""
     write_case(tmp_path, "test_nand2_1", NAND2)
     circuit = netlist.read(tmp_path / "cells" / "test_nand2_1.cdl", "test_nand2_1")
-    found = generator.fingers(circuit, geometry)
-    placement = next(generator.placements(geometry, [f for f in found if f.polarity == "n"],
-                                          [f for f in found if f.polarity == "p"]))
-    layout = generator.Layout(geometry, circuit, placement)
+    found = place.fingers(circuit, geometry)
+    placement = next(place.placements(geometry, [f for f in found if f.polarity == "n"],
+                                      [f for f in found if f.polarity == "p"]))
+    layout = place.Layout(geometry, circuit, placement)
     layout.draw_devices()
-    assert router.route(layout) is None
+    assert route.route(layout) is None
     return layout
 
 
@@ -134,9 +137,9 @@ def landing(geometry, layout, net, extension, width):
     """Add a licon beside a routed layout, with an li1 landing reaching extension nm past two ends."""
     size = geometry.licon
     x, y = layout.width + 1000, 1200
-    layout.add("licon", generator.Rect(x, y, x + size, y + size), net)
-    layout.add("li1", generator.Rect(x + (size - width) // 2, y - extension, x + (size + width) // 2,
-                                     y + size + extension), net)
+    layout.add("licon", Rect(x, y, x + size, y + size), net)
+    layout.add("li1", Rect(x + (size - width) // 2, y - extension, x + (size + width) // 2,
+                           y + size + extension), net)
 
 
 @pytest.mark.parametrize("short, passes", [(0, True), (5, False)])
@@ -146,11 +149,11 @@ def test_contact_landing_at_li5(geometry, tmp_path, short, passes):
     print(f"a licon of A with a landing {extension} nm past its ends")
     landing(geometry, layout, "A", extension, geometry.licon)
     if passes:
-        generator._check_contacts(layout)
-        generator._check_areas(layout)
+        _check_contacts(layout)
+        _check_areas(layout)
         return
-    with pytest.raises(generator.LayoutError, match="by less than 80 nm"):
-        generator._check_contacts(layout)
+    with pytest.raises(LayoutError, match="by less than 80 nm"):
+        _check_contacts(layout)
 
 
 @pytest.mark.parametrize("short, passes", [(0, True), (5, False)])
@@ -162,10 +165,10 @@ def test_contact_landing_at_li6(geometry, tmp_path, short, passes):
     print(f"a licon of A with a landing {width} nm wide, {width * (geometry.licon + 160)} nm2")
     landing(geometry, layout, "A", geometry.rule("li_enclosure_licon_end"), width)
     if passes:
-        generator._check_areas(layout)
+        _check_areas(layout)
         return
-    with pytest.raises(generator.LayoutError, match="under the least area"):
-        generator._check_areas(layout)
+    with pytest.raises(LayoutError, match="under the least area"):
+        _check_areas(layout)
 
 
 def test_signal_diffusion_is_a_terminal_over_its_strip(geometry, tmp_path):
@@ -175,7 +178,7 @@ def test_signal_diffusion_is_a_terminal_over_its_strip(geometry, tmp_path):
           sorted((rect.x0, rect.y0) for rect, net, owner in layout.shapes.items["licon"] if owner is not None))
     assert nodes
     for rect, net, owner in layout.shapes.items["li1"]:
-        if owner is None and net not in (generator.SUPPLY, generator.GROUND):
+        if owner is None and net not in (SUPPLY, GROUND):
             pytest.fail(f"a fixed li1 stub of {net} at {rect}")
 
 
@@ -187,13 +190,13 @@ def test_corner_touch_neck_is_refused(geometry, tmp_path, overlap, refused):
     net = "A"
     size = geometry.rule("li_width")
     x, y = layout.width + 1000, 1100
-    layout.add("li1", generator.Rect(x, y, x + size, y + size), net)
+    layout.add("li1", Rect(x, y, x + size, y + size), net)
     rise = size - overlap if overlap < size else 0
-    layout.add("li1", generator.Rect(x + size - overlap % size, y + rise, x + 2 * size - overlap % size, y + rise + size),
+    layout.add("li1", Rect(x + size - overlap % size, y + rise, x + 2 * size - overlap % size, y + rise + size),
                net)
     print(f"li1 of {net}: two squares overlapping {overlap} nm at {'a corner' if overlap < size else 'a full side'}")
     if refused:
-        with pytest.raises(generator.LayoutError, match="li1 of A leaves a neck under 170 nm"):
-            generator._check_widths(layout)
+        with pytest.raises(LayoutError, match="li1 of A leaves a neck under 170 nm"):
+            _check_widths(layout)
     else:
-        generator._check_widths(layout)
+        _check_widths(layout)

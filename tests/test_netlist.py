@@ -4,7 +4,8 @@ import pathlib
 
 import pytest
 
-from anshift import netlist, schematic_check
+from anshift import netlist
+from anshift.benches import schematic_check
 
 CASES = pathlib.Path(__file__).parent / "cases"
 

@@ -9,7 +9,9 @@ import time
 
 import pytest
 
-from anshift import generator, netlist, rules
+from anshift import netlist, rules
+from anshift.layout import place as placer
+from anshift.layout.geometry import Geometry, LayoutError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).parent / "cases" / "placer"
@@ -19,14 +21,16 @@ LATCH = CASES / "latch.cdl"
 
 RECORDS = """
 import json, sys
-from anshift import generator, netlist, rules
+from anshift import netlist, rules
+from anshift.layout import place as placer
+from anshift.layout.geometry import Geometry
 circuit = netlist.read(sys.argv[1])
-g = generator.Geometry(rules.load(), "hd")
-edges = generator.fingers(circuit, g)
+g = Geometry(rules.load(), "hd")
+edges = placer.fingers(circuit, g)
 found = []
-for placement in generator.placements(g, [f for f in edges if f.polarity == "n"],
-                                      [f for f in edges if f.polarity == "p"]):
-    record = generator.placement_record(placement)
+for placement in placer.placements(g, [f for f in edges if f.polarity == "n"],
+                                   [f for f in edges if f.polarity == "p"]):
+    record = placer.placement_record(placement)
     record.update(width=placement.width, score=list(placement.score), gaps=placement.gaps,
                   contacts=sorted([list(key), list(value)] for key, value in placement.contacts.items()))
     found.append(record)
@@ -36,20 +40,20 @@ print(json.dumps(found))
 
 @pytest.fixture(scope="module")
 def geometry():
-    return generator.Geometry(rules.load(), "hd")
+    return Geometry(rules.load(), "hd")
 
 
 def edges_of(path, geometry):
     if not path.is_file():
         pytest.fail(f"{path} is missing")
-    edges = generator.fingers(netlist.read(path), geometry)
+    edges = placer.fingers(netlist.read(path), geometry)
     return [f for f in edges if f.polarity == "n"], [f for f in edges if f.polarity == "p"]
 
 
 def place(path, geometry):
     edges_n, edges_p = edges_of(path, geometry)
     start = time.process_time()
-    found = list(generator.placements(geometry, edges_n, edges_p))
+    found = list(placer.placements(geometry, edges_n, edges_p))
     print(f"{path.name}: {len(found)} placements in {time.process_time() - start:.2f} s of CPU")
     for placement in found:
         print(f"  {placement.width // geometry.site} sites, {placement.score}, gaps {placement.gaps}")
@@ -58,29 +62,29 @@ def place(path, geometry):
 
 def strip(polarity, tag, gates, width, nets):
     """Return a strip of fingers in series, one per gate net."""
-    devices = tuple(generator.Finger(f"M{tag}{index}", polarity, nets[index], gate, nets[index + 1], width, 150)
+    devices = tuple(placer.Finger(f"M{tag}{index}", polarity, nets[index], gate, nets[index + 1], width, 150)
                     for index, gate in enumerate(gates))
     return tuple(nets), devices
 
 
 def placement_of(geometry, strips_n, positions_n, strips_p, positions_p, sites):
-    band_n = generator._band_at(strips_n, positions_n)
-    band_p = generator._band_at(strips_p, positions_p)
-    joined = generator._joined(geometry, band_n, band_p)
+    band_n = placer._band_at(strips_n, positions_n)
+    band_p = placer._band_at(strips_p, positions_p)
+    joined = placer._joined(geometry, band_n, band_p)
     assert joined is not None, "no stubs of two nets clash in one column or the next"
-    return generator._placement(geometry, band_n, band_p, joined, sites)
+    return placer._placement(geometry, band_n, band_p, joined, sites)
 
 
 def check_bounds(geometry, found):
     sites = [placement.width // geometry.site for placement in found]
     assert found, "the placer yields at least one placement"
-    assert len(found) <= generator.PLACEMENTS_PER_CELL
+    assert len(found) <= placer.PLACEMENTS_PER_CELL
     assert sites == sorted(sites), "narrowest site count first"
-    assert len(set(sites)) <= generator.SITES_SEARCHED
+    assert len(set(sites)) <= placer.SITES_SEARCHED
     for count in set(sites):
-        assert sites.count(count) <= generator.PLACEMENTS_PER_SITES
+        assert sites.count(count) <= placer.PLACEMENTS_PER_SITES
     for placement in found:
-        assert generator._sites(geometry, max(index for _, index in placement.nodes)) == placement.width // geometry.site
+        assert placer._sites(geometry, max(index for _, index in placement.nodes)) == placement.width // geometry.site
         keys = {(polarity if index not in placement.joined else "np", index) for polarity, index in placement.gates}
         assert set(placement.contacts) == keys, "every gate has a poly contact"
 
@@ -99,7 +103,7 @@ def test_placements_stay_within_their_counts(geometry, path):
 @pytest.mark.parametrize("name, limit", [("PLACEMENTS_PER_CELL", 5), ("PLACEMENTS_PER_SITES", 3)])
 def test_placement_counts_hold_when_lowered(geometry, monkeypatch, name, limit):
     print(f"placing the 12-device latch with {name} = {limit}")
-    monkeypatch.setattr(generator, name, limit)
+    monkeypatch.setattr(placer, name, limit)
     found = place(LATCH, geometry)
     sites = [placement.width // geometry.site for placement in found]
     if name == "PLACEMENTS_PER_CELL":
@@ -112,9 +116,9 @@ def test_placement_counts_hold_when_lowered(geometry, monkeypatch, name, limit):
 def test_site_counts_tried(geometry, monkeypatch, tried):
     # The latch needs one site more than its bands before every gate finds a contact
     print(f"placing the 12-device latch in {tried} site counts")
-    monkeypatch.setattr(generator, "SITES_TRIED", tried)
+    monkeypatch.setattr(placer, "SITES_TRIED", tried)
     if tried == 1:
-        with pytest.raises(generator.LayoutError, match="no placement gives every gate a contact"):
+        with pytest.raises(LayoutError, match="no placement gives every gate a contact"):
             place(LATCH, geometry)
     else:
         assert place(LATCH, geometry)
@@ -122,15 +126,15 @@ def test_site_counts_tried(geometry, monkeypatch, tried):
 
 def test_no_devices_are_refused(geometry):
     print("placing nothing")
-    with pytest.raises(generator.LayoutError, match="no devices"):
-        list(generator.placements(geometry, [], []))
+    with pytest.raises(LayoutError, match="no devices"):
+        list(placer.placements(geometry, [], []))
 
 
 def test_score_span_limit(geometry):
-    print(f"checking {generator.SCORE_SPAN} column-nets, and one more")
-    generator._check_score_span(generator.SCORE_SPAN // 10, 10)
-    with pytest.raises(generator.LayoutError, match="too many for the placement score"):
-        generator._check_score_span(generator.SCORE_SPAN // 10 + 1, 10)
+    print(f"checking {placer.SCORE_SPAN} column-nets, and one more")
+    placer._check_score_span(placer.SCORE_SPAN // 10, 10)
+    with pytest.raises(LayoutError, match="too many for the placement score"):
+        placer._check_score_span(placer.SCORE_SPAN // 10 + 1, 10)
 
 
 # Score
@@ -144,19 +148,19 @@ def test_score_picks_lower_busiest_column(geometry, order):
                        (pmos,), (2,), 9)
     high = placement_of(geometry, (first, strip("n", "B", ["a", "a"], 420, ["VGND", "x", "u"])), (2, 9),
                         (pmos,), (2,), 9)
-    low_score, high_score = generator.score(low), generator.score(high)
+    low_score, high_score = placer.score(low), placer.score(high)
     print(f"lower busiest column: {low_score}, higher: {high_score}")
     assert low_score.busiest < high_score.busiest
     assert low_score.crossings > high_score.crossings, "the busiest column outweighs the total"
     candidates = [(low, high)[k] for k in order]
-    assert generator.best_first(candidates)[0] is low
+    assert placer.best_first(candidates)[0] is low
 
 
 @pytest.mark.parametrize("better, worse", [
-    (generator.Score(3, 90, 0, 90), generator.Score(4, 10, 9, 0)),
-    (generator.Score(3, 10, 0, 90), generator.Score(3, 11, 9, 0)),
-    (generator.Score(3, 10, 2, 90), generator.Score(3, 10, 1, 0)),
-    (generator.Score(3, 10, 2, 10), generator.Score(3, 10, 2, 11)),
+    (placer.Score(3, 90, 0, 90), placer.Score(4, 10, 9, 0)),
+    (placer.Score(3, 10, 0, 90), placer.Score(3, 11, 9, 0)),
+    (placer.Score(3, 10, 2, 90), placer.Score(3, 10, 1, 0)),
+    (placer.Score(3, 10, 2, 10), placer.Score(3, 10, 2, 11)),
 ])
 def test_score_ranks_busiest_then_crossings_then_joined_then_wire(better, worse):
     print(f"{better} ranks before {worse}")
@@ -175,21 +179,21 @@ def test_gap_goes_where_most_nets_cross(geometry, reverse):
               strip("n", "C", ["w"], 420, ["x", "VGND"])]
     if reverse:
         strips.reverse()
-    band_n = generator._compact(geometry, strips)
-    band_p = generator._band_at((), ())
-    sites = generator._sites(geometry, band_n.last) + 1
+    band_n = placer._compact(geometry, strips)
+    band_p = placer._band_at((), ())
+    sites = placer._sites(geometry, band_n.last) + 1
     breaks = [(band_n.extents[k][1], band_n.extents[k + 1][0]) for k in range(2)]
-    spans = generator._spans(band_n, band_p)
-    counts = [generator._crossing(spans, (low, low)) for low, _ in breaks]
+    spans = placer._spans(band_n, band_p)
+    counts = [placer._crossing(spans, (low, low)) for low, _ in breaks]
     print(f"breaks {breaks} crossed by {counts} nets")
     hot = breaks[counts.index(max(counts))]
-    placement = generator._widened(geometry, band_n, band_p, sites, generator._ContactModel(geometry))
+    placement = placer._widened(geometry, band_n, band_p, sites, placer._ContactModel(geometry))
     assert placement is not None
     print(f"{sites} sites, gaps {placement.gaps}")
     assert len(placement.gaps) == 1
     boundary, steps = placement.gaps[0]
     assert hot[0] <= boundary < hot[1]
-    assert steps == generator.GAP_STEPS
+    assert steps == placer.GAP_STEPS
 
 
 def test_wider_placement_holds_gaps(geometry):
@@ -203,20 +207,20 @@ def test_wider_placement_holds_gaps(geometry):
 
 def test_spread_at_width_change_is_refused(geometry):
     nets, devices = strip("n", "A", ["a", "b"], 420, ["VGND", "x", "y"])
-    devices = (devices[0], generator.Finger("MA9", "n", "x", "b", "y", 650, 150))
+    devices = (devices[0], placer.Finger("MA9", "n", "x", "b", "y", 650, 150))
     print("spreading two devices of unequal width")
-    with pytest.raises(generator.LayoutError, match="widths differ"):
-        generator._offsets((nets, devices), (0, generator.GAP_STEPS))
+    with pytest.raises(LayoutError, match="widths differ"):
+        placer._offsets((nets, devices), (0, placer.GAP_STEPS))
 
 
 def test_diffusion_matches_layout(geometry):
     placement = next(placement for placement in place(LATCH, geometry) if placement.gaps)
-    layout = generator.Layout(geometry, netlist.read(LATCH), placement)
+    layout = placer.Layout(geometry, netlist.read(LATCH), placement)
     layout.draw_devices()
     drawn = sorted((layer[0], rect.x0, rect.y0, rect.x1, rect.y1) for layer in ("ndiff", "pdiff")
                    for rect, _, _ in layout.shapes.items.get(layer, []))
     modelled = sorted((side, rect.x0, rect.y0, rect.x1, rect.y1)
-                      for side, rect in generator._diffusion(geometry, placement))
+                      for side, rect in placer._diffusion(geometry, placement))
     print(f"{len(drawn)} diffusion shapes drawn, {len(modelled)} modelled")
     assert modelled == drawn
 
@@ -231,20 +235,20 @@ def test_stub_two_columns_away_blocks_contact(geometry, shift, refused):
     placement = placement_of(geometry, (nmos,), (6,), (pmos,), (10 + shift,), 14)
     gates = sorted(placement.gates, key=lambda key: key[1])
     print(f"gates {gates}")
-    contacts = generator._contacts(geometry, placement, limit=10 ** 5)
+    contacts = placer._contacts(geometry, placement, limit=10 ** 5)
     print(f"contacts {contacts}")
     assert (contacts is None) == refused
 
 
 def test_stubs_in_one_column_clash_by_width(geometry):
     def finger(polarity, width):
-        return generator.Finger(f"M{polarity}", polarity, "d", f"g{polarity}", "s", width, 150)
+        return placer.Finger(f"M{polarity}", polarity, "d", f"g{polarity}", "s", width, 150)
 
     print("checking stubs of two nets in one column and the next")
     for offset in (0, 1, -1):
-        assert not generator._stubs_clash(geometry, finger("n", 650), finger("p", 420), offset)
-        assert generator._stubs_clash(geometry, finger("n", 650), finger("p", 1000), offset)
-    assert not generator._stubs_clash(geometry, finger("n", 650), finger("p", 1000), 2)
+        assert not placer._stubs_clash(geometry, finger("n", 650), finger("p", 420), offset)
+        assert placer._stubs_clash(geometry, finger("n", 650), finger("p", 1000), offset)
+    assert not placer._stubs_clash(geometry, finger("n", 650), finger("p", 1000), 2)
 
 
 def test_contact_search_limit(geometry):
@@ -252,18 +256,18 @@ def test_contact_search_limit(geometry):
     placement = found[0]
 
     # Find the fewest tries that contact every gate, then try one fewer
-    least = next(limit for limit in range(1, generator.CONTACT_TRIES + 1)
-                 if generator._contacts(geometry, placement, limit=limit) is not None)
+    least = next(limit for limit in range(1, placer.CONTACT_TRIES + 1)
+                 if placer._contacts(geometry, placement, limit=limit) is not None)
     print(f"{least} tries contact every gate")
-    assert generator._contacts(geometry, placement, limit=least) is not None
-    assert generator._contacts(geometry, placement, limit=least - 1) is None
+    assert placer._contacts(geometry, placement, limit=least) is not None
+    assert placer._contacts(geometry, placement, limit=least - 1) is None
 
 
 def test_routed_flip_flop_placement_has_contacts(geometry):
     # The hd flip-flop placement that the earlier router drew in 12 sites
     record = json.loads((CASES / "tspcdff_12_sites.placement.json").read_text())
-    placement = generator.read_placement(record)
-    contacts = generator._contacts(geometry, placement)
+    placement = placer.read_placement(record)
+    contacts = placer._contacts(geometry, placement)
     print(f"contacts {contacts}")
     assert contacts is not None
 

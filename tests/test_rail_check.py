@@ -5,8 +5,8 @@ import pathlib
 import gdstk
 import pytest
 
-from anshift import rail_check
-from anshift.rail_check import RailCheckError
+from anshift.checks import rail_check
+from anshift.checks.rail_check import RailCheckError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "rail_check"
 CELL = "anshift_railtest_1_dh"

@@ -6,7 +6,9 @@ import pathlib
 import gdstk
 import pytest
 
-from anshift import generator, netlist, retarget, router, rules
+from anshift import netlist, rules
+from anshift.layout import place, retarget, route, synthesize
+from anshift.layout.geometry import SUPPLY, Geometry, LayoutError
 
 CHAIN = """* Four-inverter chain for the retarget tests
 .subckt test_chain_4 A VGND VNB VPB VPWR Y
@@ -25,7 +27,7 @@ CELL = "test_chain_4"
 
 @pytest.fixture(scope="module")
 def geometry():
-    return generator.Geometry(rules.load(), "dh")
+    return Geometry(rules.load(), "dh")
 
 
 @pytest.fixture(scope="module")
@@ -35,13 +37,13 @@ def chain(tmp_path_factory):
     (root / "cells").mkdir()
     (root / "cells" / f"{CELL}.cdl").write_text(CHAIN)
     print("retarget: laying the chain out in hd")
-    generator.generate(CELL, "hd", root)
+    synthesize.generate(CELL, "hd", root)
     return root
 
 
 def placement_of(root):
-    record = json.loads(generator.placement_path(CELL, "hd", root).read_text())
-    return generator.read_placement(record)
+    record = json.loads(synthesize.placement_path(CELL, "hd", root).read_text())
+    return place.read_placement(record)
 
 
 def test_chain_retargets(chain, geometry):
@@ -73,8 +75,8 @@ def test_chain_retargets(chain, geometry):
 
 def test_failed_routing_tries_each_split_then_a_wider_one(chain, monkeypatch):
     print("retarget: every routing fails")
-    monkeypatch.setattr(router, "route", lambda layout, **options: "m2")
-    with pytest.raises(generator.LayoutError, match="no split routed") as caught:
+    monkeypatch.setattr(route, "route", lambda layout, **options: "m2")
+    with pytest.raises(LayoutError, match="no split routed") as caught:
         retarget.retarget(CELL, chain)
     print(caught.value)
     placed = json.loads((chain / "build" / "gds" / f"{CELL}_dh.placement.json").read_text())
@@ -86,18 +88,18 @@ def test_missing_hd_placement_fails(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / f"{CELL}.cdl").write_text(CHAIN)
     print("retarget: no hd placement")
-    with pytest.raises(generator.LayoutError, match="has no hd placement file"):
+    with pytest.raises(LayoutError, match="has no hd placement file"):
         retarget.retarget(CELL, tmp_path)
 
 
 def test_garbled_hd_placement_fails(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / f"{CELL}.cdl").write_text(CHAIN)
-    path = generator.placement_path(CELL, "hd", tmp_path)
+    path = synthesize.placement_path(CELL, "hd", tmp_path)
     path.parent.mkdir(parents=True)
     path.write_text('{"devices": [')
     print("retarget: garbled hd placement")
-    with pytest.raises(generator.LayoutError, match="can't be read"):
+    with pytest.raises(LayoutError, match="can't be read"):
         retarget.retarget(CELL, tmp_path)
 
 
@@ -110,7 +112,7 @@ def test_refold_keeps_total_width_and_refuses_a_lost_finger(chain, geometry):
 
     # Drop one finger from the placement
     placement.devices = [entry for entry in placement.devices if entry[0].name != "MP3"]
-    with pytest.raises(generator.LayoutError, match="no finger of MP3"):
+    with pytest.raises(LayoutError, match="no finger of MP3"):
         retarget.refold(circuit, geometry, placement)
 
 
@@ -126,7 +128,7 @@ def test_refold_band_limit(chain, geometry, width, passes):
     if passes:
         retarget.refold(circuit, geometry, placement)
     else:
-        with pytest.raises(generator.LayoutError, match="over the dh band"):
+        with pytest.raises(LayoutError, match="over the dh band"):
             retarget.refold(circuit, geometry, placement)
 
 
@@ -177,7 +179,7 @@ def test_close_vpwr_stubs_share_one_bar_and_one_contact(chain, geometry):
     layout = retarget.draw(geometry, circuit, split.tiers, split.width)
     middle = geometry.tier_height
     bars = [rect for rect, net, owner in layout.shapes.items["li1"]
-            if net == generator.SUPPLY and rect.y0 == middle - geometry.mcon_half]
+            if net == SUPPLY and rect.y0 == middle - geometry.mcon_half]
     contacts = sorted(rect.x0 for rect, net, owner in layout.shapes.items["mcon"]
                       if rect.y0 == middle - geometry.mcon_half)
     print(f"retarget: bars {bars}, contacts at {contacts}")

@@ -5,8 +5,8 @@ import pathlib
 
 import pytest
 
-from anshift import retarget_check
-from anshift.retarget_check import RetargetCheckError
+from anshift.checks import retarget_check
+from anshift.checks.retarget_check import RetargetCheckError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "retarget_check"
 CELL = "anshift_tspcdff_1"

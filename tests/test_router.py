@@ -9,7 +9,11 @@ import sys
 
 import pytest
 
-from anshift import generator, netlist, rules, router
+from anshift import netlist, rules
+from anshift.layout import place, synthesize
+from anshift.layout import route as router
+from anshift.layout.geometry import Geometry, Rect
+from anshift.layout.search import routed_nets
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).parent / "cases" / "router"
@@ -39,15 +43,15 @@ def read(name):
 
 @pytest.fixture(scope="module")
 def geometry():
-    return generator.Geometry(rules.load(), "hd")
+    return Geometry(rules.load(), "hd")
 
 
 def drawn(circuit, geometry):
     """Return the drawn layout of a circuit's best placement, not yet routed."""
-    found = generator.fingers(circuit, geometry)
-    ranked = generator.placements(geometry, [f for f in found if f.polarity == "n"],
-                                  [f for f in found if f.polarity == "p"], circuit)
-    layout = generator.Layout(geometry, circuit, next(ranked))
+    found = place.fingers(circuit, geometry)
+    ranked = place.placements(geometry, [f for f in found if f.polarity == "n"],
+                              [f for f in found if f.polarity == "p"], circuit)
+    layout = place.Layout(geometry, circuit, next(ranked))
     layout.draw_devices()
     return layout
 
@@ -96,7 +100,7 @@ def test_small_cells_route(geometry, cell):
 def test_flip_flops_route(geometry, cell):
     circuit = read(cell)
     print(f"building {cell}, each placement in turn until one routes")
-    layout = generator.build(circuit, geometry)
+    layout = synthesize.build(circuit, geometry)
     print(f"{cell} routed in {layout.width // geometry.site} sites, selection:", layout.selection)
     assert set(layout.pins) == {"CLK", "D", "Q"}
     assert 1 <= layout.selection["router_iterations"] <= router.ITERATIONS
@@ -107,9 +111,9 @@ def test_flip_flops_route(geometry, cell):
 @pytest.fixture(scope="module")
 def tspc(geometry):
     circuit = read("test_tspc_1")
-    found = generator.fingers(circuit, geometry)
-    placement = next(generator.placements(geometry, [f for f in found if f.polarity == "n"],
-                                          [f for f in found if f.polarity == "p"], circuit))
+    found = place.fingers(circuit, geometry)
+    placement = next(place.placements(geometry, [f for f in found if f.polarity == "n"],
+                                      [f for f in found if f.polarity == "p"], circuit))
     return circuit, placement
 
 
@@ -125,7 +129,7 @@ def clashing_nets(message, count):
 @pytest.mark.parametrize("iterations, patched", [(1, None), (None, 2)])
 def test_unrouted_placement_fails_after_its_iterations(geometry, tspc, monkeypatch, iterations, patched):
     circuit, placement = tspc
-    layout = generator.Layout(geometry, circuit, placement)
+    layout = place.Layout(geometry, circuit, placement)
     layout.draw_devices()
 
     # Cut the count by the argument or by the module's count
@@ -137,7 +141,7 @@ def test_unrouted_placement_fails_after_its_iterations(geometry, tspc, monkeypat
     print("router said:", failed)
     assert failed is not None
     pairs = clashing_nets(failed, count)
-    nets = set(router.routed_nets(layout))
+    nets = set(routed_nets(layout))
     assert all(a != b and a in nets and b in nets for a, b in pairs), f"{pairs} are not routed nets"
     assert not layout.pins
     assert not routed_shapes(layout)
@@ -156,23 +160,23 @@ def two_nets(geometry):
     g = geometry
     width = TWO_NET_SITES * g.site
     circuit = netlist.Subcircuit("test_two_nets_1", list(SUPPLIES), [])
-    layout = generator.Layout(g, circuit, generator.Placement(width, set(), [], {}, {}))
+    layout = place.Layout(g, circuit, place.Placement(width, set(), [], {}, {}))
     middle = g.height // g.step_y // 2
     half, space = g.li_half, g.spacing["li1"]
 
     # Close poly and met1 over the whole cell
     for layer in ("poly", "met1"):
-        layout.add(layer, generator.Rect(0, 0, width, g.height), None)
+        layout.add(layer, Rect(0, 0, width, g.height), None)
 
     # Block li1 between A's terminals, all but row 2 and its mirror row
-    layout.add("li1", generator.Rect(g.x(A_COLUMNS[0]) + half + space, g.y(2) + half + space,
-                                     g.x(A_COLUMNS[1]) - half - space, g.y(2 * middle - 2) - half - space), None)
+    layout.add("li1", Rect(g.x(A_COLUMNS[0]) + half + space, g.y(2) + half + space,
+                           g.x(A_COLUMNS[1]) - half - space, g.y(2 * middle - 2) - half - space), None)
 
     # Draw each terminal as a li1 square on the middle row
     for net, columns in (("A", A_COLUMNS), ("B", B_COLUMNS)):
         for i in columns:
             x, y = g.x(i), g.y(middle)
-            layout.add("li1", generator.Rect(x - half, y - half, x + half, y + half), net)
+            layout.add("li1", Rect(x - half, y - half, x + half, y + half), net)
             layout.terminal(net, [("li1", i, middle)])
     return layout, middle
 
@@ -303,12 +307,12 @@ def test_same_layout_in_two_processes(tmp_path):
         root = tmp_path / f"seed{seed}"
         print(f"building {cell} in a fresh process with PYTHONHASHSEED={seed}")
         environment = dict(os.environ, PYTHONHASHSEED=seed)
-        subprocess.run([sys.executable, "-c", "import sys; from anshift import generator; "
-                        "generator.generate(sys.argv[1], 'hd', sys.argv[2], sys.argv[3])",
+        subprocess.run([sys.executable, "-c", "import sys; from anshift.layout import synthesize; "
+                        "synthesize.generate(sys.argv[1], 'hd', sys.argv[2], sys.argv[3])",
                         cell, str(root), str(SCHEMATICS[cell])],
                        check=True, env=environment, cwd=ROOT, timeout=600)
-        gds, pins = generator.raw_paths(cell, "hd", root)
-        placement = generator.placement_path(cell, "hd", root).read_text()
+        gds, pins = synthesize.raw_paths(cell, "hd", root)
+        placement = synthesize.placement_path(cell, "hd", root).read_text()
         outputs.append((gds.read_bytes(), pins.read_text(), placement))
     assert "router_iterations" in outputs[0][2]
     assert outputs[0][2] == outputs[1][2], "the placement files, with the router's iteration count, differ"

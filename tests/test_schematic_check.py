@@ -2,9 +2,10 @@
 
 import pytest
 
-from anshift import netlist, schematic_check
+from anshift import netlist
+from anshift.benches import schematic_check
 from anshift.netlist import NetlistError
-from anshift.schematic_check import parse_bench
+from anshift.benches.schematic_check import parse_bench
 
 BENCH = """* bench
 Vclk clk 0 pulse(0 {vdd} 4.975n 50p 50p 4.95n 10n)

@@ -5,7 +5,8 @@ import re
 import time
 from pathlib import Path
 
-from anshift import netlist, schematic_check
+from anshift import netlist
+from anshift.benches import schematic_check
 from anshift.checks import validity
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -11,8 +11,8 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-from anshift import netlist, schematic_check
-from anshift.benches import characterize
+from anshift import netlist
+from anshift.benches import characterize, schematic_check
 
 ROOT = Path(__file__).resolve().parents[2]
 NAME = "race-bench"

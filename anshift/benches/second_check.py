@@ -8,8 +8,8 @@ import pathlib
 import re
 import time
 
-from anshift import netlist, schematic_check
-from anshift.benches import characterize
+from anshift import netlist
+from anshift.benches import characterize, schematic_check
 from anshift.benches.characterize import LEVEL_SHARE, PUSH_OUT, leakage_states, pwl, ramp, when
 from anshift.checks import validity
 

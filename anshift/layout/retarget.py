@@ -6,7 +6,9 @@ import math
 import pathlib
 import time
 
-from anshift import finish, generator, netlist, router, rules
+from anshift import netlist, rules
+from anshift.layout import finish, place, route, synthesize
+from anshift.layout.geometry import GROUND, KEEPOUT, SUPPLY, Geometry, LayoutError, Rect
 
 # Bound the searches and the tries by count
 PARTITIONS_SEARCHED = 2 ** 14
@@ -45,16 +47,16 @@ def refold(circuit, geometry, placement):
     kept = []
     for device in circuit.devices:
         if device.name not in own:
-            raise generator.LayoutError(f"the hd placement has no finger of {device.name}")
+            raise LayoutError(f"the hd placement has no finger of {device.name}")
         for finger in own[device.name]:
             if finger.width > g.width_max[finger.polarity]:
-                raise generator.LayoutError(f"{finger.name} is {finger.width} nm wide, over the dh band")
+                raise LayoutError(f"{finger.name} is {finger.width} nm wide, over the dh band")
 
         # Check total W and L
         total = sum(finger.width for finger in own[device.name])
         if abs(total - round(device.width * 1000)) > len(own[device.name]) * 5 or any(
                 finger.length != round(device.length * 1000) for finger in own[device.name]):
-            raise generator.LayoutError(f"re-fold changes W or L of {device.name}")
+            raise LayoutError(f"re-fold changes W or L of {device.name}")
         kept.extend(own[device.name])
     return {finger.name: finger for finger in kept}
 
@@ -77,7 +79,7 @@ def keep_fingers(placement, kept):
             nodes[key] = (net, neighbours)
     joined = {column for column in placement.joined
               if all(gates.get((polarity, column)) is not None for polarity in "np")}
-    return generator.Placement(placement.width, joined, devices, nodes, gates)
+    return place.Placement(placement.width, joined, devices, nodes, gates)
 
 
 def _atoms(placement):
@@ -104,7 +106,7 @@ def _nets(placement):
     nets = set()
     for finger, *_ in placement.devices:
         nets.update((finger.drain, finger.gate, finger.source))
-    return nets - {generator.SUPPLY, generator.GROUND}
+    return nets - {SUPPLY, GROUND}
 
 
 def _span(placement):
@@ -131,7 +133,7 @@ def _moved(placement, shift, mirror=None, only=None):
         gates[(finger.polarity, at(gate))] = finger
     nodes = {(polarity, at(index)): value for (polarity, index), value in placement.nodes.items()}
     joined = {at(column) for column in placement.joined}
-    return generator.Placement(placement.width, joined, devices, nodes, gates)
+    return place.Placement(placement.width, joined, devices, nodes, gates)
 
 
 def compact(geometry, placement):
@@ -159,7 +161,7 @@ def compact(geometry, placement):
 
 def _contacts(placement, circuit):
     """Return the p-band nodes that carry a contact, as index to net."""
-    counts = generator._net_uses(circuit)
+    counts = place._net_uses(circuit)
     found = {}
     for (polarity, index), (net, neighbours) in placement.nodes.items():
         internal = len(neighbours) == 2 and counts.get(net, 0) == 2 and net not in circuit.ports
@@ -193,7 +195,7 @@ def _free_columns(geometry, circuit, tiers, width, crossing):
 def _stacked(geometry, circuit, lower, tiers, extra_sites, placed):
     """Return the Split of two compacted tiers, the upper one already turned, at their common width."""
     g = geometry
-    sites = max(generator._sites(g, _span(tier)[1]) for tier in tiers) + extra_sites
+    sites = max(place._sites(g, _span(tier)[1]) for tier in tiers) + extra_sites
     width = sites * g.site
     tiers = [dataclasses.replace(tier, width=width) for tier in tiers]
     crossing = sorted(_nets(tiers[0]) & _nets(tiers[1]))
@@ -238,7 +240,7 @@ def placed_splits(geometry, circuit, placement, limit=PARTITIONS_SEARCHED):
         fingers.setdefault(_device_name(finger), []).append(finger)
     devices = sorted(fingers)
     if 2 ** len(devices) > limit:
-        raise generator.LayoutError(f"{len(devices)} devices give more than {limit} shares to search")
+        raise LayoutError(f"{len(devices)} devices give more than {limit} shares to search")
     total = sum(finger.width for group in fingers.values() for finger in group)
     shares = []
     for mask in range(1, 2 ** len(devices) - 1):
@@ -250,7 +252,7 @@ def placed_splits(geometry, circuit, placement, limit=PARTITIONS_SEARCHED):
             for finger in fingers[device]:
                 nets[side].update((finger.drain, finger.gate, finger.source))
                 width += finger.width if side == 0 else 0
-        crossing = (nets[0] & nets[1]) - {generator.SUPPLY, generator.GROUND}
+        crossing = (nets[0] & nets[1]) - {SUPPLY, GROUND}
         shares.append(((len(crossing), abs(2 * width - total), lower), lower))
     shares.sort(key=lambda item: item[0])
 
@@ -261,7 +263,7 @@ def placed_splits(geometry, circuit, placement, limit=PARTITIONS_SEARCHED):
         for side in (names, {entry[0].name for entry in placement.devices} - names):
             chosen = [finger for finger, *_ in placement.devices if finger.name in side]
             edges = {polarity: [finger for finger in chosen if finger.polarity == polarity] for polarity in "np"}
-            tiers.append(next(generator.placements(g, edges["n"], edges["p"])))
+            tiers.append(next(place.placements(g, edges["n"], edges["p"])))
         for upper in (_turned(g, tiers[1]), tiers[1]):
             found.append(_stacked(g, circuit, names, [tiers[0], upper], 0, placed=True))
     return found
@@ -276,13 +278,13 @@ def splits(geometry, circuit, placement, limit=PARTITIONS_SEARCHED):
     g = geometry
     atoms = _atoms(placement)
     if 2 ** len(atoms) > limit:
-        raise generator.LayoutError(f"{len(atoms)} atoms give more than {limit} splits to search")
+        raise LayoutError(f"{len(atoms)} atoms give more than {limit} splits to search")
     column = {entry[0].name: entry[1] for entry in placement.devices}
     found = []
     for mask in range(1, 2 ** len(atoms) - 1):
         lower = frozenset().union(*(atom for k, atom in enumerate(atoms) if mask >> k & 1))
         entry = split(g, circuit, placement, lower)
-        sites = [generator._sites(g, _span(tier)[1]) for tier in entry.tiers]
+        sites = [place._sites(g, _span(tier)[1]) for tier in entry.tiers]
         key = (not entry.free, entry.width, len(entry.crossing), max(sites) - min(sites),
                sorted(column[name] for name in lower))
         found.append((key, entry))
@@ -292,7 +294,7 @@ def splits(geometry, circuit, placement, limit=PARTITIONS_SEARCHED):
 
 def _tier_rect(geometry, tier, rect):
     y0, y1 = geometry.tier_span(tier, rect.y0, rect.y1)
-    return generator.Rect(rect.x0, y0, rect.x1, y1)
+    return Rect(rect.x0, y0, rect.x1, y1)
 
 
 def _tier_node(geometry, tier, node):
@@ -305,10 +307,10 @@ def _tier_node(geometry, tier, node):
 def draw(geometry, circuit, tiers, width):
     """Draw both tiers' devices into one dh layout with its rails, ready to route."""
     g = geometry
-    empty = generator.Placement(width, set(), [], {}, {})
-    layout = generator.Layout(g, circuit, empty)
+    empty = place.Placement(width, set(), [], {}, {})
+    layout = place.Layout(g, circuit, empty)
     for tier, placement in enumerate(tiers):
-        part = generator.Layout(g, circuit, placement, rails=False)
+        part = place.Layout(g, circuit, placement, rails=False)
         part.draw_devices()
         for layer, entries in sorted(part.shapes.items.items()):
             for rect, net, owner in entries:
@@ -320,10 +322,10 @@ def draw(geometry, circuit, tiers, width):
     # Land each VPWR stub on the middle rail, which has no li1 of its own
     # Stubs of the two tiers may stand one step apart, so close pads share one li1 bar, and
     # a bar takes a contact only where the mcon spacing allows.
-    middles = [y for net, y, with_li1 in g.rail_ys() if net == generator.SUPPLY and not with_li1]
+    middles = [y for net, y, with_li1 in g.rail_ys() if net == SUPPLY and not with_li1]
     for y in middles:
         pads = sorted({(rect.x0, rect.x1) for rect, net, owner in layout.shapes.items.get("li1", [])
-                       if net == generator.SUPPLY and (rect.y0 == y or rect.y1 == y)})
+                       if net == SUPPLY and (rect.y0 == y or rect.y1 == y)})
         bars = []
         for x0, x1 in pads:
             if bars and x0 - bars[-1][-1][1] < g.spacing["li1"]:
@@ -332,18 +334,18 @@ def draw(geometry, circuit, tiers, width):
                 bars.append([(x0, x1)])
         last = None
         for bar in bars:
-            layout.add("li1", generator.Rect(bar[0][0], y - g.mcon_half, bar[-1][1], y + g.mcon_half), generator.SUPPLY)
+            layout.add("li1", Rect(bar[0][0], y - g.mcon_half, bar[-1][1], y + g.mcon_half), SUPPLY)
             for x0, x1 in bar:
                 centre = (x0 + x1) // 2
                 if last is None or centre - last >= 2 * g.mcon_half + g.spacing["mcon"]:
-                    layout.add("mcon", generator.Rect(centre - g.mcon_half, y - g.mcon_half, centre + g.mcon_half,
-                                                      y + g.mcon_half), generator.SUPPLY)
+                    layout.add("mcon", Rect(centre - g.mcon_half, y - g.mcon_half, centre + g.mcon_half,
+                                            y + g.mcon_half), SUPPLY)
                     last = centre
 
         # Keep li1 a spacing from the li1 rail that an hd neighbour runs to its edge here
         reach = g.spacing["li1"] + g.li_half
         for x0, x1 in ((-reach, 0), (width, width + reach)):
-            layout.add("li1", generator.Rect(x0, y - g.li_half, x1, y + g.li_half), (generator.KEEPOUT, generator.SUPPLY))
+            layout.add("li1", Rect(x0, y - g.li_half, x1, y + g.li_half), (KEEPOUT, SUPPLY))
     return layout
 
 
@@ -360,15 +362,15 @@ def retarget(cell, root):
     name = f"{cell}_dh"
     command = f"anshift retarget {cell}"
     circuit = netlist.read(root / "cells" / f"{cell}.cdl", cell)
-    geometry = generator.Geometry(rules.load(), "dh")
-    source = generator.placement_path(cell, "hd", root)
+    geometry = Geometry(rules.load(), "dh")
+    source = synthesize.placement_path(cell, "hd", root)
     if not source.is_file():
-        raise generator.LayoutError(f"{cell} has no hd placement file {source.relative_to(root)}")
+        raise LayoutError(f"{cell} has no hd placement file {source.relative_to(root)}")
     try:
         record = json.loads(source.read_text())
     except json.JSONDecodeError as error:
-        raise generator.LayoutError(f"{source.relative_to(root)} can't be read: {error}") from None
-    placement = generator.read_placement(record)
+        raise LayoutError(f"{source.relative_to(root)} can't be read: {error}") from None
+    placement = place.read_placement(record)
     placement = keep_fingers(placement, refold(circuit, geometry, placement))
     print(f"retarget: read the hd placement of {cell}, {len(placement.devices)} fingers")
     start = time.monotonic()
@@ -380,7 +382,7 @@ def retarget(cell, root):
              if entry.free]
     found.sort(key=lambda entry: (entry.width, entry.placed, len(entry.crossing)))
     if not found:
-        raise generator.LayoutError(f"{cell}: no split leaves each crossing net a column through the pMOS bands")
+        raise LayoutError(f"{cell}: no split leaves each crossing net a column through the pMOS bands")
     best = found[0]
     if best.placed:
         wider = _stacked(geometry, circuit, best.lower, best.tiers, 1, placed=True)
@@ -396,29 +398,29 @@ def retarget(cell, root):
         layout = None
         try:
             layout = draw(geometry, circuit, entry.tiers, entry.width)
-            failed = router.route(layout)
-        except router.RoutingError:
+            failed = route.route(layout)
+        except route.RoutingError:
             raise
-        except generator.LayoutError as error:
+        except LayoutError as error:
             failed = str(error)
         notes = {"lower_tier": lower, "crossing": entry.crossing, "failures": failures,
                  **(layout.selection if layout else {})}
 
         # Write the raw layout and finish it; a routing that the finish step refuses counts as a failed try
         if failed is None:
-            generator.write(layout, name, gds_path, pins_path, command)
+            synthesize.write(layout, name, gds_path, pins_path, command)
             try:
                 out = finish.main(name, "dh", root, schematic=cell)
                 break
-            except generator.LayoutError as error:
+            except LayoutError as error:
                 failed = f"the finish step refused the routing: {error}"
         failures.append(f"lower tier {' '.join(lower)}, {entry.width // geometry.site} sites: {failed}")
         print(f"retarget: no routing, {failed}")
     else:
-        generator.write_placement(placement_file, command, name, "dh", entry.width, entry.tiers, notes)
-        raise generator.LayoutError(f"{name}: no split routed ({'; '.join(failures)}); "
-                                    f"placement kept in {placement_file.relative_to(root)}")
+        place.write_placement(placement_file, command, name, "dh", entry.width, entry.tiers, notes)
+        raise LayoutError(f"{name}: no split routed ({'; '.join(failures)}); "
+                          f"placement kept in {placement_file.relative_to(root)}")
     width = entry.width
-    generator.write_placement(placement_file, command, name, "dh", width, entry.tiers, notes)
+    place.write_placement(placement_file, command, name, "dh", width, entry.tiers, notes)
     print(f"retarget: wrote {out.relative_to(root)}, {width / 1000:.2f} um wide, in {time.monotonic() - start:.0f} s")
     return out

@@ -11,7 +11,7 @@ from pathlib import Path
 from anshift import netlist
 from anshift.checks import validity
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 TRAN_BENCH = ROOT / "benches" / "schematic" / "flip_flop_tran.sp"
 FLIP_FLOP_PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 

@@ -7,7 +7,9 @@ import pathlib
 import gdstk
 import klayout.db as kdb
 
-from anshift import generator, netlist, rules
+from anshift import netlist, rules
+from anshift.layout import synthesize
+from anshift.layout.geometry import BODIES, GDS_TIME, GROUND, SUPPLY, Geometry, LayoutError, rail_shapes
 
 # Draw only what the raw layout lacks; these layers come from it unchanged
 RAW_LAYERS = ("diff", "poly", "licon", "li1", "mcon", "met1")
@@ -122,11 +124,11 @@ def _npc(geometry, licons, diffusion_licons, layer):
                 shapes.extend(new)
                 break
         else:
-            raise generator.LayoutError(
+            raise LayoutError(
                 f"npc shapes at ({first[0]:.3f}, {first[1]:.3f}) and ({second[0]:.3f}, {second[1]:.3f}) "
                 "can't be joined clear of diffusion contacts")
     else:
-        raise generator.LayoutError(f"npc bridging leaves a faulty pair after {BRIDGE_ROUNDS} rounds")
+        raise LayoutError(f"npc bridging leaves a faulty pair after {BRIDGE_ROUNDS} rounds")
     number, datatype = layer
     merged = gdstk.boolean([gdstk.rectangle(rect[:2], rect[2:]) for rect in shapes], [], "or", precision=1e-4,
                            layer=number, datatype=datatype)
@@ -150,7 +152,7 @@ def _check_npc(geometry, polygons, keepout):
                          ("licon.4 spacing to a diffusion contact", (region & blocked).edges())):
         if not errors.is_empty():
             box = errors.bbox()
-            raise generator.LayoutError(f"npc breaks {name} near ({box.left / 1000:.3f}, {box.bottom / 1000:.3f})")
+            raise LayoutError(f"npc breaks {name} near ({box.left / 1000:.3f}, {box.bottom / 1000:.3f})")
 
 
 def finish(circuit, raw_cell, record, geometry):
@@ -168,7 +170,7 @@ def finish(circuit, raw_cell, record, geometry):
     poly = [p for p in raw_cell.polygons if (p.layer, p.datatype) == layers["poly"]]
     for polygon in raw_cell.polygons:
         if (polygon.layer, polygon.datatype) not in wanted:
-            raise generator.LayoutError(f"raw layout of {circuit.name} holds layer {polygon.layer}/{polygon.datatype}")
+            raise LayoutError(f"raw layout of {circuit.name} holds layer {polygon.layer}/{polygon.datatype}")
         top.add(polygon.copy())
         if (polygon.layer, polygon.datatype) == layers["licon"]:
             on_poly = gdstk.boolean([polygon], poly, "and")
@@ -193,7 +195,7 @@ def finish(circuit, raw_cell, record, geometry):
             top.add(*_tiers(g, 0, width, 0, g.n_top_max + enclosure, layers[marker]))
 
     # Rails
-    for layer, rect, net in generator.rail_shapes(g, width):
+    for layer, rect, net in rail_shapes(g, width):
         top.add(_box(rect.x0, rect.y0, rect.x1, rect.y1, layers[layer]))
 
     # Cell markers
@@ -207,9 +209,9 @@ def finish(circuit, raw_cell, record, geometry):
         number, texttype = layers["li1_label"]
         top.add(gdstk.Label(pin["net"], ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=number, texttype=texttype))
     missing = [port for port in circuit.ports if port not in {pin["net"] for pin in record["pins"]}
-               and port not in (generator.SUPPLY, generator.GROUND) and port not in generator.BODIES]
+               and port not in (SUPPLY, GROUND) and port not in BODIES]
     if missing:
-        raise generator.LayoutError(f"raw layout of {circuit.name} has no pin for {', '.join(missing)}")
+        raise LayoutError(f"raw layout of {circuit.name} has no pin for {', '.join(missing)}")
 
     # Rail pins
     x = g.track_x0
@@ -222,7 +224,7 @@ def finish(circuit, raw_cell, record, geometry):
 
     # Well pins at each VPWR rail, substrate pins at each VGND rail
     for net, y, with_li1 in g.rail_ys():
-        if net == generator.SUPPLY:
+        if net == SUPPLY:
             top.add(_box(x - half, y - half, x + half, y + half, layers["nwell_pin"]))
             number, texttype = layers["nwell_label"]
             top.add(gdstk.Label("VPB", (x / 1000, y / 1000), layer=number, texttype=texttype))
@@ -244,20 +246,20 @@ def main(cell, template, root, schematic=None):
     schematic = schematic or cell
     circuit = netlist.read(root / "cells" / f"{schematic}.cdl", schematic)
     circuit = dataclasses.replace(circuit, name=cell)
-    geometry = generator.Geometry(rules.load(), template)
-    gds_path, pins_path = generator.raw_paths(cell, template, root)
+    geometry = Geometry(rules.load(), template)
+    gds_path, pins_path = synthesize.raw_paths(cell, template, root)
     if not gds_path.is_file() or not pins_path.is_file():
-        raise generator.LayoutError(f"{cell} has no raw layout under {gds_path.parent.relative_to(root)}")
+        raise LayoutError(f"{cell} has no raw layout under {gds_path.parent.relative_to(root)}")
     record = json.loads(pins_path.read_text())
     raw = gdstk.read_gds(str(gds_path))
     cells = {c.name: c for c in raw.cells}
     if cell not in cells:
-        raise generator.LayoutError(f"{gds_path.name} holds no cell {cell}")
+        raise LayoutError(f"{gds_path.name} holds no cell {cell}")
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(finish(circuit, cells[cell], record, geometry))
     out = root / "build" / "gds" / f"{cell}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out), timestamp=generator.GDS_TIME)
+    library.write_gds(str(out), timestamp=GDS_TIME)
     print(f"finish: wrote {out.relative_to(root)}")
     return out

@@ -78,7 +78,7 @@ The rule table tech/sky130_rules.toml holds every number that the generators dra
 
 ## Generators
 
-The synthesis step lays a cell out with anshift's own generator in gdstk (anshift/generator.py), and routes it with route selection on CP-SAT (anshift/router.py). The finish step (anshift/finish.py) adds implants, npc, the n-well, the threshold marker, the rails, areaid.standardc, the prBoundary and the pins.
+The synthesis step lays a cell out with anshift's own generator in gdstk (anshift/layout/), and routes it with route selection on CP-SAT (anshift/layout/route.py). The finish step (anshift/layout/finish.py) adds implants, npc, the n-well, the threshold marker, the rails, areaid.standardc, the prBoundary and the pins.
 
 ### Placer
 
