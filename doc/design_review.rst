@@ -176,4 +176,4 @@ C1 and C5 are covered so far.
      - A present-congestion factor that starts at zero and grows by a ratio stays zero, so two nets with equal alternatives move together for ever and the cell fails after its iterations.
      - low
      - The factor is zero in the first iteration only, then starts at 0.5 and grows by 1.3 to 1.5 each iteration, as in VPR.
-     - anshift/router.py starts the factor at 0.5 in the second iteration and raises it by 1.4 in each one after. In tests/test_router.py two nets, each with a mirror-image alternative of equal cost, settle apart in 3 iterations, and with the factor started at zero they swap sides together in every iteration and fail after 60.
+     - anshift/layout/route.py starts the factor at 0.5 in the second iteration and raises it by 1.4 in each one after. In tests/test_router.py two nets, each with a mirror-image alternative of equal cost, settle apart in 3 iterations, and with the factor started at zero they swap sides together in every iteration and fail after 60.

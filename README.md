@@ -78,7 +78,19 @@ The rule table tech/sky130_rules.toml holds every number that the generators dra
 
 ## Generators
 
-The synthesis step lays a cell out with anshift's own generator in gdstk (anshift/generator.py), and routes it with a negotiated-congestion router (anshift/router.py). The finish step (anshift/finish.py) adds implants, npc, the n-well, the threshold marker, the rails, areaid.standardc, the prBoundary and the pins.
+The synthesis step lays a cell out with anshift's own generator in gdstk and routes it with a negotiated-congestion router. The finish step adds implants, npc, the n-well, the threshold marker, the rails, areaid.standardc, the prBoundary and the pins. The code has a module per step, and no module imports one of a later step (tests/test_layout_order.py).
+
+| module | step |
+|---|---|
+| anshift/layout/geometry.py | the grid, shapes, the rule table's spacings and the width, area and contact checks |
+| anshift/layout/search.py | the path search of the grid, which the placer and the router share |
+| anshift/layout/place.py | fingers, placement and the drawn devices |
+| anshift/layout/route.py | the router, the added licons and the routing checker |
+| anshift/layout/synthesize.py | place and route one cell, and write its raw GDS |
+| anshift/layout/finish.py | the finish step |
+| anshift/layout/retarget.py | the retarget pass to double height |
+| anshift/checks/ | the own checks: retarget equivalence, device set, rails and model validity |
+| anshift/benches/ | the schematic checks, the characteriser, the race deck and the second check |
 
 ### Placer
 
