@@ -67,7 +67,10 @@ rect 63 697 123 731
 rect 63 663 75 697
 rect 109 663 123 697
 rect 63 591 123 663
-rect 153 701 213 791
+rect 153 769 213 791
+rect 153 735 167 769
+rect 201 735 213 769
+rect 153 701 213 735
 rect 153 667 167 701
 rect 201 675 213 701
 rect 201 667 261 675
@@ -114,6 +117,7 @@ rect 535 85 569 119
 << pdiffc >>
 rect 75 731 109 765
 rect 75 663 109 697
+rect 167 735 201 769
 rect 167 667 201 701
 rect 167 599 201 633
 rect 305 599 339 633
@@ -220,11 +224,12 @@ rect 259 872 293 888
 rect 259 833 293 838
 rect 29 765 109 781
 rect 29 731 75 765
-rect 351 765 385 969
-rect 443 901 477 969
 rect 75 697 109 731
 rect 75 647 109 663
-rect 167 701 201 717
+rect 167 769 201 785
+rect 167 701 201 735
+rect 351 765 385 969
+rect 443 901 477 969
 rect 167 633 201 667
 rect 167 561 201 599
 rect 351 715 385 731

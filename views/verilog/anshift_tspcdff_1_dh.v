@@ -45,7 +45,7 @@ module anshift_tspcdff_1_dh (
     // Timing in ns
     specify
         // rising_edge cell_rise (3, 3) of 5 by 5, rising_edge cell_fall (3, 3) of 5 by 5
-        (posedge CLK => (Q +: D)) = (0.2282947, 0.3141767);
+        (posedge CLK => (Q +: D)) = (0.2284678, 0.3144056);
         // setup_rising rise_constraint (2, 2) of 3 by 3, hold_rising rise_constraint (2, 2) of 3 by 3
         $setuphold(posedge CLK, posedge D, 0.0229164, 0.111719, notifier);
         // setup_rising fall_constraint (2, 2) of 3 by 3, hold_rising fall_constraint (2, 2) of 3 by 3

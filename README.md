@@ -105,9 +105,9 @@ The generator draws in the style of the kit's cells, so that li1 stays free over
 | signal diffusion node | a terminal over the whole height of its strip. The router draws one licon, with an li1 landing that meets li.5 and li.6, where its route reaches the strip. |
 | supply diffusion node | one licon at the end of its strip next to its rail, with li1 out to the rail |
 | gate contact | a poly licon with its poly and li1 landings at any clear centre within a quarter step of its grid node along the column and within 40 nm across it |
-| more licons | after routing, a second and third licon on each diffusion node, one licon pitch along the column, wherever the enclosures, the cut spacing, licon.11 to gate poly, the npc keep-out of poly contacts and the li1 spacing leave room. The placement file lists the licons of each node. In anshift_tspcdff_1 only Q, on its 0.65 um nMOS and 1.0 um pMOS strips, has room for three. |
+| more licons | after routing, a second and third licon on each diffusion node, one licon pitch along the column, wherever the enclosures, the cut spacing, licon.11 to gate poly, the npc keep-out of poly contacts and the li1 spacing leave room. The placement file lists the licons of each node. |
 
-With one licon on every node, the extracted clock to Q of anshift_tspcdff_1 was the same as with the added licons, 153 and 258 ps at tt and 249 and 436 ps at ss for Q rising and falling, since `signoff extract` writes wiring capacitance and no contact resistance.
+No node of anshift_tspcdff_1 has room for a second licon. Most of its strips are 0.42 um tall, which holds one, and on the taller ones the spot is taken, on VGND for example by a route of qb. anshift_tspcdff_1_dh gains one licon on Q and on VGND and two on VPWR. With one licon on every node, its extracted clock to Q was 160 and 268 ps at tt and 262 and 453 ps at ss, for Q rising and falling, and with the added licons 1 to 2 ps longer, from the li1 that covers them, since `signoff extract` writes wiring capacitance and no contact resistance.
 
 Before a layout is written, the generator refuses a piece of poly, li1 or met1 that leaves a neck under its least width, which two shapes of one net that meet only at a corner would leave, and a licon that its li1 encloses by less than li.5 on both pairs of sides.
 

@@ -110,8 +110,8 @@ The tables give each cell's figures at the first entry of each table, 10 ps inpu
 
 | tt, 10 ps slews, 0.5 fF | tspcdff_1 | tspcdff_1_dh | dfxtp_1 | tspcdff_2 | tspcdff_2_dh | dfxtp_2 |
 |---|---|---|---|---|---|---|
-| clock to Q, Q rising (ps) | 100.4 | 107.5 | 269.2 | 116.0 | 124.1 | 279.2 |
-| clock to Q, Q falling (ps) | 223.2 | 233.9 | 265.2 | 208.2 | 209.7 | 279.6 |
+| clock to Q, Q rising (ps) | 100.4 | 107.7 | 269.2 | 116.0 | 124.1 | 279.2 |
+| clock to Q, Q falling (ps) | 223.2 | 234.1 | 265.2 | 208.2 | 209.7 | 279.6 |
 | setup, D rising (ps) | 0.0 | 3.18 | 50.8 | 5.56 | 4.77 | 55.7 |
 | setup, D falling (ps) | 290.7 | 292.3 | 103.3 | 311.4 | 282.8 | 105.8 |
 | hold, D rising (ps) | 26.2 | 25.3 | -28.5 | 26.2 | 23.5 | -28.5 |
@@ -125,17 +125,17 @@ The tables give each cell's figures at the first entry of each table, 10 ps inpu
 
 | ss, 10 ps slews, 0.5 fF | tspcdff_1 | tspcdff_1_dh | dfxtp_1 | tspcdff_2 | tspcdff_2_dh | dfxtp_2 |
 |---|---|---|---|---|---|---|
-| clock to Q, Q rising (ps) | 174.6 | 187.7 | 565.7 | 206.5 | 222.2 | 584.9 |
-| clock to Q, Q falling (ps) | 385.5 | 403.3 | 523.4 | 341.7 | 342.5 | 550.4 |
+| clock to Q, Q rising (ps) | 174.6 | 188.0 | 565.7 | 206.5 | 222.2 | 584.9 |
+| clock to Q, Q falling (ps) | 385.5 | 403.7 | 523.4 | 341.7 | 342.5 | 550.4 |
 | setup, D rising (ps) | 6.35 | 11.1 | 122.8 | 50.8 | 15.9 | 135.7 |
-| setup, D falling (ps) | 498.8 | 500.4 | 260.2 | 533.8 | 483.7 | 265.7 |
-| hold, D rising (ps) | 44.1 | 44.1 | -67.6 | 43.2 | 38.7 | -67.6 |
+| setup, D falling (ps) | 498.8 | 499.6 | 260.2 | 533.8 | 483.7 | 265.7 |
+| hold, D rising (ps) | 44.1 | 43.2 | -67.6 | 43.2 | 38.7 | -67.6 |
 | hold, D falling (ps) | -331.2 | -329.4 | -96.9 | -344.6 | -319.6 | -82.2 |
-| CLK high pulse (ps) | 287.3 | 304.6 | 375.2 | 295.2 | 247.9 | 395.0 |
+| CLK high pulse (ps) | 287.3 | 306.2 | 375.2 | 295.2 | 247.9 | 395.0 |
 | CLK low pulse (ps) | 454.4 | 459.2 | 454.3 | 492.3 | 440.3 | 460.9 |
 | CLK capacitance (fF) | 2.69 | 3.05 | 1.66 | 2.7 | 2.68 | 1.66 |
 | D capacitance (fF) | 1.65 | 1.66 | 1.58 | 1.78 | 1.7 | 1.56 |
-| CLK energy, rise plus fall (fJ) | 11.7 | 12.0 | 32.5 | 11.7 | 11.4 | 32.5 |
+| CLK energy, rise plus fall (fJ) | 11.7 | 12.1 | 32.5 | 11.7 | 11.4 | 32.5 |
 | leakage, mean of the states given (pW) | 84.1 | 84.1 | 14652 | 17.6 | 17.6 | 15388 |
 
 The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty CLK internal energy is under half the kit's, at the price of a CLK pin about twice as large and a long setup for D falling. For D falling the window in which D must be stable, setup plus hold, is 103 ps at tt against 57 ps for dfxtp_1, and for D rising it is 26 ps against 22 ps. At tt the hold of anshift_tspcdff_2 for D falling at 10 ps slews, -195.4 ps, lies on the edge where a capture turns back: the race deck's lone cell, whose D turns back there, lost Q within 2.5 ns of the clock edge, and signoff/pending lists the row.

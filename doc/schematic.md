@@ -142,14 +142,14 @@ anshift_tspcdff_2 carries the output devices of sky130_fd_sc_hd__dfxtp_2, which 
 
 The transient bench (benches/schematic/flip_flop_tran.sp) clocks the cell at 100 MHz with 50 ps ramps and 5 fF on Q, and captures 0 and 1 twelve times. D changes 1 ns after each edge. While CLK is low at 41 and 91 ns, D also pulses to its other value and back, so that a master latch turns over twice while its slave holds. The figures below are the same with and without these pulses.
 
-| figure | _1 at tt | _1 at ss | _2 at tt | _2 at ss |
-|---|---|---|---|---|
-| captures correct, of 12 | 12 | 12 | 12 | 12 |
-| clock to Q, Q rising (ps) | 129 | 207 | 132 | 219 |
-| clock to Q, Q falling (ps) | 196 | 327 | 184 | 291 |
-| highest internal node (V) | x, 1.979 | x, 1.787 | x, 1.978 | x, 1.786 |
-| lowest internal node (V) | b, -0.216 | b, -0.214 | b, -0.216 | b, -0.214 |
-| largest voltage across a device (V) | 2.013, MN2 | 1.810, MN2 | 2.013, MN2 | 1.810, MN2 |
+| figure | _1 at tt | _1 at ss | _1_dh at tt | _1_dh at ss | _2 at tt | _2 at ss | _2_dh at tt | _2_dh at ss |
+|---|---|---|---|---|---|---|---|---|
+| captures correct, of 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 |
+| clock to Q, Q rising (ps) | 153 | 249 | 161 | 263 | 152 | 258 | 162 | 277 |
+| clock to Q, Q falling (ps) | 258 | 436 | 269 | 455 | 234 | 377 | 237 | 381 |
+| highest internal node (V) | x, 1.965 | x, 1.783 | x, 1.975 | x, 1.790 | x, 1.957 | x, 1.774 | x, 1.966 | x, 1.784 |
+| lowest internal node (V) | x, -0.177 | e, -0.179 | x, -0.178 | e, -0.180 | x, -0.176 | b, -0.178 | b, -0.175 | b, -0.178 |
+| MP2's source over its body (V) | 0.165 | 0.183 | 0.175 | 0.190 | 0.157 | 0.174 | 0.166 | 0.184 |
 
 The check finds each clock-to-Q twice, with ngspice's `meas` and from the CLK and Q waveforms that the run writes, and fails where the two differ by more than 2 ps. It fails a pFET whose source rises more than 0.2 V over VPWR, an nFET whose source falls more than 0.4 V under VGND, and any device with more than 2.05 V between two terminals. These are the model validity bounds of the plan for an internal terminal. Both schematics meet them, and MN2 sees the most, 37 mV under the bound at tt.
 
