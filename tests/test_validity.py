@@ -8,7 +8,8 @@ import shutil
 import numpy
 import pytest
 
-from anshift import netlist, schematic_check
+from anshift import netlist
+from anshift.benches import schematic_check
 from anshift.checks import validity
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

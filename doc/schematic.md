@@ -281,3 +281,5 @@ anshift_spdff_1 is not drawn. Its 13 nMOS devices need at least three strips, an
 | one shared clocked slave device, 21 devices | 8 | 21 | CLK with m, mb or sb |
 
 The runs called the generator's build on each schematic outside the Makefile, and were stopped after the placements listed. With eight rounds instead of two, the first three placements of this schematic gave the same answer, and the candidates did not grow past 440 for 11 nets, because the cap of 40 trees a net dropped the costlier trees that the rounds made. The router now keeps those trees. The first placement then grew from 416 to 509 candidates in two rounds and to 571 in six, and still had no selection. The Makefile therefore lists the cell only for the schematic stage.
+
+The negotiated-congestion router with short diffusion contacts and gate contacts that move did not route this schematic either. Its build tried the placer's 15 placements, of 21, 22 and 23 sites, and in each the router still found two to fourteen pairs of nets that clashed after its 60 iterations. CLK, D, m, mb, s and sb appear in most of them, and the fewest were CLK with m and s, and s with sb (placement 7), and D with m, and mb with p (placement 15). The placement, with seven or eight nets over its busiest column, is the limit that the next change of the placer takes on.
