@@ -121,6 +121,15 @@ The router is PathFinder, after McMurchie and Ebeling. It routes on poly, li1 an
 4. The router stops when no two nets clash. After 60 iterations it fails the placement, names the nets that still clash, and the generator tries the next placement.
 5. An independent checker draws each wire again from its steps and fails the build on a net not connected, a grid node of two nets, or a spacing broken.
 
+In run P of doc/ci_times.md, on two cores, each cell routed on the placement or split below.
+
+| cell | sites | placement or split that routed | iterations | layout time (s) |
+|---|---|---|---|---|
+| anshift_tspcdff_1 | 12 | placement 1 | 10 | 11 |
+| anshift_tspcdff_2 | 13 | placement 1 | 12 | 13 |
+| anshift_tspcdff_1_dh | 7 | split 1 | 6 | 7 |
+| anshift_tspcdff_2_dh | 11 | split 2, after split 1 of 10 sites left two n strips 0.17 um apart | 3 | 10 |
+
 The path search, the order of the nets and every tie are deterministic, so a cell built in two processes with different PYTHONHASHSEED gives the same GDS byte for byte (tests/test_router.py). `make layout-CELL` runs under a watchdog of 3000 s, which can only fail the build.
 
 The finish step covers the poly contacts with npc and joins, one pair a round, the two shapes at the first place where npc would break its width or spacing, including a shape that overlaps another in a neck. Each pair takes the fullest of three bridges (the pair's bounding box, or one of two L shapes) that keeps licon.4's 0.09 um from every diffusion contact and leaves the pair within the rules. KLayout then checks the whole npc for width, spacing and that keep-out, and the finish step refuses the layout if any fails.

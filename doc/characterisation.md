@@ -31,7 +31,7 @@ Each job runs five decks one after another in its own run folder, each deck in o
 | leakage.sp | one copy per leakage state | an operating point at a gmin of 1e-15 S, started from node voltages of the table transient |
 | search_0.sp, search_1.sp, search_2.sp | one copy per setup, hold or pulse-width search at one clock slew, 16 each | one candidate per search each round, moved by `alter` on the copy's PWL sources |
 
-The table run writes the leakage deck's starting node voltages, and Python writes each search deck with the table run's clock to Q in it. Each deck runs in a process of its own, since one ngspice process reads the kit's models again for every deck it sources and each read takes longer than the one before. A process that sourced the leakage deck three times took 7.4, 24.6 and 47.8 s to read it. With the code of run N, which sourced all five decks from one process, anshift_tspcdff_1 at tt took 495 s on one core, of which its transients took 144 s. The plan asks for a 10 ps maximum step. The searches take 20 ps, since at 10 ps the stage took 514 to 632 s for each cell and corner on two cores in run M, which would have put CI past its 60 minutes. The tables keep 10 ps: at 20 ps signoff's arcs check found the fall transition at small loads up to 16 % long. Each search deck loops over rounds until all of its searches are done or the round count reaches 16, and a search deck at a short clock slew runs a shorter transient than one at 1.5 ns.
+The table run writes the leakage deck's starting node voltages, and Python writes each search deck with the table run's clock to Q in it. Each deck runs in a process of its own, since one ngspice process reads the kit's models again for every deck it sources and each read takes longer than the one before. A process that sourced the leakage deck three times took 7.4, 24.6 and 47.8 s to read it. With the code of run N, which sourced all five decks from one process, anshift_tspcdff_1 at tt took 495 s on one core, of which its transients took 144 s. The plan asks for a 10 ps maximum step. The searches take 20 ps. It was chosen when run M, at 10 ps, took 514 to 632 s a job on two cores, but most of that time went to reading the models again for each sourced deck, and run N at 20 ps took as long. The tables keep 10 ps: at 20 ps signoff's arcs check found the fall transition at small loads up to 16 % long. Each search deck loops over rounds until all of its searches are done or the round count reaches 16, and a search deck at a short clock slew runs a shorter transient than one at 1.5 ns.
 
 Every raw file is scanned for model validity by the process that wrote it and then deleted (see Model validity below). The searches print one line per copy and round, and Python judges each search again from these lines, so a search that ngspice stopped early is refused rather than reported.
 
