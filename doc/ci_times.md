@@ -117,4 +117,4 @@ Each of the six faults rebuilds anshift_tspcdff_1_dh from the hd placement alrea
 
 Run P took 39 minutes of the 60 on two cores, 15 of them in the characterisation stage and 23 in the other stages together, 14 of those in the schematic stage, nearly all in the race case of the anshift_spdff_1 schematic. Run O took 43 minutes, 14 of them in the characterisation stage, against the plan's 10 to 20 for all 18 cells. Run N, which sourced every deck of a job from one process, took 74 minutes. The section "Characterisation on two cores" names what would bring the stage back within the plan as cells are added, and the race case of the anshift_spdff_1 schematic, 11 to 14 minutes of the schematic stage, goes once that cell is drawn and the race deck holds it.
 
-Run G took 31 minutes of the 60 on two cores, run I, with the race case of a third schematic, 25 minutes, and run L 39 minutes. In run L the faults check took 417 s. The plan's stage estimates add up to 48 minutes for the whole library, 20 of them for characterisation, which is not built. At run G's rates, the race case of the six flip-flops of the plan would take about 40 minutes, and the layout and retarget of a cell and its dh version 2.5 to 6 minutes. To stay within the budget as cells are added, the race case must move into the characteriser's runs, which simulate the same netlists, and the router must fail a placement sooner than route selection did. The negotiated-congestion router of run P fails one in 5 to 10 s on two cores.
+Run G took 31 minutes of the 60 on two cores, run I, with the race case of a third schematic, 25 minutes, and run L 39 minutes. In run L the faults check took 417 s. The plan's stage estimates add up to 48 minutes for the whole library, 20 of them for characterisation, which is not built. At run G's rates, the race case of the six flip-flops of the plan would take about 40 minutes, and the layout and retarget of a cell and its dh version 2.5 to 6 minutes. To stay within the budget as cells are added, the race case must move into the characteriser's runs, which simulate the same netlists, and the router must fail a placement sooner than route selection did. The negotiated-congestion router fails a placement of a 14-device cell after its 60 iterations in 7 to 20 s on one core, and in a trial it failed each of 15 placements of the 22-device anshift_spdff_1 in about 80 s on one core.
