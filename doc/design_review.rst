@@ -67,7 +67,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - Some dh goals were tighter than the hd bound allows. A plat_1 of 11 hd sites needs at least 6 dh sites (15.014 um2) against a 15.0 um2 bound.
      - medium
      - A dh cell may be as large as its kit counterpart or half its hd bound rounded up to a dh site plus one dh site, whichever is larger (anshift architecture, Specification).
-     - The specification's dh bounds follow this rule. signoff's goals check judges each dh cell once it is drawn. anshift_tspcdff_1_dh is 8 dh sites, 20.019 um2 against its 20.020 um2 bound.
+     - The specification's dh bounds follow this rule. signoff's goals check judges each dh cell once it is drawn. anshift_tspcdff_1_dh is 7 dh sites, 17.517 um2 against its 20.020 um2 bound, and anshift_tspcdff_2_dh is 11 dh sites, 27.526 um2, a listed miss.
    * - 11
      - The validity scan's raw files had no budget. A 9 ns run at 10 ps writes 0.7 MB, some 11 GB over the characterisation, and one 10 us retention run at 10 ps writes 0.74 GB.
      - medium

@@ -164,7 +164,7 @@ lclayout keeps a diffusion contact 200 nm from poly in a square box, so with the
 | rails | a dh cell's GDS and LEF | VGND is not on both outer rails, VPWR not on the middle one, or a rail is not 0.48 um wide over the full width with pin shape and label of its net | vpwr_outer_rail |
 | model validity | the raw file and deck of every ngspice run | a port or supply terminal of an anshift device leaves its range, an internal one goes more than 100 mV past it, or a device's model has no row | stimulus_1v96 (VPWR at 1.96 V on the schematic's transient bench) |
 
-The model validity scan reads the raw file of every ngspice run that the schematic, extracted and characterisation stages and the second check make. It judges each terminal voltage of each anshift device against tech/device_limits.toml, which holds the ranges of "Device info of Skywater130 PDK", section "Operating Voltages where SPICE models are valid". `anshift validity-report` prints the worst port and internal terminal, device, run and time of each run. In the build that made the committed views, 32 of the 73 runs fail it, and signoff/pending lists each of them. Every failure is the VBS of a pFET whose source a clock or data edge lifts above its n-well, by up to 394 mV past the stated -0.1 V inside the cell. The one port terminal past its range, 1 mV on the output pFET of anshift_tspcdff_1, comes in a pulse-width search at 10 ps clock slew. The failing runs are the four extracted runs of anshift_tspcdff_1 and three of anshift_tspcdff_1_dh, the race case of the anshift_spdff_1 schematic, 21 of the 40 characterisation runs and two of the three runs of the second check.
+The model validity scan reads the raw file of every ngspice run that the schematic, extracted and characterisation stages and the second check make. It judges each terminal voltage of each anshift device against tech/device_limits.toml, which holds the ranges of "Device info of Skywater130 PDK", section "Operating Voltages where SPICE models are valid". `anshift validity-report` prints the worst port and internal terminal, device, run and time of each run. In run P, which rebuilt the committed views, 27 of the 73 runs fail it, and signoff/pending lists each of them. Every failure is the VBS of a pFET whose source a clock or data edge lifts above its n-well, by up to 391 mV past the stated -0.1 V inside the cell, and no port terminal leaves its range. The failing runs are the race case of the anshift_spdff_1 schematic, 23 of the 40 characterisation runs and two of the three runs of the second check. Every extracted run of the four drawn cells passes.
 
 `anshift second-check anshift_tspcdff_1 --corner tt` compares the figures that signoff checks only loosely with a second simulation or a hand calculation. doc/characterisation.md gives the rows and their result.
 
