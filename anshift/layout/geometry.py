@@ -266,6 +266,15 @@ def _check_areas(layout):
                 raise LayoutError(f"{layer} piece of {net} at ({x:.3f}, {y:.3f}) is under the least area")
 
 
+def _regions_by_net(layout, layer):
+    """Return {net: KLayout region} of a layer's merged pieces, as the writer draws them."""
+    found = {}
+    for net, polygon in _merged(layout, layer):
+        points = [kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]
+        found.setdefault(net, kdb.Region()).insert(kdb.Polygon(points))
+    return found
+
+
 def _check_widths(layout):
     """Refuse a net's drawn pieces where they leave a neck narrower than the layer's least width.
 
@@ -275,11 +284,7 @@ def _check_widths(layout):
     g = layout.g
     for layer, rule in (("poly", "poly_width"), ("li1", "li_width"), ("met1", "met1_width")):
         least = g.rule(rule)
-        by_net = {}
-        for net, polygon in _merged(layout, layer):
-            points = [kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]
-            by_net.setdefault(net, kdb.Region()).insert(kdb.Polygon(points))
-        for net, region in sorted(by_net.items(), key=lambda item: str(item[0])):
+        for net, region in sorted(_regions_by_net(layout, layer).items(), key=lambda item: str(item[0])):
             errors = region.width_check(least, False, kdb.Metrics.Euclidian).edges()
             errors += region.space_check(g.spacing[layer], False, kdb.Metrics.Euclidian).edges()
             if not errors.is_empty():
@@ -292,10 +297,7 @@ def _check_contacts(layout):
     """Refuse a licon that its net's li1 does not enclose by li.5 on one of two opposite pairs of sides."""
     g = layout.g
     end = g.rule("li_enclosure_licon_end")
-    li1 = {}
-    for net, polygon in _merged(layout, "li1"):
-        points = [kdb.Point(round(x * 1000), round(y * 1000)) for x, y in polygon.points]
-        li1.setdefault(net, kdb.Region()).insert(kdb.Polygon(points))
+    li1 = _regions_by_net(layout, "li1")
     for rect, net, owner in layout.shapes.items.get("licon", []):
         covered = li1.get(_net_of(net), kdb.Region())
         ways = [kdb.Box(rect.x0 - end, rect.y0, rect.x1 + end, rect.y1),

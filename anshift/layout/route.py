@@ -3,8 +3,6 @@
 import dataclasses
 import itertools
 
-import klayout.db as kdb
-
 from anshift.layout.geometry import (LayoutError, Rect, Shapes, _check_areas, _check_contacts, _check_widths, _hull,
                                      _merged, _net_of, _snap_up, conflicts)
 from anshift.layout.search import (BESIDE_COST, BESIDE_STEPS, CLOCK_NETS, CLOCK_WEIGHT, CUTS, STEP_COST, VIA_COST,
@@ -371,7 +369,7 @@ def add_licons(layout):
     A new licon sits one licon pitch along the column from one of the node's licons, inside the diffusion by its
     enclosures, a licon spacing from every other cut, clear of gate poly by licon.11 and of poly contacts by their npc
     keep-out, and its net's li1 grows along the column to cover it by li.5. Return the licons of each node, keyed
-    by net and column centre.
+    by net, column centre and strip.
     """
     g = layout.g
     search = PathSearch(g, layout.width, layout.shapes)
@@ -382,12 +380,6 @@ def add_licons(layout):
     on_poly = [rect for rect, _, _ in layout.shapes.items.get("licon", [])
                if any(not _apart(rect, gate, 0) for gate in poly)]
 
-    def inside(cut):
-        box = kdb.Box(cut.x0 - g.rule("diff_enclosure_licon_end"), cut.y0 - g.rule("diff_enclosure_licon"),
-                      cut.x1 + g.rule("diff_enclosure_licon_end"), cut.y1 + g.rule("diff_enclosure_licon"))
-        search._diffusion_centres(0, 0)
-        return (search.diffusion & kdb.Region(box)).area() == box.area()
-
     def clear(layer, rect, net, spacing, merge):
         return conflicts(layout.shapes, layer, rect, net, spacing, merge) == set()
 
@@ -396,7 +388,7 @@ def add_licons(layout):
     nodes = {}
     for rect, net, owner in sorted(layout.shapes.items.get("licon", []),
                                    key=lambda item: (item[0].x0, item[0].y0, str(item[1]))):
-        if rect not in on_poly and inside(rect):
+        if rect not in on_poly and search.encloses_licon(rect):
             x, y = (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
             strip = min((found.y0, found.y1) for found in strips if found.x0 <= x <= found.x1 and found.y0 <= y <= found.y1)
             nodes.setdefault((_net_of(net), rect.x0, strip), []).append(rect)
@@ -413,7 +405,8 @@ def add_licons(layout):
                     new = Rect(cut.x0, cut.y0 + dy, cut.x1, cut.y1 + dy)
                     cover = _hull(Rect(cut.x0, cut.y0 - end, cut.x1, cut.y1 + end),
                                   Rect(new.x0, new.y0 - end, new.x1, new.y1 + end))
-                    if (new in cuts or not inside(new) or not clear("licon", new, net, g.spacing["licon"], False)
+                    if (new in cuts or not search.encloses_licon(new)
+                            or not clear("licon", new, net, g.spacing["licon"], False)
                             or not clear("poly", new, None, g.rule("licon_spacing_gate"), False)
                             or any(not _apart(new, other, keep) for other in on_poly)
                             or not clear("li1", cover, net, g.spacing["li1"], True)):

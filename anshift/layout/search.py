@@ -179,28 +179,32 @@ class PathSearch:
             self.licon_centres[key] = centres
         return self.licon_centres[key]
 
-    def _diffusion_centres(self, i, j):
-        """Return the y centre nearest (i, j) where a licon keeps its enclosure inside the diffusion, or none.
+    def encloses_licon(self, cut):
+        """Say whether the diffusion encloses a licon cut by licon.5c across its column and licon.5a along it."""
+        g = self.g
+        if self.diffusion is None:
+            self.diffusion = kdb.Region()
+            for layer in ("ndiff", "pdiff"):
+                for rect, _, _ in self.shapes.items.get(layer, []):
+                    self.diffusion.insert(kdb.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+            self.diffusion.merge()
+        across, along = g.rule("diff_enclosure_licon_end"), g.rule("diff_enclosure_licon")
+        box = kdb.Box(cut.x0 - across, cut.y0 - along, cut.x1 + across, cut.y1 + along)
+        return (self.diffusion & kdb.Region(box)).area() == box.area()
 
-        The cut may slide off the grid point by up to half a step, in 5 nm steps. The diffusion must enclose it by
-        licon.5c across the column and by licon.5a along it.
+    def _diffusion_centres(self, i, j):
+        """Return the y centre nearest (i, j) where the diffusion encloses a licon, or none.
+
+        The cut may slide off the grid point by up to half a step, in 5 nm steps.
         """
         key = (i, j)
         if key not in self.diffusion_centres:
             g = self.g
-            if self.diffusion is None:
-                self.diffusion = kdb.Region()
-                for layer in ("ndiff", "pdiff"):
-                    for rect, _, _ in self.shapes.items.get(layer, []):
-                        self.diffusion.insert(kdb.Box(rect.x0, rect.y0, rect.x1, rect.y1))
-                self.diffusion.merge()
             x, y = g.x(i), g.y(j)
-            across = g.licon_half + g.rule("diff_enclosure_licon_end")
-            along = g.licon_half + g.rule("diff_enclosure_licon")
+            half = g.licon_half
             found = []
             for shift in sorted(range(-(g.step_y // 2) // 5 * 5, g.step_y // 2 + 1, 5), key=lambda s: (abs(s), s)):
-                box = kdb.Box(x - across, y + shift - along, x + across, y + shift + along)
-                if (self.diffusion & kdb.Region(box)).area() == box.area():
+                if self.encloses_licon(Rect(x - half, y + shift - half, x + half, y + shift + half)):
                     found = [y + shift]
                     break
             self.diffusion_centres[key] = found

@@ -8,8 +8,7 @@ import gdstk
 
 from anshift import netlist, rules
 from anshift.layout import route
-from anshift.layout.geometry import (GDS_TIME, GROUND, SUPPLY, Geometry, LayoutError, Rect, _check_contacts,
-                                     _check_widths, _merged)
+from anshift.layout.geometry import GDS_TIME, GROUND, SUPPLY, Geometry, LayoutError, Rect, _merged
 from anshift.layout.place import Layout, fingers, placements, write_placement
 
 
@@ -44,10 +43,8 @@ def build(circuit, geometry, log=print):
 # Output
 
 def write(layout, cell, gds_path, pins_path, command=None):
-    """Write the raw GDS and the pin file, once every piece keeps its layer's least width."""
+    """Write the raw GDS and the pin file of a layout that the router has checked."""
     g = layout.g
-    _check_widths(layout)
-    _check_contacts(layout)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(cell)
     for layer in ("diff", "poly", "licon", "li1", "mcon", "met1"):
