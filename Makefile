@@ -30,12 +30,12 @@ SIGNOFF := signoff run signoff/anshift.toml
 library: venv techfile site views
 
 # Run the unit tests, build, sign off and print the open items, timing each stage
-# The library and characterisation stages run one job per core.
+# The library, characterisation and checks stages run one job per core.
 STAGES := venv unit schematic library extracted characterize checks signoff pending
 test:
 	@for stage in $(STAGES); do \
 		start=$$(date +%s); \
-		jobs=1; case $$stage in library|characterize) jobs=$$(nproc);; esac; \
+		jobs=1; case $$stage in library|characterize|checks) jobs=$$(nproc);; esac; \
 		$(MAKE) --no-print-directory -j $$jobs $$stage || exit 1; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
@@ -81,14 +81,16 @@ verilog: liberty
 race: liberty
 	$(PY) -m anshift race-bench $(DRAWN)
 
-# Run the project's own checks on the extracted cells, compare one cell's characterisation with a second
-# simulation, and judge the model validity scan of every ngspice run
-checks: venv
+# Run the project's own checks on the extracted cells, compare the characterisation with second simulations, and
+# judge the model validity scan of every ngspice run
+SECOND_CHECKS := anshift_tspcdff_1-tt anshift_tspcdff_2-ss
+checks: $(addprefix second-check-,$(SECOND_CHECKS))
 	$(PY) -m anshift retarget-check $(DH_CELLS)
 	$(PY) -m anshift device-check $(DRAWN)
 	$(PY) -m anshift rail-check $(DH)
-	$(PY) -m anshift second-check anshift_tspcdff_1 --corner tt
 	$(PY) -m anshift validity-report
+second-check-%: venv
+	$(PY) -m anshift second-check $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*))
 
 # Write the lclayout technology files
 techfile: venv

@@ -16,6 +16,8 @@ CASES = pathlib.Path(__file__).parent / "cases" / "second_check"
 CELL = "anshift_case_1"
 VDD = 1.8
 FIGURES = json.loads((CASES / "figures.json").read_text())
+ENTRIES = (second_check.Entry("setup", "rise", 0.01, 0.5), second_check.Entry("setup", "fall", 0.01, 0.5),
+           second_check.Entry("hold", "rise", 1.5, 1.5))
 
 
 @pytest.fixture
@@ -48,6 +50,13 @@ def project(tmp_path, kit, monkeypatch):
     return root
 
 
+@pytest.fixture(autouse=True)
+def plan(monkeypatch):
+    """Sweep the case cell's setup at CLK 10 ps and D 500 ps and its hold at 1.5 ns, and run its hand calculations."""
+    monkeypatch.setitem(second_check.SWEPT, (CELL, "tt"), ENTRIES)
+    monkeypatch.setattr(second_check, "CALCULATED", {(CELL, "tt")})
+
+
 def write_figures(root, **changes):
     """Write the case's figures with some keys changed."""
     figures = dict(FIGURES, **changes)
@@ -76,10 +85,11 @@ def test_share_bounds(bound, ratio, passed):
 
 
 def test_bounds_are_the_stated_shares():
-    print("checking the capacitance, energy and setup bounds")
+    print("checking the capacitance, energy and constraint bounds")
     assert second_check.CAPACITANCE_BOUND == 0.30
     assert second_check.ENERGY_BOUND == 0.40
-    assert second_check.SWEEP_STEP == 0.005
+    assert second_check.ALLOWANCE_SHARE == 0.05
+    assert second_check.ALLOWANCE_FLOOR == 0.002
 
 
 def test_missing_or_negative_second_value_fails():
@@ -88,116 +98,151 @@ def test_missing_or_negative_second_value_fails():
     assert not second_check.relative_row("figure", -1.0, -1.0, "nW", 0.35).passed
 
 
-def test_setup_bound_is_a_step_and_the_search_resolution():
-    print("checking the setup bound at CLK 10 ps and D 500 ps")
-    search = {"kind": "setup", "clock_slew": 0.01, "data_slew": 0.5}
-    assert second_check.setup_bound() == pytest.approx(0.005 + characterize.resolution(search))
-
-
-@pytest.mark.parametrize("past, passed", [(-0.0001, True), (0.0001, False)])
+@pytest.mark.parametrize("second, allowed", [(0.01, 0.002), (-0.01, 0.002), (0.04, 0.002), (0.3, 0.015),
+                                             (-0.3, 0.015)])
+@pytest.mark.parametrize("past, passed", [(-0.00001, True), (0.00001, False)])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_setup_bound(past, passed, sign):
-    difference = sign * (second_check.setup_bound() + past)
-    print(f"judging a setup entry {difference * 1e3:g} ps from the sweep's value")
-    figures = {"setup_rise": 0.1 + difference, "setup_fall": 0.06}
-    rows = second_check.setup_rows(figures, {"rise": (0.1, ""), "fall": (0.06, "")})
-    assert rows[0].passed is passed
-    assert rows[1].passed
+def test_constraint_allowance(second, allowed, past, passed, sign):
+    first = second + sign * (allowed + past)
+    print(f"judging a Liberty entry of {first * 1e3:g} ps against a sweep's {second * 1e3:g} ps")
+    found = second_check.constraint_row(ENTRIES[0], first, second, "")
+    assert found.passed is passed
+    assert found.first == pytest.approx(first * 1e3)
 
 
-def test_setup_without_a_sweep_value_fails():
-    print("judging a setup whose sweep found no value")
-    rows = second_check.setup_rows({"setup_rise": 0.1, "setup_fall": 0.06},
-                                   {"rise": (None, "every copy passes"), "fall": (0.06, "")})
-    assert not rows[0].passed
-    assert rows[0].ratio is None
+def test_constraint_without_a_sweep_value_fails():
+    print("judging a constraint whose sweep found no value")
+    found = second_check.constraint_row(ENTRIES[0], 0.1, None, "every copy passes")
+    assert not found.passed
+    assert found.ratio is None
 
 
-# Setup sweep
+# Constraint sweeps
 
-def sweep_values(sense, failing, reference=1e-10, delays=None):
-    """Measures of a sense's sweep round 100 ps of setup, with the copies of the given indices failing."""
-    figures = {"setup_rise": 0.1, "setup_fall": 0.1, "load": 0.0005}
-    old, new = second_check.levels_of(sense)
+def test_candidates_span_the_allowance():
+    print("checking the candidates round entries of 100 ps and 10 ps")
+    assert second_check.candidates(0.1) == pytest.approx([0.09 + 0.00125 * index for index in range(13)])
+    assert second_check.candidates(0.01) == pytest.approx([0.006 + 0.0005 * index for index in range(13)])
+    assert second_check.candidates(-0.2)[0] == pytest.approx(-0.22)
+
+
+@pytest.mark.parametrize("entry", ENTRIES)
+@pytest.mark.parametrize("value", [-0.3, 0.0, 0.5])
+def test_sweep_points_keep_time_order(entry, value):
+    print(f"checking the PWL points of every copy of {entry.figure} round {value} ns")
+    copies, end = second_check.entry_copies(0, entry, value, VDD)
+    for copy in copies:
+        for points in (copy.clock, copy.data):
+            times = [time for time, _ in points]
+            assert times == sorted(times), copy.name
+            assert times[-1] < end
+
+
+def data_middle(copy):
+    """The time at which a copy's D last crosses half supply, in ns."""
+    (start, low), (stop, high) = copy.data[-2:]
+    return start + (stop - start) * (VDD / 2 - low) / (high - low)
+
+
+def test_sweep_copies_place_d_at_the_candidate():
+    print("checking where the D edge of a setup and a hold copy lies against the measured edge")
+    setup, _ = second_check.entry_copies(0, ENTRIES[0], 0.1, VDD)
+    hold, _ = second_check.entry_copies(1, ENTRIES[2], 0.1, VDD)
+    for copy in setup[1:]:
+        assert copy.edge - data_middle(copy) == pytest.approx(copy.value)
+    for copy in hold[1:]:
+        assert data_middle(copy) - copy.edge == pytest.approx(copy.value)
+    for copies in (setup, hold):
+        assert copies[0].value is None
+        assert copies[0].edge - second_check.DATA_SWITCH >= second_check.SETTLED
+
+
+def sweep_measures(entry, value, failing, delays=None, changes=None):
+    """Measures of one sweep round an entry, with the copies of the given indices failing to capture."""
+    new, old = characterize.captured({"kind": entry.kind, "sense": entry.sense})
+    copies, _ = second_check.entry_copies(0, entry, value, VDD)
     values = {}
-    for copy, _, _ in second_check.setup_copies(figures):
-        index = None if copy.endswith("reference") else int(copy[-2:])
+    for copy in copies:
+        index = None if copy.value is None else int(copy.name[-2:])
         fails = index in failing
-        values[f"before_{copy}"] = old * VDD
-        values[f"delay_{copy}"] = None if fails else (delays or {}).get(index, reference)
-        values[f"high_{copy}"] = values[f"final_{copy}"] = (old if fails else new) * VDD
-    return figures, values
+        values[f"before_{copy.name}"] = old * VDD
+        values[f"delay_{copy.name}"] = None if fails else (delays or {}).get(index, 1e-10)
+        values[f"second_{copy.name}"] = None
+        values[f"final_{copy.name}"] = (old if fails else new) * VDD
+    values.update(changes or {})
+    return copies, values
 
 
-@pytest.mark.parametrize("sense", ["rise", "fall"])
-def test_sweep_takes_the_least_setup_above_the_greatest_failure(sense):
-    print(f"judging a {sense} sweep that fails below 100 ps")
-    figures, values = sweep_values(sense, range(8))
-    assert second_check.setup_sweep(values, figures, sense, VDD, "setup.log") == (pytest.approx(0.1), "")
+@pytest.mark.parametrize("entry", ENTRIES)
+def test_sweep_takes_the_least_value_above_the_greatest_failure(entry):
+    print(f"judging a sweep of {entry.figure} that fails at its lowest eight copies")
+    copies, values = sweep_measures(entry, 0.1, range(8))
+    assert second_check.sweep_value(values, entry, copies, VDD, "sweeps.log") == (pytest.approx(copies[9].value), "")
 
 
 @pytest.mark.parametrize("failing", [(2, 5), (5, 2)])
 def test_sweep_with_a_pass_below_a_failure(failing):
     print(f"judging a sweep whose copies {failing} fail and the ones between pass")
-    figures, values = sweep_values("rise", failing)
-    setup, note = second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
-    assert setup == pytest.approx(0.1 + (max(failing) + 1 - 8) * 0.005)
+    copies, values = sweep_measures(ENTRIES[0], 0.1, failing)
+    value, note = second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
+    assert value == pytest.approx(copies[max(failing) + 2].value)
     assert "passes below" in note
 
 
 def test_sweep_push_out_bound():
     print("judging copies whose clock to Q lies just inside and just past 10 % over the reference")
-    figures, values = sweep_values("rise", (), delays={9: 1.099e-10, 8: 1.101e-10})
-    setup, _ = second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
-    assert setup == pytest.approx(0.105)
+    copies, values = sweep_measures(ENTRIES[0], 0.1, (), delays={5: 1.101e-10, 6: 1.099e-10})
+    value, _ = second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
+    assert value == pytest.approx(copies[7].value)
+
+
+@pytest.mark.parametrize("measure, level", [("second", 3e-9), ("final", VDD * 0.899)])
+def test_sweep_copy_that_loses_the_value_fails(measure, level):
+    print(f"judging a copy whose {measure} measure gives {level}")
+    copies, values = sweep_measures(ENTRIES[0], 0.1, (), changes={f"{measure}_sweep0_04": level})
+    value, _ = second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
+    assert value == pytest.approx(copies[6].value)
 
 
 def test_sweep_that_never_fails_gives_no_value():
     print("judging a sweep whose every copy passes")
-    figures, values = sweep_values("rise", ())
-    assert second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")[0] is None
+    copies, values = sweep_measures(ENTRIES[0], 0.1, ())
+    value, note = second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
+    assert value is None
+    assert "every copy passes" in note
 
 
 def test_sweep_whose_top_copy_fails_gives_no_value():
     print("judging a sweep whose last copy fails")
-    figures, values = sweep_values("fall", (3, 16))
-    setup, note = second_check.setup_sweep(values, figures, "fall", VDD, "setup.log")
-    assert setup is None
+    copies, values = sweep_measures(ENTRIES[1], 0.1, (3, 12))
+    value, note = second_check.sweep_value(values, ENTRIES[1], copies, VDD, "sweeps.log")
+    assert value is None
     assert "no passing copy above" in note
 
 
-def test_sweep_with_a_failing_reference_fails():
-    print("judging a sweep whose reference copy does not capture")
-    figures, values = sweep_values("rise", ())
-    values["final_rise_reference"] = 0.0
-    with pytest.raises(SecondCheckError, match="reference copy rise_reference"):
-        second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
+@pytest.mark.parametrize("change", [{"final_sweep0_reference": 0.0}, {"second_sweep0_reference": 3e-9},
+                                    {"delay_sweep0_reference": None}])
+def test_sweep_with_a_failing_reference_fails(change):
+    print(f"judging a sweep whose reference copy gives {change}")
+    copies, values = sweep_measures(ENTRIES[0], 0.1, (), changes=change)
+    with pytest.raises(SecondCheckError, match="reference copy sweep0_reference"):
+        second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
 
 
 def test_sweep_that_starts_from_the_wrong_value_fails():
     print("judging a sweep whose copy held the new value before the edge")
-    figures, values = sweep_values("rise", range(8))
-    values["before_rise_03"] = VDD
-    with pytest.raises(SecondCheckError, match="copy rise_03 holds Q"):
-        second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
-    values["before_rise_03"] = None
-    with pytest.raises(SecondCheckError, match="measure before_rise_03 failed"):
-        second_check.setup_sweep(values, figures, "rise", VDD, "setup.log")
+    copies, values = sweep_measures(ENTRIES[0], 0.1, range(8), changes={"before_sweep0_03": VDD})
+    with pytest.raises(SecondCheckError, match="copy sweep0_03 holds Q"):
+        second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
+    values["before_sweep0_03"] = None
+    with pytest.raises(SecondCheckError, match="measure before_sweep0_03 failed"):
+        second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
 
 
-def test_sweep_copies_centre_on_the_entry():
-    print("checking the sweep copies of entries of 101 and 61.5 ps")
-    copies = second_check.setup_copies({"setup_rise": 0.101, "setup_fall": 0.0615})
-    rising = [setup for _, sense, setup in copies if sense == "rise"]
-    assert rising[0] == second_check.REFERENCE_SETUP
-    assert rising[1:] == pytest.approx([0.06 + 0.005 * index for index in range(17)])
-    assert min(setup for _, sense, setup in copies[18:]) == pytest.approx(0.02)
-
-
-def test_entry_near_the_reference_fails():
-    print("checking a setup entry too close to the reference setup")
-    with pytest.raises(SecondCheckError, match="too close to the reference"):
-        second_check.setup_copies({"setup_rise": 0.8, "setup_fall": 0.06})
+def test_cell_without_a_plan_fails(tmp_path):
+    print("running the second check of a cell and corner that the plan does not name")
+    with pytest.raises(SecondCheckError, match="no second check is set for anshift_case_1 at ss"):
+        second_check.read_figures(tmp_path / "figures.json", CELL, "ss", tmp_path)
 
 
 # Hand calculations
@@ -346,8 +391,7 @@ def test_garbled_extracted_netlist_fails(change, message):
 def test_figures_are_read():
     print("reading the case figures")
     chosen = second_check.read_figures(CASES / "figures.json", CELL, "tt", CASES)
-    assert chosen["setup_rise"] == 0.101
-    assert chosen["setup_fall"] == 0.0615
+    assert list(chosen["entries"].values()) == [0.101, 0.0615, 0.2]
     assert chosen["clock_energy"] == pytest.approx(0.013)
     assert chosen["load"] == 0.0005
     assert chosen["leakage"][(0, 1, 1)] == 0.99
@@ -379,6 +423,19 @@ def test_wrong_figures_fail(tmp_path, changes, message):
     path = tmp_path / "figures.json"
     path.write_text(json.dumps(dict(FIGURES, **changes)))
     with pytest.raises(SecondCheckError, match=message):
+        second_check.read_figures(path, CELL, "tt", tmp_path)
+
+
+def test_figures_of_sweeps_alone_need_no_energy(tmp_path, monkeypatch):
+    print("reading figures with no energy, capacitance or leakage where only a sweep runs")
+    monkeypatch.setattr(second_check, "CALCULATED", set())
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps({key: value for key, value in FIGURES.items()
+                                if "energy" not in key and "capacitance" not in key and "leakage" not in key}))
+    chosen = second_check.read_figures(path, CELL, "tt", tmp_path)
+    assert "clock_energy" not in chosen
+    path.write_text(json.dumps({key: value for key, value in FIGURES.items() if key != "hold_rise"}))
+    with pytest.raises(SecondCheckError, match="has no hold_rise"):
         second_check.read_figures(path, CELL, "tt", tmp_path)
 
 
@@ -480,14 +537,16 @@ def test_whole_run_passes(project, capsys):
     print("running the second check of the case cell on ngspice's stand-in")
     assert second_check.main(CELL, "tt", project) == 0
     report = (project / "build" / "second_check" / f"{CELL}_tt.md").read_text()
-    for figure in ("setup, D rising", "setup, D falling", "CLK rise capacitance", "D fall capacitance",
-                   "CLK rise plus fall energy", "leakage !CLK&!D&!Q"):
+    for figure in ("setup, D rising", "setup, D falling", "hold, D rising, CLK 1500 ps, D 1500 ps",
+                   "CLK rise capacitance", "D fall capacitance", "CLK rise plus fall energy", "leakage !CLK&!D&!Q"):
         assert f"| {figure}" in report
-    assert "FAIL" not in report.split("## Setup")[0]
-    assert "| setup, D rising, CLK 10 ps, D 500 ps | 101 | 100 | ps |" in report
+    assert "FAIL" not in report.split("## Constraint sweeps")[0]
+    assert "| setup, D rising, CLK 10 ps, D 500 ps | 101 | 101 | ps |" in report
+    assert "| setup, D falling, CLK 10 ps, D 500 ps | 61.5 | 60.73 | ps |" in report
+    assert "| hold, D rising, CLK 1500 ps, D 1500 ps | 200 | 200 | ps |" in report
 
     # Check that every run went through the model validity scan and left no raw file
-    for run in ("setup", "states", "leakage"):
+    for run in ("sweeps", "states", "leakage"):
         assert (project / validity.FOLDER / f"second_check_{CELL}_tt_{run}.json").is_file()
         assert not (project / "build" / "second_check" / CELL / "tt" / run / "waves.raw").exists()
         deck = (project / "build" / "second_check" / CELL / "tt" / run / f"{run}.sp").read_text()
@@ -499,7 +558,26 @@ def test_swapped_setup_senses_fail(project):
     write_figures(project, setup_rise=FIGURES["setup_fall"], setup_fall=FIGURES["setup_rise"])
     assert second_check.main(CELL, "tt", project) == 1
     report = (project / "build" / "second_check" / f"{CELL}_tt.md").read_text()
-    assert "| setup, D rising" in report and "every copy passes" in report
+    rising = next(line for line in report.split("\n") if line.startswith("| setup, D rising"))
+    falling = next(line for line in report.split("\n") if line.startswith("| setup, D falling"))
+    assert "FAIL, no passing copy above" in rising
+    assert "FAIL, every copy passes" in falling
+
+
+@pytest.mark.parametrize("scale", [2, 0.5])
+def test_doubled_or_halved_hold_fails(project, scale):
+    print(f"running the second check with the hold table scaled by {scale}")
+    write_figures(project, hold_rise=[[value * scale for value in row] for row in FIGURES["hold_rise"]])
+    assert second_check.main(CELL, "tt", project) == 1
+
+
+def test_sweeps_alone_run_one_deck(project, monkeypatch):
+    print("running the second check of a cell and corner whose plan holds sweeps alone")
+    monkeypatch.setattr(second_check, "CALCULATED", set())
+    assert second_check.main(CELL, "tt", project) == 0
+    report = (project / "build" / "second_check" / f"{CELL}_tt.md").read_text()
+    assert "## Constraint sweeps" in report and "## Clock energy" not in report
+    assert sorted(path.name for path in (project / "build" / "second_check" / CELL / "tt").iterdir()) == ["sweeps"]
 
 
 @pytest.mark.parametrize("key, scale", [("clock_rise_capacitance", 2), ("data_fall_capacitance", 0.5)])
@@ -518,7 +596,8 @@ def test_doubled_energy_fails(project):
 
 @pytest.mark.parametrize("fault, message", [
     ("states:drop", "lacks measure"), ("states:fail", "measure energy_0_node0_0 failed"),
-    ("setup:garble", "cannot read the measure line"), ("leakage:crash", "ngspice failed"),
+    ("sweeps:garble", "cannot read the measure line"), ("sweeps:fail", "measure before_sweep0_reference failed"),
+    ("sweeps:drop", "lacks measure final_sweep2_12"), ("leakage:crash", "ngspice failed"),
 ])
 def test_faulty_runs_fail(project, monkeypatch, fault, message):
     print(f"running the second check with the fault {fault}")

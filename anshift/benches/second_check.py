@@ -20,19 +20,47 @@ CHARACTERIZED = pathlib.Path("build") / "characterize"
 PORTS = schematic_check.FLIP_FLOP_PORTS
 CORNERS = schematic_check.CORNERS
 
-# Setup sweep: the table point (CLK and D slew in ns), the step and the copies either side of the entry
-SETUP_CLOCK_SLEW = 0.01
-SETUP_DATA_SLEW = 0.5
-SWEEP_STEP = 0.005
-SWEEP_STEPS = 8
+# Table entry of a constraint
+@dataclasses.dataclass(frozen=True)
+class Entry:
+    kind: str  # setup or hold
+    sense: str  # of the D edge
+    clock_slew: float  # ns
+    data_slew: float  # ns
 
-# Timeline of a setup copy in ns: the capture of the old value, the measured edge, its high time and the end
+    @property
+    def figure(self):
+        word = "rising" if self.sense == "rise" else "falling"
+        return f"{self.kind}, D {word}, CLK {self.clock_slew * 1e3:g} ps, D {self.data_slew * 1e3:g} ps"
+
+
+# Entries that a constraint sweep takes again, by cell and corner
+SWEPT = {
+    ("anshift_tspcdff_1", "tt"): (Entry("setup", "rise", 0.01, 0.5), Entry("setup", "fall", 0.01, 0.5),
+                                  Entry("setup", "rise", 1.5, 1.5)),
+    ("anshift_tspcdff_2", "ss"): (Entry("hold", "rise", 1.5, 1.5),),
+}
+
+# Cells and corners whose pin capacitance, clock energy and leakage are calculated again
+CALCULATED = {("anshift_tspcdff_1", "tt")}
+
+# Allowance of a constraint, as the Liberty must re-simulate: 5 % of the sweep's value or 2 ps, in ns
+ALLOWANCE_SHARE = 0.05
+ALLOWANCE_FLOOR = 0.002
+
+# Sweep copies: steps per allowance of the entry, and the allowances that the sweep spans below and above it
+SWEEP_DIVISIONS = 4
+SWEEP_BELOW = 2
+SWEEP_ABOVE = 1
+
+# Timeline of a sweep copy in ns: fast edges, the capture of the old value, the change of D to the new value in the
+# hold and reference copies, and the least time from there to the measured edge. CLK then stays high as long as in
+# the characteriser's searches.
+FAST_RAMP = 0.05
 CAPTURE_RISE = 0.2
 CAPTURE_FALL = 0.5
-MEASURED_EDGE = 2.2
-HIGH_TIME = 0.8
-SETUP_END = 3.6
-REFERENCE_SETUP = 1.2
+DATA_SWITCH = 1.0
+SETTLED = 3.0
 BEFORE = 0.05
 
 # Clock energy: CLK slew in ns, clock edges (rise, fall, rise, fall), the measured cycle and the settling time
@@ -113,9 +141,18 @@ def number_at(figures, key, *indices):
     return float(value)
 
 
+def planned(cell, corner):
+    """The swept entries of a cell and corner, and whether its hand calculations run; an error where neither is set."""
+    entries, calculated = SWEPT.get((cell, corner), ()), (cell, corner) in CALCULATED
+    if not entries and not calculated:
+        raise SecondCheckError(f"no second check is set for {cell} at {corner}")
+    return entries, calculated
+
+
 def read_figures(path, cell, corner, root):
     """Read the characteriser's figures.json and return the figures that the second check compares."""
     name = shown(path, root)
+    entries, calculated = planned(cell, corner)
     if not path.is_file():
         raise SecondCheckError(f"no figures at {name}; run anshift characterize {cell} --corner {corner}")
     try:
@@ -124,9 +161,11 @@ def read_figures(path, cell, corner, root):
         raise SecondCheckError(f"{name} can't be read: {error}") from None
     if not isinstance(figures, dict):
         raise SecondCheckError(f"{name} is not a JSON object")
-    needed = ("cell", "corner", "vdd", "slews", "loads", "constraint_slews", "setup_rise", "setup_fall",
-              "clock_rise_capacitance", "clock_fall_capacitance", "data_rise_capacitance", "data_fall_capacitance",
-              "clock_rise_energy", "clock_fall_energy", "leakage")
+    needed = ["cell", "corner", "vdd", "slews", "loads", "constraint_slews"]
+    needed += sorted({f"{entry.kind}_{entry.sense}" for entry in entries})
+    if calculated:
+        needed += ["clock_rise_capacitance", "clock_fall_capacitance", "data_rise_capacitance",
+                   "data_fall_capacitance", "clock_rise_energy", "clock_fall_energy", "leakage"]
     missing = [key for key in needed if key not in figures]
     if missing:
         raise SecondCheckError(f"{name} has no {', '.join(missing)}")
@@ -140,16 +179,20 @@ def read_figures(path, cell, corner, root):
             raise SecondCheckError(f"{name} has no list of {key}")
         for index in range(len(figures[key])):
             number_at(figures, key, index)
+    chosen = {"vdd": vdd, "load": number_at(figures, "loads", 0), "entries": {}}
 
-    # Pick the compared entries
-    clock = table_index(figures["constraint_slews"], SETUP_CLOCK_SLEW, "constraint_slews")
-    data = table_index(figures["constraint_slews"], SETUP_DATA_SLEW, "constraint_slews")
+    # Pick the swept entries
+    for entry in entries:
+        clock = table_index(figures["constraint_slews"], entry.clock_slew, "constraint_slews")
+        data = table_index(figures["constraint_slews"], entry.data_slew, "constraint_slews")
+        chosen["entries"][entry] = number_at(figures, f"{entry.kind}_{entry.sense}", clock, data)
+    if not calculated:
+        return chosen
+
+    # Pick the figures of the hand calculations
     slew = table_index(figures["slews"], ENERGY_SLEW, "slews")
-    chosen = {"vdd": vdd, "load": number_at(figures, "loads", 0),
-              "setup_rise": number_at(figures, "setup_rise", clock, data),
-              "setup_fall": number_at(figures, "setup_fall", clock, data),
-              "clock_energy": number_at(figures, "clock_rise_energy", slew)
-              + number_at(figures, "clock_fall_energy", slew)}
+    chosen["clock_energy"] = number_at(figures, "clock_rise_energy", slew) + number_at(figures, "clock_fall_energy",
+                                                                                      slew)
     for key in ("clock_rise_capacitance", "clock_fall_capacitance", "data_rise_capacitance", "data_fall_capacitance"):
         chosen[key] = number_at(figures, key)
     leakage = figures["leakage"]
@@ -515,65 +558,104 @@ def clock_energy(levels, transistors, capacitors, cards, vdd):
 
 # Decks
 
-def setup_entry(figures, sense):
-    return figures[f"setup_{sense}"]
+@dataclasses.dataclass
+class Copy:
+    name: str
+    value: float  # ns, None for the reference copy
+    clock: list  # PWL points, (time in ns, level in V)
+    data: list
+    edge: float  # the measured clock edge, ns
+    clock_ramp: float  # ns
 
 
-def setup_copies(figures):
-    """The copies of the setup sweep as (name, sense, setup in ns): a reference, then the sweep round each entry."""
-    copies = []
-    for sense in ("rise", "fall"):
-        entry = setup_entry(figures, sense)
-        centre = round(entry / SWEEP_STEP) * SWEEP_STEP
-        highest = centre + SWEEP_STEPS * SWEEP_STEP
-        if highest >= REFERENCE_SETUP - ramp(SETUP_DATA_SLEW) / 2:
-            raise SecondCheckError(f"setup {sense} of {entry:.4g} ns lies too close to the reference setup of "
-                                   f"{REFERENCE_SETUP:g} ns")
-        copies.append((f"{sense}_reference", sense, REFERENCE_SETUP))
-        copies += [(f"{sense}_{index:02d}", sense, round(centre + (index - SWEEP_STEPS) * SWEEP_STEP, 6))
-                   for index in range(2 * SWEEP_STEPS + 1)]
-    return copies
+def allowance(value):
+    """The allowance of a constraint in ns: 5 % of its value or 2 ps, whichever is larger."""
+    return max(ALLOWANCE_FLOOR, ALLOWANCE_SHARE * abs(value))
 
 
-def levels_of(sense):
-    """The old and the new D level of a sense."""
-    return (0, 1) if sense == "rise" else (1, 0)
+def candidates(value):
+    """The values that a sweep tries round a Liberty entry, in ns, from the lowest."""
+    step = allowance(value) / SWEEP_DIVISIONS
+    return [round(value + index * step, 7)
+            for index in range(-SWEEP_BELOW * SWEEP_DIVISIONS, SWEEP_ABOVE * SWEEP_DIVISIONS + 1)]
 
 
-def setup_deck(cell, corner, subckt, figures):
-    """The deck of the setup sweep: one copy per D edge, all on one clock."""
+def entry_copies(number, entry, value, vdd):
+    """The copies of one sweep, the reference first, and the end of their window in ns.
+
+    Every copy captures the old value at a fast pulse. A setup copy moves D to the new value at the candidate before
+    the measured edge. A hold copy and the reference copy move D early and keep it SETTLED or more before the edge,
+    and a hold copy turns D back at the candidate after it.
+    """
+    new, old = characterize.captured({"kind": entry.kind, "sense": entry.sense})
+    clock_ramp, data_ramp = ramp(entry.clock_slew), ramp(entry.data_slew)
+    values = candidates(value)
+    reach = max(values) if entry.kind == "setup" else -min(values)
+    edge = DATA_SWITCH + SETTLED + clock_ramp / 2 + data_ramp / 2 + max(reach, 0.0)
+    fast = FAST_RAMP / 2
+    high = characterize.HIGH_PLATEAU
+    clock = [(0, 0), (CAPTURE_RISE - fast, 0), (CAPTURE_RISE + fast, vdd), (CAPTURE_FALL - fast, vdd),
+             (CAPTURE_FALL + fast, 0), (edge - clock_ramp / 2, 0), (edge + clock_ramp / 2, vdd),
+             (edge + clock_ramp / 2 + high, vdd), (edge + 1.5 * clock_ramp + high, 0)]
+    end = edge + 1.5 * clock_ramp + high + characterize.SETTLE
+    switched = [(0, old * vdd), (DATA_SWITCH - fast, old * vdd), (DATA_SWITCH + fast, new * vdd)]
+    copies = [Copy(f"sweep{number}_reference", None, clock, switched, edge, clock_ramp)]
+    for index, candidate in enumerate(values):
+        if entry.kind == "setup":
+            middle = edge - candidate
+            data = [(0, old * vdd), (middle - data_ramp / 2, old * vdd), (middle + data_ramp / 2, new * vdd)]
+        else:
+            middle = edge + candidate
+            data = switched + [(middle - data_ramp / 2, new * vdd), (middle + data_ramp / 2, old * vdd)]
+        copies.append(Copy(f"sweep{number}_{index:02d}", candidate, clock, data, edge, clock_ramp))
+    return copies, end
+
+
+def sweep_copies(figures, vdd):
+    """The copies of every sweep as {entry: [copy, ...]}, and the end of the transient in ns."""
+    sweeps, end = {}, 0.0
+    for number, (entry, value) in enumerate(figures["entries"].items()):
+        sweeps[entry], ending = entry_copies(number, entry, value, vdd)
+        end = max(end, ending)
+    return sweeps, end
+
+
+def sweep_names(sweeps):
+    """The measures of every sweep copy."""
+    return [f"{kind}_{copy.name}" for copies in sweeps.values() for copy in copies
+            for kind in ("before", "delay", "second", "final")]
+
+
+def sweep_deck(cell, corner, subckt, figures):
+    """The deck of the constraint sweeps: one copy per candidate, each with its own clock and data."""
     vdd, temperature = CORNERS[corner]
-    clock_ramp, data_ramp = ramp(SETUP_CLOCK_SLEW), ramp(SETUP_DATA_SLEW)
-    clock = [(0, 0)]
-    for start, end in ((CAPTURE_RISE, CAPTURE_FALL), (MEASURED_EDGE, MEASURED_EDGE + HIGH_TIME)):
-        clock += [(start - clock_ramp / 2, 0), (start + clock_ramp / 2, vdd), (end - clock_ramp / 2, vdd),
-                  (end + clock_ramp / 2, 0)]
-    lines = [f"Vpwr vpwr 0 {vdd}", f"Vclk clk 0 pwl({pwl(clock)})"]
-    saves = ["v(clk)"]
-    for name, sense, setup in setup_copies(figures):
-        old, new = levels_of(sense)
-        middle = MEASURED_EDGE - setup
-        data = [(0, old * vdd), (middle - data_ramp / 2, old * vdd), (middle + data_ramp / 2, new * vdd)]
-        lines += [f"* {name}: D {sense}s {setup * 1e3:g} ps before CLK",
-                  f"Vd_{name} d_{name} 0 pwl({pwl(data)})",
-                  f"X{name} clk d_{name} 0 0 vpwr vpwr q_{name} {cell}",
-                  f"Cload_{name} q_{name} 0 {figures['load']:g}p"]
-        saves.append(f"v(q_{name})")
+    sweeps, end = sweep_copies(figures, vdd)
+    lines, saves = [f"Vpwr vpwr 0 {vdd}"], []
+    for entry, copies in sweeps.items():
+        for copy in copies:
+            shown_value = "reference" if copy.value is None else f"{copy.value * 1e3:g} ps"
+            lines += [f"* {copy.name}: {entry.kind} {entry.sense} {shown_value}",
+                      f"Vclk_{copy.name} clk_{copy.name} 0 pwl({pwl(copy.clock)})",
+                      f"Vd_{copy.name} d_{copy.name} 0 pwl({pwl(copy.data)})",
+                      f"X{copy.name} clk_{copy.name} d_{copy.name} 0 0 vpwr vpwr q_{copy.name} {cell}",
+                      f"Cload_{copy.name} q_{copy.name} 0 {figures['load']:g}p"]
+            saves += [f"v(clk_{copy.name})", f"v(q_{copy.name})"]
 
-    # Measure clock to Q and the level of Q before the edge, before CLK falls and at the end
+    # Measure Q before the edge, clock to Q, a second crossing and Q at the end
     half = vdd / 2
-    start = f"{MEASURED_EDGE - BEFORE:.6g}n"
-    control = [".control", "set num_threads=1", f"tran {FIRST_STEP:g}n {SETUP_END:g}n 0 {MAX_STEP:g}n",
+    control = [".control", "set num_threads=1", f"tran {FIRST_STEP:g}n {end:.6g}n 0 {MAX_STEP:g}n",
                f"write {schematic_check.RAW}"]
-    for name, _, _ in setup_copies(figures):
-        control += [f"meas tran delay_{name} trig v(clk) val={half:g} td={start} rise=1 "
-                    f"targ v(q_{name}) val={half:g} td={start} cross=1",
-                    f"meas tran before_{name} find v(q_{name}) at={start}",
-                    f"meas tran high_{name} find v(q_{name}) at={MEASURED_EDGE + HIGH_TIME - BEFORE:.6g}n",
-                    f"meas tran final_{name} find v(q_{name}) at={SETUP_END - BEFORE:.6g}n"]
+    for copies in sweeps.values():
+        for copy in copies:
+            start = f"{copy.edge - copy.clock_ramp / 2 - BEFORE:.6g}n"
+            control += [f"meas tran before_{copy.name} find v(q_{copy.name}) at={start}",
+                        f"meas tran delay_{copy.name} trig v(clk_{copy.name}) val={half:g} td={start} rise=1 "
+                        f"targ v(q_{copy.name}) val={half:g} td={start} cross=1",
+                        f"meas tran second_{copy.name} when v(q_{copy.name})={half:g} td={start} cross=2",
+                        f"meas tran final_{copy.name} find v(q_{copy.name}) at={end - BEFORE:.6g}n"]
     body = "\n".join([*lines, "", ".save " + " ".join(saves), *control, ".endc", ""])
-    return schematic_check.deck(f"{cell} second check, setup sweep at {corner}", corner, vdd, temperature, subckt,
-                                body)
+    return schematic_check.deck(f"{cell} second check, constraint sweeps at {corner}", corner, vdd, temperature,
+                                subckt, body)
 
 
 def state_copies():
@@ -728,65 +810,59 @@ def relative_row(figure, first, second, unit, bound):
     return Row(figure, first, second, unit, f"within {bound * 100:g} %", passed)
 
 
-def setup_sweep(values, figures, sense, vdd, name):
-    """The least setup of a sense's sweep at which clock to Q grows by less than PUSH_OUT and Q keeps its value.
+def captures(values, copy, new, vdd):
+    """True where a copy's Q crosses half supply once after the edge and ends at the new value."""
+    final = values[f"final_{copy.name}"]
+    return (values[f"delay_{copy.name}"] is not None and values[f"second_{copy.name}"] is None
+            and final is not None and abs(final - new * vdd) <= LEVEL_SHARE * vdd)
 
-    Return the setup in ns, or None, and a note.
+
+def sweep_value(values, entry, copies, vdd, name):
+    """The least passing value of a sweep above its greatest failing one, in ns, or None, and a note.
+
+    A copy passes where it captures the new value once and keeps it, with clock to Q at most PUSH_OUT over the
+    reference copy's.
     """
-    old, new = levels_of(sense)
-    copies = [(copy, setup) for copy, each, setup in setup_copies(figures) if each == sense]
+    new, old = characterize.captured({"kind": entry.kind, "sense": entry.sense})
 
-    # Check that every copy held the old value before the edge
-    for copy, _ in copies:
-        before = required(values, f"before_{copy}", name)
+    # Check that every copy held the old value before the edge, and that the reference captured the new one
+    for copy in copies:
+        before = required(values, f"before_{copy.name}", name)
         if abs(before - old * vdd) > LEVEL_SHARE * vdd:
-            raise SecondCheckError(f"{name}: copy {copy} holds Q at {before:.3f} V before the edge, not {old}")
-    reference = values[f"delay_{copies[0][0]}"]
-    if reference is None or not reference_passes(values, copies[0][0], new, vdd):
-        raise SecondCheckError(f"{name}: the reference copy {copies[0][0]} does not capture {new}")
+            raise SecondCheckError(f"{name}: copy {copy.name} holds Q at {before:.3f} V before the edge, not {old}")
+    reference = copies[0]
+    if not captures(values, reference, new, vdd):
+        raise SecondCheckError(f"{name}: the reference copy {reference.name} does not capture {new}")
+    bound = (1 + PUSH_OUT) * values[f"delay_{reference.name}"]
 
-    # Judge each copy of the sweep
-    passing = {}
-    for copy, setup in copies[1:]:
-        delay = values[f"delay_{copy}"]
-        passing[setup] = (delay is not None and delay <= (1 + PUSH_OUT) * reference
-                          and reference_passes(values, copy, new, vdd))
-    failing = [setup for setup, passed in passing.items() if not passed]
+    # Judge each candidate
+    passing = {copy.value: captures(values, copy, new, vdd) and values[f"delay_{copy.name}"] <= bound
+               for copy in copies[1:]}
+    failing = [value for value, passed in passing.items() if not passed]
     if not failing:
-        return None, f"every copy passes, down to {min(passing) * 1e3:g} ps"
-    above = [setup for setup, passed in passing.items() if passed and setup > max(failing)]
+        return None, f"every copy passes, down to {min(passing) * 1e3:.4g} ps"
+    above = [value for value, passed in passing.items() if passed and value > max(failing)]
     if not above:
-        return None, f"no passing copy above the failing one at {max(failing) * 1e3:g} ps"
-    note = "passes below a failing copy" if any(passed and setup < max(failing)
-                                               for setup, passed in passing.items()) else ""
+        return None, f"no passing copy above the failing one at {max(failing) * 1e3:.4g} ps"
+    note = "passes below a failing copy" if any(passed and value < max(failing)
+                                               for value, passed in passing.items()) else ""
     return min(above), note
 
 
-def reference_passes(values, copy, new, vdd):
-    """True where Q holds the new value before CLK falls and at the end."""
-    return all(values[f"{moment}_{copy}"] is not None and abs(values[f"{moment}_{copy}"] - new * vdd)
-               <= LEVEL_SHARE * vdd for moment in ("high", "final"))
+def constraint_row(entry, first, second, note):
+    """A row that passes where the Liberty entry lies within the allowance of the sweep's value, in ps."""
+    passed = second is not None and abs(first - second) <= allowance(second) + 1e-9
+    return Row(entry.figure, first * 1e3, None if second is None else second * 1e3, "ps",
+               f"within {ALLOWANCE_FLOOR * 1e3:g} ps or {ALLOWANCE_SHARE * 100:g} %", passed, note)
 
 
-def setup_bound():
-    """The bound of a setup row in ns: one sweep step and the resolution at which the characteriser's search stops.
-
-    The sweep's value lies less than a step above the true setup, and the characteriser's up to its resolution above.
-    """
-    point = {"kind": "setup", "clock_slew": SETUP_CLOCK_SLEW, "data_slew": SETUP_DATA_SLEW}
-    return SWEEP_STEP + characterize.resolution(point)
-
-
-def setup_rows(figures, sweeps):
-    """The setup rows: each sense's sweep against its entry, in ps."""
+def constraint_rows(figures, values, vdd, name):
+    """A row per swept entry: the Liberty value against the sweep's."""
+    sweeps, _ = sweep_copies(figures, vdd)
     rows = []
-    bound = setup_bound()
-    label = f"CLK {SETUP_CLOCK_SLEW * 1e3:g} ps, D {SETUP_DATA_SLEW * 1e3:g} ps"
-    for sense, word in (("rise", "rising"), ("fall", "falling")):
-        first, (second, note) = setup_entry(figures, sense), sweeps[sense]
-        passed = second is not None and abs(first - second) <= bound + 1e-9
-        rows.append(Row(f"setup, D {word}, {label}", first * 1e3, None if second is None else second * 1e3, "ps",
-                        f"within {bound * 1e3:.3g} ps", passed, note))
+    for entry, copies in sweeps.items():
+        second, note = sweep_value(values, entry, copies, vdd, name)
+        rows.append(constraint_row(entry, figures["entries"][entry], second, note))
     return rows
 
 
@@ -898,7 +974,9 @@ def read_inputs(cell, corner, root):
     transistors, capacitors = read_extracted(subckt, cell, shown(extracted, root))
     nets = internal_nets(transistors, capacitors)
 
-    # Read the model card of each transistor
+    # Read the model card of each transistor, where the hand calculations need them
+    if not planned(cell, corner)[1]:
+        return figures, subckt, transistors, capacitors, nets, {}, []
     models = kit_models()
     parameters, files = corner_files(models, corner)
     cache = {}
@@ -910,37 +988,67 @@ def read_inputs(cell, corner, root):
 
 
 def simulate(cell, corner, root, figures, subckt, nets, running, scans):
-    """Run the three decks and return the measures of the setup sweep, the states transient and the leakage runs."""
+    """Run the decks of a cell and corner, and return the measures of each by deck name.
+
+    The sweeps run beside the states transient, and the operating points start from the states.
+    """
     folder = root / FOLDER / cell / corner
     prefix = f"second_check_{cell}_{corner}"
+    entries, calculated = planned(cell, corner)
+    measures = {}
     try:
-        setup_text = setup_deck(cell, corner, subckt, figures)
-        states_text = states_deck(cell, corner, subckt, nets, figures)
+        if entries:
+            start(folder, "sweeps", sweep_deck(cell, corner, subckt, figures), running)
+        if calculated:
+            start(folder, "states", states_deck(cell, corner, subckt, nets, figures), running)
     except netlist.NetlistError as error:
         raise SecondCheckError(str(error)) from None
 
-    # Run the setup sweep beside the states transient, then the operating points that start from the states
-    start(folder, "setup", setup_text, running)
-    start(folder, "states", states_text, running)
-    code = finish(folder, "states", running, prefix, root, scans)
-    state_names = [node_measure(copy, index, sample) for copy in state_copies() for sample in range(sample_count(copy))
-                   for index in range(1 + len(nets))]
-    states = read_measures(folder / "states" / "states.log", code, state_names, root)
-    nodesets = state_nodesets(states, nets, "states.log")
-    try:
-        leakage_text = leakage_deck(cell, corner, subckt, nets, nodesets)
-    except netlist.NetlistError as error:
-        raise SecondCheckError(str(error)) from None
-    start(folder, "leakage", leakage_text, running)
-    code = finish(folder, "setup", running, prefix, root, scans)
-    setup_names = [f"{kind}_{copy}" for copy, _, _ in setup_copies(figures)
-                   for kind in ("delay", "before", "high", "final")]
-    setup = read_measures(folder / "setup" / "setup.log", code, setup_names, root)
-    code = finish(folder, "leakage", running, prefix, root, scans)
-    leakage_names = [f"{kind}_state_{''.join(map(str, state))}" for state in leakage_states()
-                     for kind in ("power", "qop")]
-    leakage = read_measures(folder / "leakage" / "leakage.log", code, leakage_names, root)
-    return setup, states, nodesets, leakage
+    # Set the leakage states from the end of the states transient
+    if calculated:
+        code = finish(folder, "states", running, prefix, root, scans)
+        names = [node_measure(copy, index, sample) for copy in state_copies()
+                 for sample in range(sample_count(copy)) for index in range(1 + len(nets))]
+        measures["states"] = read_measures(folder / "states" / "states.log", code, names, root)
+        measures["nodesets"] = state_nodesets(measures["states"], nets, "states.log")
+        try:
+            start(folder, "leakage", leakage_deck(cell, corner, subckt, nets, measures["nodesets"]), running)
+        except netlist.NetlistError as error:
+            raise SecondCheckError(str(error)) from None
+
+    # Read the sweeps and the operating points
+    if entries:
+        code = finish(folder, "sweeps", running, prefix, root, scans)
+        sweeps, _ = sweep_copies(figures, CORNERS[corner][0])
+        measures["sweeps"] = read_measures(folder / "sweeps" / "sweeps.log", code, sweep_names(sweeps), root)
+    if calculated:
+        code = finish(folder, "leakage", running, prefix, root, scans)
+        names = [f"{kind}_state_{''.join(map(str, state))}" for state in leakage_states() for kind in ("power", "qop")]
+        measures["leakage"] = read_measures(folder / "leakage" / "leakage.log", code, names, root)
+    return measures
+
+
+def calculated_rows(figures, measures, transistors, capacitors, nets, cards, vdd):
+    """The rows of the hand calculations, and the parts that the report lists."""
+    rows, pins = [], {}
+
+    # Compare pin capacitance with the hand calculation
+    for pin, word in (("CLK", "clock"), ("D", "data")):
+        pins[pin] = pin_capacitance(pin, transistors, capacitors, cards)
+        total = sum(part.farads for part in pins[pin]) * 1e15
+        for edge in ("rise", "fall"):
+            rows.append(relative_row(f"{pin} {edge} capacitance", figures[f"{word}_{edge}_capacitance"] * 1e3, total,
+                                     "fF", CAPACITANCE_BOUND))
+
+    # Compare the clock energy with the C V squared of the nodes that switch
+    levels = energy_levels(measures["states"], nets, vdd, "states.log")
+    energy, energies, moved = clock_energy(levels, transistors, capacitors, cards, vdd)
+    rows.append(relative_row(f"CLK rise plus fall energy, D held, CLK {ENERGY_SLEW * 1e3:g} ps",
+                             figures["clock_energy"] * 1e3, energy * 1e15, "fJ", ENERGY_BOUND))
+
+    # Compare leakage with the operating points
+    rows += leakage_rows(figures, measures["leakage"], measures["nodesets"], vdd, "leakage.log")
+    return rows, {"pins": pins, "energies": energies, "moved": moved}
 
 
 def main(cell, corner, root=ROOT):
@@ -955,36 +1063,22 @@ def main(cell, corner, root=ROOT):
     # Run the decks, and end any run still going where one fails
     running, scans = {}, {}
     try:
-        setup, states, nodesets, leakage = simulate(cell, corner, root, figures, subckt, nets, running, scans)
+        measures = simulate(cell, corner, root, figures, subckt, nets, running, scans)
     finally:
         stop(running)
 
-    # Judge the setup sweeps
-    sweeps = {sense: setup_sweep(setup, figures, sense, vdd, "setup.log") for sense in ("rise", "fall")}
-    rows = setup_rows(figures, sweeps)
-
-    # Compare pin capacitance with the hand calculation
-    pins = {}
-    for pin, word in (("CLK", "clock"), ("D", "data")):
-        pins[pin] = pin_capacitance(pin, transistors, capacitors, cards)
-        total = sum(part.farads for part in pins[pin]) * 1e15
-        for edge in ("rise", "fall"):
-            rows.append(relative_row(f"{pin} {edge} capacitance", figures[f"{word}_{edge}_capacitance"] * 1e3, total,
-                                     "fF", CAPACITANCE_BOUND))
-
-    # Compare the clock energy with the C V squared of the nodes that switch
-    levels = energy_levels(states, nets, vdd, "states.log")
-    energy, energies, moved = clock_energy(levels, transistors, capacitors, cards, vdd)
-    rows.append(relative_row(f"CLK rise plus fall energy, D held, CLK {ENERGY_SLEW * 1e3:g} ps",
-                             figures["clock_energy"] * 1e3, energy * 1e15, "fJ", ENERGY_BOUND))
-
-    # Compare leakage with the operating points
-    rows += leakage_rows(figures, leakage, nodesets, vdd, "leakage.log")
+    # Judge the sweeps and the hand calculations
+    rows, parts = [], None
+    if "sweeps" in measures:
+        rows += constraint_rows(figures, measures["sweeps"], vdd, "sweeps.log")
+    if "states" in measures:
+        calculated, parts = calculated_rows(figures, measures, transistors, capacitors, nets, cards, vdd)
+        rows += calculated
 
     # Print and write the table
     elapsed = time.monotonic() - started
     report = root / FOLDER / f"{cell}_{corner}.md"
-    write_report(report, cell, corner, figures, rows, pins, energies, moved, cards, files, scans, elapsed)
+    write_report(report, cell, corner, figures, rows, parts, cards, files, scans, elapsed)
     for line in table(rows):
         print(line, flush=True)
     print(f"{NAME}: report in {shown(report, root)}, {elapsed:.0f} s", flush=True)
@@ -1037,26 +1131,45 @@ def table(rows):
     return lines
 
 
-def write_report(path, cell, corner, figures, rows, pins, energies, moved, cards, files, scans, elapsed):
-    """Write the report of one cell and corner."""
+def write_report(path, cell, corner, figures, rows, parts, cards, files, scans, elapsed):
+    """Write the report of one cell and corner; parts holds those of the hand calculations, or None."""
     lines = [f"# Second check of {cell} at {corner}", "",
              "Each row compares a figure of the characteriser with a second simulation or a hand calculation of "
              "its own. The ratio is the characteriser's value over the second one, and a share bound is a share of "
              "the second value.", "", *table(rows), ""]
 
-    # Describe the setup sweep
-    gap = abs(setup_entry(figures, "rise") - setup_entry(figures, "fall")) * 1e3
-    lines += ["## Setup", "",
-              f"Each sense sweeps the D edge in {SWEEP_STEP * 1e3:g} ps steps, {SWEEP_STEPS} either side of the entry, "
-              f"and takes the least setup above the greatest failing one. A copy fails where clock to Q grows by more "
-              f"than {PUSH_OUT * 100:g} % over a copy with {REFERENCE_SETUP:g} ns of setup, or Q loses the new value. "
-              f"The rising and falling entries lie {gap:.3g} ps apart, so a swap of the senses moves each row by "
-              "that much.", ""]
+    # Describe the constraint sweeps
+    if figures["entries"]:
+        lines += ["## Constraint sweeps", "",
+                  f"Each sweep tries the entry's allowance, {ALLOWANCE_SHARE * 100:g} % of it or "
+                  f"{ALLOWANCE_FLOOR * 1e3:g} ps, in {SWEEP_DIVISIONS} steps, from {SWEEP_BELOW} allowances below the "
+                  f"entry to {SWEEP_ABOVE} above it, and takes the least value above the greatest failing one. A copy "
+                  f"fails where clock to Q grows by more than {PUSH_OUT * 100:g} % over the reference copy, whose D "
+                  f"takes its new value {SETTLED:g} ns or more before the edge, or where Q crosses half supply again "
+                  f"or ends away from the new value. CLK stays high {characterize.HIGH_PLATEAU:g} ns after the edge.",
+                  "", "| entry | Liberty ps | lowest ps | step ps | copies |", "|---|---|---|---|---|"]
+        for entry, value in figures["entries"].items():
+            tried = candidates(value)
+            lines.append(f"| {entry.figure} | {value * 1e3:.4g} | {tried[0] * 1e3:.4g} | "
+                         f"{(tried[1] - tried[0]) * 1e3:.3g} | {len(tried)} |")
+        lines.append("")
+    if parts is not None:
+        lines += calculation_report(parts, cards, files)
 
-    # List the pin capacitance parts
-    lines += ["## Pin capacitance", "", "| pin | part | fF |", "|---|---|---|"]
-    for pin, parts in pins.items():
-        lines += [f"| {pin} | {part.what} | {part.farads * 1e15:.4g} |" for part in parts]
+    # List the model validity scans
+    lines += ["## Model validity", "", "| run | scan | result | plots | samples |", "|---|---|---|---|---|"]
+    lines += [f"| {name} | {scan.name} | {scan.result} | {scan.plots} | {scan.samples} |"
+              for name, scan in scans.items()]
+    lines += ["", f"Run time {elapsed:.0f} s.", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def calculation_report(parts, cards, files):
+    """The report's sections of the pin capacitance and clock energy parts."""
+    lines = ["## Pin capacitance", "", "| pin | part | fF |", "|---|---|---|"]
+    for pin, found in parts["pins"].items():
+        lines += [f"| {pin} | {part.what} | {part.farads * 1e15:.4g} |" for part in found]
     used = {}
     for card in cards.values():
         used.setdefault(card.name, card)
@@ -1073,15 +1186,8 @@ def write_report(path, cell, corner, figures, rows, pins, energies, moved, cards
               f"Nodes that span more than {MOVE_SHARE * 100:g} % of the supply over one clock cycle, each charged once "
               "a cycle from the supply.", "", "| D | node | low V | high V | linear fF | fJ |",
               "|---|---|---|---|---|---|"]
-    for level in sorted(moved):
+    for level in sorted(parts["moved"]):
         lines += [f"| {level} | {node} | {low:.3f} | {high:.3f} | {linear * 1e15:.4g} | {energy * 1e15:.4g} |"
-                  for node, low, high, linear, energy in moved[level]]
-        lines.append(f"| {level} | all | | | | {energies[level] * 1e15:.4g} |")
-
-    # List the model validity scans
-    lines += ["", "## Model validity", "", "| run | scan | result | plots | samples |", "|---|---|---|---|---|"]
-    lines += [f"| {name} | {scan.name} | {scan.result} | {scan.plots} | {scan.samples} |"
-              for name, scan in scans.items()]
-    lines += ["", f"Run time {elapsed:.0f} s.", ""]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+                  for node, low, high, linear, energy in parts["moved"][level]]
+        lines.append(f"| {level} | all | | | | {parts['energies'][level] * 1e15:.4g} |")
+    return lines + [""]

@@ -1,37 +1,40 @@
 """Stand-in for ngspice on the second check's decks"""
 
-# It prints a value for each meas and print line of the deck, as ngspice prints them in batch. The D edge of a setup
-# copy passes from RISE_SETUP or FALL_SETUP ps on, node 0 of each copy is Q, odd nodes of the clock energy copies
-# switch and even ones stay still, and every operating point draws 1 nW. SECOND_CHECK_FAKE=DECK:FAULT plants a fault
-# in one deck: garble (a measure line that can't be read), drop (the last measure left out), fail (the first measure
+# It prints a value for each meas and print line of the deck, as ngspice prints them in batch. A sweep copy passes
+# from LEAST ps on for its kind and sense, node 0 of each copy is Q, odd nodes of the clock energy copies switch and
+# even ones stay still, and every operating point draws 1 nW. SECOND_CHECK_FAKE=DECK:FAULT plants a fault in one
+# deck: garble (a measure line that can't be read), drop (the last measure left out), fail (the first measure
 # failed) or crash (an error and exit code 1).
 
 import os
 import re
 import sys
 
-RISE_SETUP = 100
-FALL_SETUP = 60
+LEAST = {("setup", "rise"): 100, ("setup", "fall"): 60, ("hold", "rise"): 199}
 
 
-def setups(deck):
-    """{copy: setup in ps} from the comments of a setup deck."""
-    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^\* (\w+): D \w+ (\S+) ps before CLK", deck)}
+def sweeps(deck):
+    """{copy: (kind, sense, value in ps or None for the reference)} from the comments of a sweep deck."""
+    found = {}
+    for match in re.finditer(r"(?m)^\* (sweep\d+_\w+): (\w+) (\w+) (reference|\S+ ps)$", deck):
+        found[match[1]] = (match[2], match[3], None if match[4] == "reference" else float(match[4].split()[0]))
+    return found
 
 
-def value(name, vdd, setup):
+def value(name, vdd, copies):
     """The value of a measure, or None where it fails."""
-    match = re.fullmatch(r"(delay|before|high|final)_(rise|fall)_(reference|\d+)", name)
+    match = re.fullmatch(r"(before|delay|second|final)_(sweep\d+_\w+)", name)
     if match:
-        kind, sense = match[1], match[2]
-        old, new = (0, 1) if sense == "rise" else (1, 0)
-        least = RISE_SETUP if sense == "rise" else FALL_SETUP
-        passes = setup[f"{sense}_{match[3]}"] >= least - 1e-6
-        if kind == "delay":
+        kind, sense, tried = copies[match[2]]
+        new = {("setup", "rise"): 1, ("setup", "fall"): 0, ("hold", "rise"): 0}[(kind, sense)]
+        passes = tried is None or tried >= LEAST[(kind, sense)] - 1e-6
+        if match[1] == "before":
+            return (1 - new) * vdd
+        if match[1] == "delay":
             return 1e-10 if passes else None
-        if kind == "before":
-            return old * vdd
-        return (new if passes else old) * vdd
+        if match[1] == "second":
+            return None
+        return (new if passes else 1 - new) * vdd
     match = re.fullmatch(r"energy_(\d)_node(\d+)_(\d+)", name)
     if match:
         level, node, sample = (int(group) for group in match.groups())
@@ -61,9 +64,9 @@ def main():
     names = re.findall(r"(?m)^(?:meas tran|print) (\w+)", deck)
     if fault == "drop":
         names = names[:-1]
-    setup = setups(deck)
+    copies = sweeps(deck)
     for index, measure in enumerate(names):
-        found = value(measure, vdd, setup)
+        found = value(measure, vdd, copies)
         if found is None or (fault == "fail" and index == 0):
             print(f" meas tran {measure} find v(q) at=1n failed!")
         elif fault == "garble" and index == 0:

@@ -70,7 +70,7 @@ Only SIGNOFF PASS on the last line of signoff's output is signed off. SIGNOFF OP
 | Liberty | `anshift liberty CELLS --corner CORNER` | build/lib/anshift_tt.lib, build/lib/anshift_ss.lib |
 | Verilog model | `anshift verilog CELLS --lib build/lib/anshift_tt.lib`, with a specify block from the typical Liberty file | build/views/verilog/CELL.v |
 | race deck | `anshift race-bench CELLS`, the pairs of every drawn flip-flop and the Liberty hold of every corner | build/race/race.sp |
-| second check | `anshift second-check CELL --corner tt` | build/second_check/ |
+| second check | `anshift second-check CELL --corner CORNER`, for anshift_tspcdff_1 at tt and anshift_tspcdff_2 at ss | build/second_check/ |
 
 Each Make target works on every drawn cell, or on one cell as `make views-anshift_tspcdff_1` or `make views-anshift_tspcdff_1_dh`. The Makefile's DH_CELLS lists the hd cells that have a dh version. Every step writes under build/. After a change that moves a view, run `make publish` to copy the views just built over the committed ones in views/ and tech/, and commit them. The sign-off's rebuilt check fails when a committed view differs from the one just built.
 
@@ -166,6 +166,6 @@ lclayout keeps a diffusion contact 200 nm from poly in a square box, so with the
 
 The model validity scan reads the raw file of every ngspice run that the schematic, extracted and characterisation stages and the second check make. It judges each terminal voltage of each anshift device against tech/device_limits.toml, which holds the ranges of "Device info of Skywater130 PDK", section "Operating Voltages where SPICE models are valid". `anshift validity-report` prints the worst port and internal terminal, device, run and time of each run. In run P, which rebuilt the committed views, 27 of the 73 runs fail it, and signoff/pending lists each of them. Every failure is the VBS of a pFET whose source a clock or data edge lifts above its n-well, by up to 391 mV past the stated -0.1 V inside the cell, and no port terminal leaves its range. The failing runs are the race case of the anshift_spdff_1 schematic, 23 of the 40 characterisation runs and two of the three runs of the second check. Every extracted run of the four drawn cells passes.
 
-`anshift second-check anshift_tspcdff_1 --corner tt` compares the figures that signoff checks only loosely with a second simulation or a hand calculation. doc/characterisation.md gives the rows and their result.
+`anshift second-check CELL --corner CORNER` compares the figures that signoff checks only loosely with a second simulation or a hand calculation, on anshift_tspcdff_1 at tt and anshift_tspcdff_2 at ss. doc/characterisation.md gives the rows and their result.
 
 signoff extract writes no netlist for a cell that does not match its schematic. A dh cell that drops a finger therefore fails signoff's lvs (the drop_finger fault) and never reaches the retarget equivalence check, which is listed in signoff/pending. LVID alone over an nFET still extracts as nfet_01v8, so lvs passes lvid_over_nfet, which is listed too.

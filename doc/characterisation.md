@@ -11,7 +11,7 @@ You run `anshift characterize CELL --corner CORNER` to measure one drawn flip-fl
 | `anshift liberty CELLS --corner tt` | the Liberty file of a corner from the figures | build/lib/anshift_tt.lib |
 | `anshift verilog CELLS --lib build/lib/anshift_tt.lib` | the Verilog models, with specify values from the Liberty file | build/views/verilog/CELL.v |
 | `anshift race-bench CELLS` | the race deck of the drawn flip-flops from every corner's Liberty file | build/race/race.sp |
-| `anshift second-check CELL --corner tt` | the second simulations and hand calculations of one cell | build/second_check/ |
+| `anshift second-check CELL --corner CORNER` | the second simulations and hand calculations of one cell at one corner | build/second_check/ |
 | `make publish` | copies the Liberty files, the Verilog models and the race deck over the committed ones | views/lib, views/verilog, benches/race |
 
 The corners are those of the specification.
@@ -92,15 +92,18 @@ The schematic checks, the extracted checks, the characterisation and the second 
 
 ## Second simulations
 
-signoff simulates delays and slews again within 5 %, but it checks a constraint only for working at the stated value and failing 30 % short of it, and pin capacitance, energy and leakage only within a factor of 1.35. The race deck compares hold, and `anshift second-check` compares the other kinds once each with a second simulation or a hand calculation. Pulse width has no second value.
+signoff simulates delays and slews again within 5 %, but it checks a constraint only for working at the stated value and failing 30 % short of it, and pin capacitance, energy and leakage only within a factor of 1.35. The race deck compares hold, and `anshift second-check CELL --corner CORNER` compares the other kinds with a second simulation or a hand calculation. `make checks` runs it on anshift_tspcdff_1 at tt and anshift_tspcdff_2 at ss. Pulse width has no second value.
 
-| figure | second value | bound |
-|---|---|---|
-| hold | the race deck's lone cells, whose D turns back at the Liberty hold and must keep the captured value, and the race pairs, whose margin must be 20 ps or more | kept, and 20 ps |
-| setup, both D edges, at CLK 10 ps and D 500 ps | a deck of its own that sweeps the data edge in 5 ps steps around the Liberty value | one step plus the search's resolution at that point |
-| CLK and D capacitance | gate and wiring capacitance on the pin from the extracted netlist and the corner's model cards | within 30 % |
-| CLK internal energy, rise plus fall, at 10 ps | C V squared of the nodes that swing more than half the supply in one clock cycle, D held at each level | within 40 % |
-| leakage of each state | a separate transient and operating point at ngspice's default tolerances | within 35 % |
+| figure | cell and corner | second value | bound |
+|---|---|---|---|
+| hold | every drawn cell, tt and ss | the race deck's lone cells, whose D turns back at the Liberty hold and must keep the captured value, and the race pairs, whose margin must be 20 ps or more | kept, and 20 ps |
+| setup, both D edges, at CLK 10 ps and D 500 ps, and D rising at CLK and D 1.5 ns | anshift_tspcdff_1, tt | a sweep of the data edge round the Liberty value, one copy per candidate | within 2 ps or 5 % |
+| hold, D rising, at CLK and D 1.5 ns | anshift_tspcdff_2, ss | the same sweep | within 2 ps or 5 % |
+| CLK and D capacitance | anshift_tspcdff_1, tt | gate and wiring capacitance on the pin from the extracted netlist and the corner's model cards | within 30 % |
+| CLK internal energy, rise plus fall, at 10 ps | anshift_tspcdff_1, tt | C V squared of the nodes that swing more than half the supply in one clock cycle, D held at each level | within 40 % |
+| leakage of each state | anshift_tspcdff_1, tt | a separate transient and operating point at ngspice's default tolerances | within 35 % |
+
+A sweep re-simulates a constraint by the rule of section "Setup, hold and pulse width", with a reference copy of its own, whose D takes its new value 3 ns or more before the clock edge, in place of the table copy. Its copies span the Liberty value's allowance, 5 % of it or 2 ps, in quarter steps from two allowances below the value to one above it, and the sweep takes the least passing value above the greatest failing one. A sweep that passes at every copy, or fails at the top one, gives no value, and its row fails.
 
 A row that misses fails `make checks` unless signoff/pending lists it as `misses:second-check:CELL/CORNER/FIGURE`, and a listed row that passes fails too. The report goes to build/second_check/CELL_CORNER.md with the parts of each hand calculation.
 
@@ -140,18 +143,21 @@ The tables give each cell's figures at the first entry of each table, 10 ps inpu
 
 The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty CLK internal energy is under half the kit's, at the price of a CLK pin about twice as large and a long setup for D falling. For D falling the window in which D must be stable, setup plus hold, is 103 ps at tt against 57 ps for dfxtp_1, and for D rising it is 26 ps against 22 ps. At tt the hold of anshift_tspcdff_2 for D falling at 10 ps slews, -195.4 ps, lies on the edge where a capture turns back: the race deck's lone cell, whose D turns back there, lost Q within 2.5 ns of the clock edge, and signoff/pending lists the row.
 
-## Second check of anshift_tspcdff_1 at tt
+## Second checks
 
-| figure | characteriser | second | bound | result |
-|---|---|---|---|---|
-| setup, D rising, CLK 10 ps, D 500 ps | 35.6 ps | 35 ps | within 30.5 ps | pass |
-| setup, D falling, CLK 10 ps, D 500 ps | 480.9 ps | 480 ps | within 30.5 ps | pass |
-| CLK capacitance, rise and fall | 2.75 and 2.76 fF | 3.55 fF | within 30 % | pass, ratio 0.78 |
-| D capacitance, rise and fall | 1.73 and 1.67 fF | 2.05 fF | within 30 % | pass, ratio 0.84 and 0.81 |
-| CLK energy, rise plus fall, D held | 14.96 fJ | 11.63 fJ | within 40 % | pass, ratio 1.29 |
-| leakage, !CLK&!D&!Q, !CLK&D&!Q, CLK&!D&!Q | 2.99, 3.04, 6.94 pW | the same | within 35 % | pass |
-| leakage, CLK&D&!Q | 6.97 pW | 13.05 pW | within 35 % | miss, listed in signoff/pending |
-| leakage, the four states with Q high | left out | lost | lost in both | pass |
+`make checks` gave these rows on the Liberty files of run P.
 
-The hand calculation takes the full gate oxide capacitance, so it reads 19 to 29 % over the charge that the characteriser measures. The energy calculation counts only the nodes that swing more than half the supply, so it leaves out x and e, which swing about 0.4 V each cycle. The leakage miss is the floating node x: the second check's operating point runs at ngspice's default tolerances, and the characteriser's at signoff's.
+| cell, corner | figure | characteriser | second | bound | result |
+|---|---|---|---|---|---|
+| anshift_tspcdff_1, tt | setup, D rising, CLK 10 ps, D 500 ps | 35.6 ps | 33.6 ps | within 2 ps | pass |
+| anshift_tspcdff_1, tt | setup, D falling, CLK 10 ps, D 500 ps | 480.9 ps | 480.9 ps | within 24 ps | pass |
+| anshift_tspcdff_1, tt | setup, D rising, CLK and D 1.5 ns | 87.5 ps | none, every copy passes down to 78.75 ps | within 2 ps or 5 % | miss, listed in signoff/pending |
+| anshift_tspcdff_2, ss | hold, D rising, CLK and D 1.5 ns | 360.9 ps | none, every copy passes down to 324.8 ps | within 2 ps or 5 % | miss, listed in signoff/pending |
+| anshift_tspcdff_1, tt | CLK capacitance, rise and fall | 2.75 and 2.76 fF | 3.55 fF | within 30 % | pass, ratio 0.78 |
+| anshift_tspcdff_1, tt | D capacitance, rise and fall | 1.73 and 1.67 fF | 2.05 fF | within 30 % | pass, ratio 0.84 and 0.81 |
+| anshift_tspcdff_1, tt | CLK energy, rise plus fall, D held | 14.96 fJ | 11.63 fJ | within 40 % | pass, ratio 1.29 |
+| anshift_tspcdff_1, tt | leakage, !CLK&!D&!Q, !CLK&D&!Q, CLK&!D&!Q | 2.99, 3.04, 6.94 pW | the same | within 35 % | pass |
+| anshift_tspcdff_1, tt | leakage, CLK&D&!Q | 6.97 pW | 13.05 pW | within 35 % | miss, listed in signoff/pending |
+| anshift_tspcdff_1, tt | leakage, the four states with Q high | left out | lost | lost in both | pass |
 
+The two constraint misses are the searches' stopping rule of run P, which ended a search once its bracket was narrower than 3 % of the clock and data ramps, 150 ps at 1.5 ns slews, and took the top of the bracket. The hand calculation takes the full gate oxide capacitance, so it reads 19 to 29 % over the charge that the characteriser measures. The energy calculation counts only the nodes that swing more than half the supply, so it leaves out x and e, which swing about 0.4 V each cycle. The leakage miss is the floating node x: the second check's operating point runs at ngspice's default tolerances, and the characteriser's at signoff's.
