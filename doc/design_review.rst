@@ -37,7 +37,7 @@ The first issue built anshift_tspcdff_1 in the hd template. The last column says
      - One ngspice process per measurement pays the 7.7 s model load each time, about 14 h for the 15,600 measurements of 18 cells at 2 corners on 2 cores.
      - high
      - One process per cell and corner with a .control loop, many cell copies per transient and a 10 ps maximum step. Time the stage on two cores before more cells are added (anshift architecture, Characterisation).
-     - ``anshift characterize`` runs one job per cell and corner, each of its five decks in an ngspice process of its own, and ``make test`` runs one job per core. Each transient holds one copy per table point or search candidate, at a 10 ps maximum step in the tables and 20 ps, not the 10 ps of the fix, in the searches, to keep CI within 60 minutes. The searches run in three transients, one per clock slew, each stopping when its own searches are done. "CI times", section "Characterisation on two cores", gives the stage's time and the estimate for 18 cells, which is over the 10 to 20 minutes that the plan allows.
+     - ``anshift characterize`` runs one job per cell and corner, each of its five decks in an ngspice process of its own, and ``make test`` runs one job per core. Each transient holds one copy per table point or search candidate, at a 10 ps maximum step. The searches run in three transients, one per clock slew, each stopping when its own searches are done. "CI times", section "Characterisation on two cores", gives the stage's time and the estimate for 18 cells, which is over the 10 to 20 minutes that the plan allows.
    * - 5
      - lclayout draws every gate alike, so the raw layout carries no HVTP or LVTN. A cell with pfet_01v8_hvt then extracts as pfet_01v8 and fails LVS.
      - high
@@ -177,3 +177,19 @@ C1 and C5 are covered so far.
      - low
      - The factor is zero in the first iteration only, then starts at 0.5 and grows by 1.3 to 1.5 each iteration, as in VPR.
      - anshift/layout/route.py starts the factor at 0.5 in the second iteration and raises it by 1.4 in each one after. In tests/test_router.py two nets, each with a mirror-image alternative of equal cost, settle apart in 3 iterations, and with the factor started at zero they swap sides together in every iteration and fail after 60.
+
+Characterisation findings
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 30 27
+
+   * - #
+     - finding
+     - fix
+     - test that covers it
+   * - L1
+     - Searches stopped within 3 % of the ramps, so setup and hold at 1.5 ns slews lay up to 84 ps safe.
+     - Stop within 1 ps or 2.5 %, at a 10 ps step.
+     - second-check sweeps at 1.5 ns slews

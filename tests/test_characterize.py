@@ -39,26 +39,34 @@ def test_search_result_does_not_hang_on_the_order_of_samples(seed):
     assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(0.062)
 
 
-def test_search_just_past_its_resolution_is_undecided():
-    print("judging a search that stops 3.1 ps short, with a pass far from the push-out bound")
-    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.0531, 0.105)])
-    with pytest.raises(CharacterizeError, match="undecided after 3 rounds"):
-        characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+@pytest.mark.parametrize("failing, passing, decided", [
+    (-0.0005, 0.00052, False), (-0.0005, 0.0005, True),
+    (0.1, 0.10252, False), (0.1, 0.1025, True),
+    (-0.20502, -0.2, False), (-0.205, -0.2, True),
+])
+def test_search_just_past_its_resolution_is_undecided(failing, passing, decided):
+    print(f"judging a search whose last fail and pass lie at {failing} and {passing} ns")
+    rounds = converging([(0.3, 0.100), (-0.3, 1e9), (failing, 1e9), (passing, 0.105)])
+    if decided:
+        assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(passing)
+    else:
+        with pytest.raises(CharacterizeError, match="undecided after 4 rounds"):
+            characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
 
 
-def test_search_at_its_resolution_stands():
-    print("judging a search that stops exactly 3 ps short")
-    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.053, 0.105)])
-    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(0.053)
+@pytest.mark.parametrize("low, high", [(0.1, 0.2), (-0.2, -0.1), (-0.1, 0.2)])
+def test_resolution_takes_the_end_nearer_zero(low, high):
+    print(f"checking the resolution of a bracket from {low} to {high} ns")
+    nearer = 0.0 if low * high < 0 else 0.1
+    expected = max(characterize.CONSTRAINT_RESOLUTION, characterize.CONSTRAINT_SHARE * nearer)
+    assert characterize.resolution(SETUP, low, high) == pytest.approx(expected)
+    assert characterize.resolution(SETUP, low, high) == characterize.resolution(SETUP, high, low)
 
 
-def test_search_near_the_push_out_bound_stands():
-    print("judging a pass whose clock to Q lies 1 ps under the 10 % bound, far from the last fail")
-    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.09, 0.109)])
-    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(0.09)
-    rounds = converging([(0.2, 0.100), (0.05, 1e9), (0.09, 0.1089)])
-    with pytest.raises(CharacterizeError, match="undecided"):
-        characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
+def test_resolution_stays_half_the_liberty_allowance():
+    print("checking that a search stops at half of 2 ps or 5 %")
+    assert characterize.CONSTRAINT_RESOLUTION == pytest.approx(0.002 / 2)
+    assert characterize.CONSTRAINT_SHARE == pytest.approx(0.05 / 2)
 
 
 @pytest.mark.parametrize("delay, passed", [(0.110, True), (0.1101, False)])
@@ -203,22 +211,21 @@ def creeping(rounds, gap):
 
 
 def test_search_bound_just_past_its_round_count_is_undecided():
-    print(f"judging a search cut off by its bound of {characterize.SEARCH_ROUNDS} rounds, 3.1 ps short")
-    rounds = creeping(characterize.SEARCH_ROUNDS, 0.0031)
+    print(f"judging a search cut off by its bound of {characterize.SEARCH_ROUNDS} rounds, 1.24 ps short")
+    rounds = creeping(characterize.SEARCH_ROUNDS, 0.00124)
     assert len(rounds) == characterize.SEARCH_ROUNDS
     with pytest.raises(CharacterizeError, match=f"undecided after {characterize.SEARCH_ROUNDS} rounds"):
         characterize.judge_search(SETUP, rounds, VDD, REFERENCE)
-    print("judging the same search ending 3 ps short")
-    rounds = creeping(characterize.SEARCH_ROUNDS, 0.003)
-    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(-0.047)
+    print("judging the same search ending 1.21 ps short, within 2.5 % of 48.79 ps")
+    rounds = creeping(characterize.SEARCH_ROUNDS, 0.00121)
+    assert characterize.judge_search(SETUP, rounds, VDD, REFERENCE)[0] == pytest.approx(-0.04879)
 
 
-def test_resolution_follows_the_ramps():
-    print("checking the stopping width of a fast and a slow search")
-    slow = next(search for search in characterize.searches()
-                if search["kind"] == "setup" and search["clock_slew"] == 1.5 and search["data_slew"] == 1.5)
-    assert characterize.resolution(SETUP) == pytest.approx(characterize.RESOLUTION)
-    assert characterize.resolution(slow) == pytest.approx(characterize.RESOLUTION_SHARE * 2 * 1.5 / 0.6)
+def test_pulse_resolution_follows_the_clock_ramp():
+    print("checking the stopping width of a fast and a slow pulse-width search")
+    slow = next(search for search in characterize.searches() if search["kind"] == "high" and search["clock_slew"] == 1.5)
+    assert characterize.resolution(PULSE, 0.1, 0.2) == pytest.approx(characterize.PULSE_RESOLUTION)
+    assert characterize.resolution(slow, 2.5, 2.6) == pytest.approx(characterize.PULSE_SHARE * 1.5 / 0.6)
 
 
 def test_groups_hold_every_search_once_by_clock_slew():

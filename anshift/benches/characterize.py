@@ -46,14 +46,16 @@ LOW_GMIN = 1e-15
 LEAKAGE_SNAPSHOT = FIRST_EDGE + 4.0
 LEAKAGE_OPTIONS = ".option klu abstol=1e-9 vntol=1e-5 itl1=1000"
 
-# Constraint searches: push-out that marks a failure, rounds, resolution and tolerance, in ns
-# A search stops within 3 % of its clock and data ramps, or 3 ps at least, so that slow slews need no more rounds
-# than fast ones.
+# Constraint searches: push-out that marks a failure, rounds, and the bracket at which a search stops, in ns
+# A setup or hold search stops at half the Liberty's allowance of 2 ps or 5 %, 1 ps or 2.5 % of the bracket's end
+# nearer zero, since the setup of anshift_tspcdff_1 at tt and 1.5 ns slews moved by 1.5 ps between a 10 ps and a
+# 5 ps step. A pulse-width search stops within 3 % of its clock ramp, or 3 ps.
 PUSH_OUT = 0.10
 SEARCH_ROUNDS = 16
-RESOLUTION = 0.003
-RESOLUTION_SHARE = 0.03
-PUSH_OUT_TOLERANCE = 0.001
+CONSTRAINT_RESOLUTION = 0.001
+CONSTRAINT_SHARE = 0.025
+PULSE_RESOLUTION = 0.003
+PULSE_SHARE = 0.03
 # Search range: a reach of a fixed part and a share of the clock and data ramps, and the shares of it below and
 # above zero. Setup reaches further above zero and hold further below it, since with D falling a TSPC cell needs
 # about 0.3 ns of setup and about -0.2 ns of hold at tt and 10 ps slews.
@@ -73,16 +75,17 @@ SETTLE = 1.0
 # high: anshift_tspcdff_2 at tt captured 1 with D falling 199 ps before the edge and lost it 1.2 ns after the edge.
 HIGH_PLATEAU = 3.0
 
-# Transient settings in ns: Gear integration, a 10 ps output step, and a 10 ps maximum step in the tables and 20 ps
-# in the searches. At 20 ps a 40 ps output slew in the tables reads up to 16 % long, while the searches, which the
-# 10 ps step took past the CI budget, only compare clock to Q with a 10 % bound.
+# Transient settings in ns: Gear integration, a 10 ps output step and a 10 ps maximum step. At 20 ps a 40 ps output
+# slew in the tables reads up to 16 % long, and the setup of anshift_tspcdff_1 at tt and 1.5 ns slews 6 ps short.
 OPTIONS = ".option method=gear"
 MAX_STEP = 0.01
-SEARCH_MAX_STEP = 0.02
 FIRST_STEP = 0.01
 
 # Band about a rail within which a level counts as settled, a share of the supply
 LEVEL_SHARE = 0.1
+
+# Rounding of the six digits that ngspice echoes of two values under 10 ns, in ns
+ECHO_SLACK = 1e-5
 
 SEARCH_LINE = re.compile(rf"^search (\d+) round (\d+) value ({netlist.NUMBER}) delay ({netlist.NUMBER}) "
                          rf"final ({netlist.NUMBER}) second ({netlist.NUMBER})$")
@@ -307,10 +310,22 @@ def search_range(search):
     return (below * reach, above * reach)
 
 
-def resolution(search):
-    """The bracket width at which a search stops, in ns."""
-    ramps = ramp(search["clock_slew"]) + (0 if search["kind"] in ("high", "low") else ramp(search["data_slew"]))
-    return max(RESOLUTION, RESOLUTION_SHARE * ramps)
+def resolution(search, low, high):
+    """The bracket width at which a search from low to high stops, in ns."""
+    if search["kind"] in ("high", "low"):
+        return max(PULSE_RESOLUTION, PULSE_SHARE * ramp(search["clock_slew"]))
+    nearer = min(abs(low), abs(high)) if low * high > 0 else 0.0
+    return max(CONSTRAINT_RESOLUTION, CONSTRAINT_SHARE * nearer)
+
+
+def resolution_lines(search, index):
+    """Control lines that set width_INDEX to the resolution of the search's bracket, as resolution() does."""
+    if search["kind"] in ("high", "low"):
+        return [f"let width_{index} = {resolution(search, 0, 0):.6g}"]
+    return [f"let nearer_{index} = abs(lo_{index})", f"if abs(hi_{index}) lt nearer_{index}",
+            f"let nearer_{index} = abs(hi_{index})", "end", f"if lo_{index} * hi_{index} le 0",
+            f"let nearer_{index} = 0", "end", f"let width_{index} = {CONSTRAINT_SHARE:g} * nearer_{index}",
+            f"if width_{index} lt {CONSTRAINT_RESOLUTION:g}", f"let width_{index} = {CONSTRAINT_RESOLUTION:g}", "end"]
 
 
 def search_groups():
@@ -408,10 +423,10 @@ def search_deck(cell, corner, subckt, load, group, references):
     A candidate passes when Q crosses half supply once, ends within a tenth of the supply of the new value, and its
     clock to Q is at most PUSH_OUT over the reference, the table copy's clock to Q at the same clock slew and the
     least load (references, in ns by search index, from the table run). The bracket starts as the whole range, its
-    bottom taken to fail and its top to pass, and each round halves it. A search stops at its resolution, or once a
-    pass lies within PUSH_OUT_TOLERANCE of the push-out bound. A pulse width tries the bottom of its range first,
-    since a pulse width often stops there. The search bisects throughout, since a false-position step creeps along
-    the steep push-out curve near the failure.
+    bottom taken to fail and its top to pass, and each round halves it. A search stops once the bracket is no wider
+    than its resolution. A pulse width tries the bottom of its range first, since a pulse width often stops there.
+    The search bisects throughout, since a false-position step creeps along the steep push-out curve near the
+    failure.
     """
     vdd, temperature = CORNERS[corner]
     half = DELAY_THRESHOLD * vdd
@@ -434,8 +449,7 @@ def search_deck(cell, corner, subckt, load, group, references):
     for index, search in found:
         lowest, highest = search_range(search)
         control += [f"let ref_{index} = {references[index]!r}", f"let lo_{index} = {lowest:.6g}",
-                    f"let hi_{index} = {highest:.6g}", f"let gtrue_{index} = -1",
-                    f"let value_{index} = 0",
+                    f"let hi_{index} = {highest:.6g}", f"let value_{index} = 0",
                     f"let done_{index} = 0"]
     control += ["let round = 1", "let open = 1", f"while round le {SEARCH_ROUNDS}", "if open gt 0"]
 
@@ -446,7 +460,7 @@ def search_deck(cell, corner, subckt, load, group, references):
         control += [f"if round gt {1 if pulse else 0}", f"let value_{index} = (lo_{index} + hi_{index}) / 2", "end"]
         clock, data = search_source(search)
         control += control_points(clock, index, "clk", vdd) + control_points(data, index, "d", vdd)
-    control += [f"tran {FIRST_STEP:g}n {end:.6g}n 0 {SEARCH_MAX_STEP:g}n", f"write search_{group}.raw"]
+    control += [f"tran {FIRST_STEP:g}n {end:.6g}n 0 {MAX_STEP:g}n", f"write search_{group}.raw"]
 
     # Measure each copy, echo it and narrow its bracket
     for index, search in found:
@@ -475,12 +489,12 @@ def search_deck(cell, corner, subckt, load, group, references):
                     f"if g_{index} gt 0", f"let pass_{index} = 0", "end",
                     f"if done_{index} eq 0",
                     f"if pass_{index} gt 0",
-                    f"let hi_{index} = value_{index}", f"let gtrue_{index} = g_{index}",
+                    f"let hi_{index} = value_{index}",
                     "else",
                     f"let lo_{index} = value_{index}",
                     "end",
-                    f"if hi_{index} - lo_{index} le {resolution(search):.6g}", f"let done_{index} = 1", "end",
-                    f"if gtrue_{index} ge -{PUSH_OUT_TOLERANCE:g}", f"let done_{index} = 1", "end",
+                    *resolution_lines(search, index),
+                    f"if hi_{index} - lo_{index} le width_{index}", f"let done_{index} = 1", "end",
                     "end"]
     control += ["let open = 0"] + [f"let open = open + 1 - done_{index}" for index, _ in found]
     control += ["destroy all", "end", "let round = round + 1", "end", ".endc"]
@@ -739,9 +753,8 @@ def judge_search(search, rounds, vdd, reference):
     """The least passing value of a search in ns, from its samples alone, and a note; an error where it is undecided.
 
     reference is the clock to Q that the push-out is counted from. The value is the least passing candidate above
-    the greatest failing one. It stands where the two lie within the search's resolution, or where its clock to Q lies within
-    PUSH_OUT_TOLERANCE of the bound. A pulse width that passes at every candidate stops at the narrowest full-swing
-    pulse, the bottom of its range.
+    the greatest failing one, and it stands where the two lie within the search's resolution. A pulse width that
+    passes at every candidate stops at the narrowest full-swing pulse, the bottom of its range.
     """
     named = f"{search['kind']} {search['sense']} at clock slew {search['clock_slew']:g} ns, data slew {search['data_slew']:g} ns"
     if not rounds:
@@ -761,8 +774,9 @@ def judge_search(search, rounds, vdd, reference):
     if not above:
         raise CharacterizeError(f"{named}: no passing value above the failure at {worst:.4g} ns")
     least = min(above, key=lambda sample: sample[1])
-    near = least[2] - (1 + PUSH_OUT) * reference >= -PUSH_OUT_TOLERANCE - 1e-12
-    if least[1] - worst > resolution(search) + 1e-9 and not near:
+
+    # Allow for the six digits that ngspice echoes of each value
+    if least[1] - worst > resolution(search, worst, least[1]) + ECHO_SLACK:
         raise CharacterizeError(f"{named}: undecided after {len(rounds)} rounds, between {worst:.4g} and {least[1]:.4g} ns")
     note = ""
     if any(sample[1] < worst for sample in passing):

@@ -47,7 +47,7 @@ module anshift_tspcdff_1_dh (
         // rising_edge cell_rise (3, 3) of 5 by 5, rising_edge cell_fall (3, 3) of 5 by 5
         (posedge CLK => (Q +: D)) = (0.2284678, 0.3144056);
         // setup_rising rise_constraint (2, 2) of 3 by 3, hold_rising rise_constraint (2, 2) of 3 by 3
-        $setuphold(posedge CLK, posedge D, 0.0229164, 0.111719, notifier);
+        $setuphold(posedge CLK, posedge D, 0.00930965, 0.105273, notifier);
         // setup_rising fall_constraint (2, 2) of 3 by 3, hold_rising fall_constraint (2, 2) of 3 by 3
         $setuphold(posedge CLK, negedge D, 0.664583, -0.558594, notifier);
         // min_pulse_width rise_constraint 2 of 3

@@ -47,9 +47,9 @@ module anshift_tspcdff_2 (
         // rising_edge cell_rise (3, 3) of 5 by 5, rising_edge cell_fall (3, 3) of 5 by 5
         (posedge CLK => (Q +: D)) = (0.2271688, 0.2843745);
         // setup_rising rise_constraint (2, 2) of 3 by 3, hold_rising rise_constraint (2, 2) of 3 by 3
-        $setuphold(posedge CLK, posedge D, 0.0229164, 0.111719, notifier);
+        $setuphold(posedge CLK, posedge D, 0.0168292, 0.102856, notifier);
         // setup_rising fall_constraint (2, 2) of 3 by 3, hold_rising fall_constraint (2, 2) of 3 by 3
-        $setuphold(posedge CLK, negedge D, 0.6875, -0.558594, notifier);
+        $setuphold(posedge CLK, negedge D, 0.676042, -0.571484, notifier);
         // min_pulse_width rise_constraint 2 of 3
         $width(posedge CLK, 0.8343333333);
         // min_pulse_width fall_constraint 2 of 3

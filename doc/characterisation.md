@@ -31,7 +31,7 @@ Each job runs five decks one after another in its own run folder, each deck in o
 | leakage.sp | one copy per leakage state | an operating point at a gmin of 1e-15 S, started from node voltages of the table transient |
 | search_0.sp, search_1.sp, search_2.sp | one copy per setup, hold or pulse-width search at one clock slew, 16 each | one candidate per search each round, moved by `alter` on the copy's PWL sources |
 
-The table run writes the leakage deck's starting node voltages, and Python writes each search deck with the table run's clock to Q in it. Each deck runs in a process of its own, since one ngspice process reads the kit's models again for every deck it sources and each read takes longer than the one before. A process that sourced the leakage deck three times took 7.4, 24.6 and 47.8 s to read it. With the code of run N, which sourced all five decks from one process, anshift_tspcdff_1 at tt took 495 s on one core, of which its transients took 144 s. The plan asks for a 10 ps maximum step. The searches take 20 ps. It was chosen when run M, at 10 ps, took 514 to 632 s a job on two cores, but most of that time went to reading the models again for each sourced deck, and run N at 20 ps took as long. The tables keep 10 ps: at 20 ps signoff's arcs check found the fall transition at small loads up to 16 % long. Each search deck loops over rounds until all of its searches are done or the round count reaches 16, and a search deck at a short clock slew runs a shorter transient than one at 1.5 ns.
+The table run writes the leakage deck's starting node voltages, and Python writes each search deck with the table run's clock to Q in it. Each deck runs in a process of its own, since one ngspice process reads the kit's models again for every deck it sources and each read takes longer than the one before. A process that sourced the leakage deck three times took 7.4, 24.6 and 47.8 s to read it. With the code of run N, which sourced all five decks from one process, anshift_tspcdff_1 at tt took 495 s on one core, of which its transients took 144 s. Every transient takes a 10 ps maximum step. At 20 ps signoff's arcs check found the fall transition at small loads up to 16 % long, and the setup of D rising of anshift_tspcdff_1 at tt and 1.5 ns slews came out 6 ps short. Each search deck loops over rounds until all of its searches are done or the round count reaches 16, and a search deck at a short clock slew runs a shorter transient than one at 1.5 ns.
 
 Every raw file is scanned for model validity by the process that wrote it and then deleted (see Model validity below). The searches print one line per copy and round, and Python judges each search again from these lines, so a search that ngspice stopped early is refused rather than reported.
 
@@ -47,7 +47,7 @@ Thresholds and table styles follow the kit's sky130_fd_sc_hd Liberty files.
 | input slew index (delays, energies) | 0.01, 0.04, 0.15, 0.5, 1.5 ns |
 | load index | 5 points, geometric from 0.5 fF to 0.08 pF per um of the Q pull-up pFET's width (80 fF for _1, 160 fF for _2) |
 | constraint slew index (setup, hold, pulse width) | 0.01, 0.5, 1.5 ns on both clock and data |
-| maximum time step | 10 ps in the tables and the race deck, 20 ps in the searches, Gear integration |
+| maximum time step | 10 ps, Gear integration |
 | load of the search copies | 0.5 fF |
 | units | ns, pF, pJ, nW, V |
 
@@ -70,7 +70,14 @@ The last two rows carry case 1 of "Cases from a second review of the plan", "hol
 | hold | -1.5 R to 0.75 R |
 | pulse width, high and low, for Q rising and for Q falling | one clock ramp plus 1 ps to 0.8 ns plus 1.5 clock ramps |
 
-Each search takes the bottom of its bracket to fail and the top to pass, and halves the bracket each round. It stops once the bracket is narrower than 3 % of the clock and data ramps, and never narrower than 3 ps, or once a passing candidate's clock-to-Q lies within 1 ps of the 10 % bound. The Liberty value is the least passing candidate above the greatest failing one, so it lies on the safe side of the boundary. A pulse-width search tries the narrowest full-swing pulse first, and a cell that passes there gets that width, since no narrower pulse reaches the rail at that slew. The Liberty pulse width is the wider of the two Q edges.
+Each search takes the bottom of its bracket to fail and the top to pass, and halves the bracket each round. The Liberty value is the least passing candidate above the greatest failing one, so it lies on the safe side of the boundary that the search's own transient finds. A pulse-width search tries the narrowest full-swing pulse first, and a cell that passes there gets that width, since no narrower pulse reaches the rail at that slew. The Liberty pulse width is the wider of the two Q edges.
+
+| search | stops once the bracket is no wider than |
+|---|---|
+| setup, hold | 1 ps or 2.5 % of the bracket's end nearer zero, half the allowance of 2 ps or 5 % within which the Liberty must re-simulate |
+| pulse width | 3 ps or 3 % of the clock ramp |
+
+The other half of the allowance leaves room for a second simulation with another step or reference copy. Where clock to Q grows slowly with the setup, a step changes the boundary by more than that: the setup of D rising of anshift_tspcdff_2 at ss and 10 ps slews is 64.3 ps at the 10 ps step, and a search of the same copy at a 1 ps step gives 77.0 ps, since there clock to Q grows only 0.13 ps for each ps less of setup. A sweep of that entry with the second check's own reference copy at a 5 ps step gives 65.9 ps, within the allowance, since a fraction of a ps in the reference clock to Q moves that entry as far, so the second check has no row there. signoff/pending lists the step as misses:characterize:time_step.
 
 ## Energy, capacitance and leakage
 
@@ -109,18 +116,18 @@ A row that misses fails `make checks` unless signoff/pending lists it as `misses
 
 ## Figures
 
-The tables give each cell's figures at the first entry of each table, 10 ps input slews and 0.5 fF on Q, beside the kit's sky130_fd_sc_hd Liberty value of dfxtp_1 or dfxtp_2 at the same corner and entry. A dh cell is listed beside its hd cell. The figures come from views/lib as committed with this page, made by `make characterize` on six cores after the cell-style change, which run P rebuilt from a clean clone (see "CI times"). Leakage is the mean over the states whose Q holds at the operating point, against the kit's cell_leakage_power. At tt the four states with Q high are lost in every cell. At ss the _1 cells lose the two with CLK and Q high, and the _2 cells all four with Q high.
+The tables give each cell's figures at the first entry of each table, 10 ps input slews and 0.5 fF on Q, beside the kit's sky130_fd_sc_hd Liberty value of dfxtp_1 or dfxtp_2 at the same corner and entry. A dh cell is listed beside its hd cell. The figures come from views/lib as committed with this page, made by `make characterize` on eight cores. Leakage is the mean over the states whose Q holds at the operating point, against the kit's cell_leakage_power. At tt the four states with Q high are lost in every cell. At ss the _1 cells lose the two with CLK and Q high, and the _2 cells all four with Q high.
 
 | tt, 10 ps slews, 0.5 fF | tspcdff_1 | tspcdff_1_dh | dfxtp_1 | tspcdff_2 | tspcdff_2_dh | dfxtp_2 |
 |---|---|---|---|---|---|---|
 | clock to Q, Q rising (ps) | 100.4 | 107.7 | 269.2 | 116.0 | 124.1 | 279.2 |
 | clock to Q, Q falling (ps) | 223.2 | 234.1 | 265.2 | 208.2 | 209.7 | 279.6 |
-| setup, D rising (ps) | 0.0 | 3.18 | 50.8 | 5.56 | 4.77 | 55.7 |
-| setup, D falling (ps) | 290.7 | 292.3 | 103.3 | 311.4 | 282.8 | 105.8 |
-| hold, D rising (ps) | 26.2 | 25.3 | -28.5 | 26.2 | 23.5 | -28.5 |
-| hold, D falling (ps) | -187.3 | -184.7 | -46.8 | -195.4 | -181.1 | -39.5 |
-| CLK high pulse (ps) | 135.9 | 140.7 | 168.7 | 129.6 | 129.6 | 178.6 |
-| CLK low pulse (ps) | 265.2 | 268.4 | 208.2 | 284.2 | 257.3 | 209.3 |
+| setup, D rising (ps) | 1.19 | 3.57 | 50.8 | 8.34 | 6.35 | 55.7 |
+| setup, D falling (ps) | 292.3 | 292.3 | 103.3 | 314.5 | 282.8 | 105.8 |
+| hold, D rising (ps) | 26.7 | 25.3 | -28.5 | 26.2 | 23.5 | -28.5 |
+| hold, D falling (ps) | -186.5 | -182.9 | -46.8 | -193.6 | -179.3 | -39.5 |
+| CLK high pulse (ps) | 135.9 | 142.2 | 168.7 | 131.2 | 131.2 | 178.6 |
+| CLK low pulse (ps) | 266.0 | 266.8 | 208.2 | 284.9 | 256.6 | 209.3 |
 | CLK capacitance (fF) | 2.76 | 3.11 | 1.79 | 2.76 | 2.74 | 1.79 |
 | D capacitance (fF) | 1.7 | 1.71 | 1.68 | 1.83 | 1.75 | 1.68 |
 | CLK energy, rise plus fall (fJ) | 15.0 | 15.4 | 40.5 | 14.9 | 14.4 | 40.5 |
@@ -130,29 +137,29 @@ The tables give each cell's figures at the first entry of each table, 10 ps inpu
 |---|---|---|---|---|---|---|
 | clock to Q, Q rising (ps) | 174.6 | 188.0 | 565.7 | 206.5 | 222.2 | 584.9 |
 | clock to Q, Q falling (ps) | 385.5 | 403.7 | 523.4 | 341.7 | 342.5 | 550.4 |
-| setup, D rising (ps) | 6.35 | 11.1 | 122.8 | 50.8 | 15.9 | 135.7 |
-| setup, D falling (ps) | 498.8 | 499.6 | 260.2 | 533.8 | 483.7 | 265.7 |
-| hold, D rising (ps) | 44.1 | 43.2 | -67.6 | 43.2 | 38.7 | -67.6 |
-| hold, D falling (ps) | -331.2 | -329.4 | -96.9 | -344.6 | -319.6 | -82.2 |
-| CLK high pulse (ps) | 287.3 | 306.2 | 375.2 | 295.2 | 247.9 | 395.0 |
-| CLK low pulse (ps) | 454.4 | 459.2 | 454.3 | 492.3 | 440.3 | 460.9 |
+| setup, D rising (ps) | 7.55 | 13.1 | 122.8 | 64.3 | 32.6 | 135.7 |
+| setup, D falling (ps) | 498.8 | 495.6 | 260.2 | 533.8 | 482.9 | 265.7 |
+| hold, D rising (ps) | 44.1 | 41.9 | -67.6 | 42.3 | 37.8 | -67.6 |
+| hold, D falling (ps) | -331.2 | -327.6 | -96.9 | -341.9 | -316.9 | -82.2 |
+| CLK high pulse (ps) | 287.3 | 303.9 | 375.2 | 291.2 | 249.5 | 395.0 |
+| CLK low pulse (ps) | 456.8 | 460.0 | 454.3 | 489.9 | 441.0 | 460.9 |
 | CLK capacitance (fF) | 2.69 | 3.05 | 1.66 | 2.7 | 2.68 | 1.66 |
 | D capacitance (fF) | 1.65 | 1.66 | 1.58 | 1.78 | 1.7 | 1.56 |
 | CLK energy, rise plus fall (fJ) | 11.7 | 12.1 | 32.5 | 11.7 | 11.4 | 32.5 |
 | leakage, mean of the states given (pW) | 84.1 | 84.1 | 14652 | 17.6 | 17.6 | 15388 |
 
-The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty CLK internal energy is under half the kit's, at the price of a CLK pin about twice as large and a long setup for D falling. For D falling the window in which D must be stable, setup plus hold, is 103 ps at tt against 57 ps for dfxtp_1, and for D rising it is 26 ps against 22 ps. At tt the hold of anshift_tspcdff_2 for D falling at 10 ps slews, -195.4 ps, lies on the edge where a capture turns back: the race deck's lone cell, whose D turns back there, lost Q within 2.5 ns of the clock edge, and signoff/pending lists the row.
+The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty CLK internal energy is under half the kit's, at the price of a CLK pin about twice as large and a long setup for D falling. For D falling the window in which D must be stable, setup plus hold, is 106 ps at tt against 57 ps for dfxtp_1, and for D rising it is 28 ps against 22 ps.
 
 ## Second checks
 
-`make checks` gave these rows on the Liberty files of run P.
+`make checks` gave these rows on the Liberty files committed with this page.
 
 | cell, corner | figure | characteriser | second | bound | result |
 |---|---|---|---|---|---|
-| anshift_tspcdff_1, tt | setup, D rising, CLK 10 ps, D 500 ps | 35.6 ps | 33.6 ps | within 2 ps | pass |
+| anshift_tspcdff_1, tt | setup, D rising, CLK 10 ps, D 500 ps | 34.0 ps | 33.5 ps | within 2 ps | pass |
 | anshift_tspcdff_1, tt | setup, D falling, CLK 10 ps, D 500 ps | 480.9 ps | 480.9 ps | within 24 ps | pass |
-| anshift_tspcdff_1, tt | setup, D rising, CLK and D 1.5 ns | 87.5 ps | none, every copy passes down to 78.75 ps | within 2 ps or 5 % | miss, listed in signoff/pending |
-| anshift_tspcdff_2, ss | hold, D rising, CLK and D 1.5 ns | 360.9 ps | none, every copy passes down to 324.8 ps | within 2 ps or 5 % | miss, listed in signoff/pending |
+| anshift_tspcdff_1, tt | setup, D rising, CLK and D 1.5 ns | 6.2 ps | 5.7 ps | within 2 ps | pass |
+| anshift_tspcdff_2, ss | hold, D rising, CLK and D 1.5 ns | 305.6 ps | 305.6 ps | within 15.3 ps | pass |
 | anshift_tspcdff_1, tt | CLK capacitance, rise and fall | 2.75 and 2.76 fF | 3.55 fF | within 30 % | pass, ratio 0.78 |
 | anshift_tspcdff_1, tt | D capacitance, rise and fall | 1.73 and 1.67 fF | 2.05 fF | within 30 % | pass, ratio 0.84 and 0.81 |
 | anshift_tspcdff_1, tt | CLK energy, rise plus fall, D held | 14.96 fJ | 11.63 fJ | within 40 % | pass, ratio 1.29 |
@@ -160,4 +167,4 @@ The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty C
 | anshift_tspcdff_1, tt | leakage, CLK&D&!Q | 6.97 pW | 13.05 pW | within 35 % | miss, listed in signoff/pending |
 | anshift_tspcdff_1, tt | leakage, the four states with Q high | left out | lost | lost in both | pass |
 
-The two constraint misses are the searches' stopping rule of run P, which ended a search once its bracket was narrower than 3 % of the clock and data ramps, 150 ps at 1.5 ns slews, and took the top of the bracket. The hand calculation takes the full gate oxide capacitance, so it reads 19 to 29 % over the charge that the characteriser measures. The energy calculation counts only the nodes that swing more than half the supply, so it leaves out x and e, which swing about 0.4 V each cycle. The leakage miss is the floating node x: the second check's operating point runs at ngspice's default tolerances, and the characteriser's at signoff's.
+The hand calculation takes the full gate oxide capacitance, so it reads 19 to 29 % over the charge that the characteriser measures. The energy calculation counts only the nodes that swing more than half the supply, so it leaves out x and e, which swing about 0.4 V each cycle. The leakage miss is the floating node x: the second check's operating point runs at ngspice's default tolerances, and the characteriser's at signoff's.
