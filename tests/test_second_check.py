@@ -17,7 +17,8 @@ CELL = "anshift_case_1"
 VDD = 1.8
 FIGURES = json.loads((CASES / "figures.json").read_text())
 ENTRIES = (second_check.Entry("setup", "rise", 0.01, 0.5), second_check.Entry("setup", "fall", 0.01, 0.5),
-           second_check.Entry("hold", "rise", 1.5, 1.5))
+           second_check.Entry("hold", "rise", 1.5, 1.5), second_check.Entry("high", None, 0.01))
+PULSE = ENTRIES[3]
 
 
 @pytest.fixture
@@ -52,7 +53,8 @@ def project(tmp_path, kit, monkeypatch):
 
 @pytest.fixture(autouse=True)
 def plan(monkeypatch):
-    """Sweep the case cell's setup at CLK 10 ps and D 500 ps and its hold at 1.5 ns, and run its hand calculations."""
+    """Sweep the case cell's setup at CLK 10 ps and D 500 ps, its hold at 1.5 ns and its CLK high pulse at 10 ps, and
+    run its hand calculations."""
     monkeypatch.setitem(second_check.SWEPT, (CELL, "tt"), ENTRIES)
     monkeypatch.setattr(second_check, "CALCULATED", {(CELL, "tt")})
 
@@ -126,11 +128,17 @@ def test_candidates_span_the_allowance():
     assert second_check.candidates(-0.2)[0] == pytest.approx(-0.22)
 
 
-@pytest.mark.parametrize("entry", ENTRIES)
-@pytest.mark.parametrize("value", [-0.3, 0.0, 0.5])
-def test_sweep_points_keep_time_order(entry, value):
-    print(f"checking the PWL points of every copy of {entry.figure} round {value} ns")
-    copies, end = second_check.entry_copies(0, entry, value, VDD)
+def copies_of(entry, value, sense=None):
+    """The copies of one sweep of an entry round a value."""
+    make = second_check.pulse_copies if entry.kind == "high" else second_check.entry_copies
+    return make(0, entry, sense or entry.senses[0], value, VDD)
+
+
+@pytest.mark.parametrize("entry, sense, value", [(entry, sense, value) for entry in ENTRIES for sense in entry.senses
+                                                 for value in ((0.05, 0.5) if entry.kind == "high" else (-0.3, 0.0, 0.5))])
+def test_sweep_points_keep_time_order(entry, sense, value):
+    print(f"checking the PWL points of every copy of {entry.figure}, {sense}, round {value} ns")
+    copies, end = copies_of(entry, value, sense)
     for copy in copies:
         for points in (copy.clock, copy.data):
             times = [time for time, _ in points]
@@ -144,23 +152,42 @@ def data_middle(copy):
     return start + (stop - start) * (VDD / 2 - low) / (high - low)
 
 
-def test_sweep_copies_place_d_at_the_candidate():
-    print("checking where the D edge of a setup and a hold copy lies against the measured edge")
-    setup, _ = second_check.entry_copies(0, ENTRIES[0], 0.1, VDD)
-    hold, _ = second_check.entry_copies(1, ENTRIES[2], 0.1, VDD)
+def clock_width(copy):
+    """The width of a copy's last CLK pulse at half supply, in ns."""
+    rise, fall = copy.clock[-4:-2], copy.clock[-2:]
+    return (fall[0][0] + fall[1][0]) / 2 - (rise[0][0] + rise[1][0]) / 2
+
+
+def test_sweep_copies_place_the_edge_at_the_candidate():
+    print("checking where the D edge of a setup and a hold copy and the end of a pulse lie against the measured edge")
+    setup, _ = copies_of(ENTRIES[0], 0.1)
+    hold, _ = copies_of(ENTRIES[2], 0.1)
+    pulse, _ = copies_of(PULSE, 0.2)
     for copy in setup[1:]:
         assert copy.edge - data_middle(copy) == pytest.approx(copy.value)
     for copy in hold[1:]:
         assert data_middle(copy) - copy.edge == pytest.approx(copy.value)
+    for copy in pulse[1:]:
+        assert clock_width(copy) == pytest.approx(copy.value)
+        assert copy.edge - second_check.CAPTURE_FALL >= second_check.PULSE_LOW_BEFORE
+        assert data_middle(copy) < copy.edge - second_check.PULSE_LOW_BEFORE / 2
+    assert clock_width(pulse[0]) == pytest.approx(characterize.HIGH_PLATEAU)
     for copies in (setup, hold):
         assert copies[0].value is None
         assert copies[0].edge - second_check.DATA_SWITCH >= second_check.SETTLED
 
 
-def sweep_measures(entry, value, failing, delays=None, changes=None):
-    """Measures of one sweep round an entry, with the copies of the given indices failing to capture."""
-    new, old = characterize.captured({"kind": entry.kind, "sense": entry.sense})
-    copies, _ = second_check.entry_copies(0, entry, value, VDD)
+def test_pulse_sweep_under_a_full_swing_pulse_fails():
+    print("sweeping a CLK high pulse of 10 ps at a 1.5 ns clock slew")
+    with pytest.raises(SecondCheckError, match="under the full-swing pulse"):
+        copies_of(second_check.Entry("high", None, 1.5), 0.01)
+
+
+def sweep_measures(entry, value, failing, delays=None, changes=None, sense=None):
+    """One sweep round an entry and its measures, with the copies of the given indices failing to capture."""
+    sense = sense or entry.senses[0]
+    new, old = characterize.captured({"kind": entry.kind, "sense": sense})
+    copies, _ = copies_of(entry, value, sense)
     values = {}
     for copy in copies:
         index = None if copy.value is None else int(copy.name[-2:])
@@ -170,53 +197,55 @@ def sweep_measures(entry, value, failing, delays=None, changes=None):
         values[f"second_{copy.name}"] = None
         values[f"final_{copy.name}"] = (old if fails else new) * VDD
     values.update(changes or {})
-    return copies, values
+    return second_check.Sweep(entry, sense, copies), values
 
 
-@pytest.mark.parametrize("entry", ENTRIES)
-def test_sweep_takes_the_least_value_above_the_greatest_failure(entry):
-    print(f"judging a sweep of {entry.figure} that fails at its lowest eight copies")
-    copies, values = sweep_measures(entry, 0.1, range(8))
-    assert second_check.sweep_value(values, entry, copies, VDD, "sweeps.log") == (pytest.approx(copies[9].value), "")
+def judged(sweep, values):
+    return second_check.sweep_value(values, sweep, VDD, "sweeps.log")
+
+
+@pytest.mark.parametrize("entry, sense", [(entry, sense) for entry in ENTRIES for sense in entry.senses])
+def test_sweep_takes_the_least_value_above_the_greatest_failure(entry, sense):
+    print(f"judging a sweep of {entry.figure}, {sense}, that fails at its lowest eight copies")
+    sweep, values = sweep_measures(entry, 0.2, range(8), sense=sense)
+    assert judged(sweep, values) == (pytest.approx(sweep.copies[9].value), "", "")
 
 
 @pytest.mark.parametrize("failing", [(2, 5), (5, 2)])
 def test_sweep_with_a_pass_below_a_failure(failing):
     print(f"judging a sweep whose copies {failing} fail and the ones between pass")
-    copies, values = sweep_measures(ENTRIES[0], 0.1, failing)
-    value, note = second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
-    assert value == pytest.approx(copies[max(failing) + 2].value)
+    sweep, values = sweep_measures(ENTRIES[0], 0.1, failing)
+    value, note, _ = judged(sweep, values)
+    assert value == pytest.approx(sweep.copies[max(failing) + 2].value)
     assert "passes below" in note
 
 
 def test_sweep_push_out_bound():
     print("judging copies whose clock to Q lies just inside and just past 10 % over the reference")
-    copies, values = sweep_measures(ENTRIES[0], 0.1, (), delays={5: 1.101e-10, 6: 1.099e-10})
-    value, _ = second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
-    assert value == pytest.approx(copies[7].value)
+    sweep, values = sweep_measures(ENTRIES[0], 0.1, (), delays={5: 1.101e-10, 6: 1.099e-10})
+    assert judged(sweep, values)[0] == pytest.approx(sweep.copies[7].value)
 
 
 @pytest.mark.parametrize("measure, level", [("second", 3e-9), ("final", VDD * 0.899)])
 def test_sweep_copy_that_loses_the_value_fails(measure, level):
     print(f"judging a copy whose {measure} measure gives {level}")
-    copies, values = sweep_measures(ENTRIES[0], 0.1, (), changes={f"{measure}_sweep0_04": level})
-    value, _ = second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
-    assert value == pytest.approx(copies[6].value)
+    sweep, values = sweep_measures(ENTRIES[0], 0.1, (), changes={f"{measure}_sweep0_04": level})
+    assert judged(sweep, values)[0] == pytest.approx(sweep.copies[6].value)
 
 
 def test_sweep_that_never_fails_gives_no_value():
     print("judging a sweep whose every copy passes")
-    copies, values = sweep_measures(ENTRIES[0], 0.1, ())
-    value, note = second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
-    assert value is None
+    sweep, values = sweep_measures(ENTRIES[0], 0.1, ())
+    value, note, outside = judged(sweep, values)
+    assert value is None and outside == "below"
     assert "every copy passes" in note
 
 
 def test_sweep_whose_top_copy_fails_gives_no_value():
     print("judging a sweep whose last copy fails")
-    copies, values = sweep_measures(ENTRIES[1], 0.1, (3, 12))
-    value, note = second_check.sweep_value(values, ENTRIES[1], copies, VDD, "sweeps.log")
-    assert value is None
+    sweep, values = sweep_measures(ENTRIES[1], 0.1, (3, 12))
+    value, note, outside = judged(sweep, values)
+    assert value is None and outside == "above"
     assert "no passing copy above" in note
 
 
@@ -224,19 +253,41 @@ def test_sweep_whose_top_copy_fails_gives_no_value():
                                     {"delay_sweep0_reference": None}])
 def test_sweep_with_a_failing_reference_fails(change):
     print(f"judging a sweep whose reference copy gives {change}")
-    copies, values = sweep_measures(ENTRIES[0], 0.1, (), changes=change)
+    sweep, values = sweep_measures(ENTRIES[0], 0.1, (), changes=change)
     with pytest.raises(SecondCheckError, match="reference copy sweep0_reference"):
-        second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
+        judged(sweep, values)
 
 
 def test_sweep_that_starts_from_the_wrong_value_fails():
     print("judging a sweep whose copy held the new value before the edge")
-    copies, values = sweep_measures(ENTRIES[0], 0.1, range(8), changes={"before_sweep0_03": VDD})
+    sweep, values = sweep_measures(ENTRIES[0], 0.1, range(8), changes={"before_sweep0_03": VDD})
     with pytest.raises(SecondCheckError, match="copy sweep0_03 holds Q"):
-        second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
+        judged(sweep, values)
     values["before_sweep0_03"] = None
     with pytest.raises(SecondCheckError, match="measure before_sweep0_03 failed"):
-        second_check.sweep_value(values, ENTRIES[0], copies, VDD, "sweeps.log")
+        judged(sweep, values)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(0.19, 0.2, 0.2), (0.2, 0.19, 0.2), (None, 0.2, 0.2),
+                                                  (0.2, None, 0.2)])
+def test_pulse_takes_the_wider_q_edge(rise, fall, expected):
+    print(f"judging a pulse whose Q edges need {rise} and {fall} ns, None for passing at every copy")
+    results = {sense: (value, "", "") if value is not None else (None, "every copy passes, down to 180 ps", "below")
+               for sense, value in (("rise", rise), ("fall", fall))}
+    value, note = second_check.widest(results)
+    assert value == pytest.approx(expected)
+    assert ("every copy passes" in note) is (None in (rise, fall))
+
+
+@pytest.mark.parametrize("outside", ["above", "below"])
+def test_pulse_without_a_value_fails(outside):
+    print(f"judging a pulse whose one Q edge lies {outside} its sweep and the other below")
+    results = {"rise": (None, "every copy passes, down to 180 ps", "below"),
+               "fall": (None, "no passing copy above the failing one at 210 ps", "above") if outside == "above"
+               else (None, "every copy passes, down to 180 ps", "below")}
+    value, note = second_check.widest(results)
+    assert value is None
+    assert note.startswith("Q fall: no passing copy") if outside == "above" else "Q rise: every copy" in note
 
 
 def test_cell_without_a_plan_fails(tmp_path):
@@ -391,7 +442,7 @@ def test_garbled_extracted_netlist_fails(change, message):
 def test_figures_are_read():
     print("reading the case figures")
     chosen = second_check.read_figures(CASES / "figures.json", CELL, "tt", CASES)
-    assert list(chosen["entries"].values()) == [0.101, 0.0615, 0.2]
+    assert list(chosen["entries"].values()) == [0.101, 0.0615, 0.2, 0.2]
     assert chosen["clock_energy"] == pytest.approx(0.013)
     assert chosen["load"] == 0.0005
     assert chosen["leakage"][(0, 1, 1)] == 0.99
@@ -544,6 +595,7 @@ def test_whole_run_passes(project, capsys):
     assert "| setup, D rising, CLK 10 ps, D 500 ps | 101 | 101 | ps |" in report
     assert "| setup, D falling, CLK 10 ps, D 500 ps | 61.5 | 60.73 | ps |" in report
     assert "| hold, D rising, CLK 1500 ps, D 1500 ps | 200 | 200 | ps |" in report
+    assert "| CLK high pulse, CLK 10 ps | 200 | 200 | ps |" in report
 
     # Check that every run went through the model validity scan and left no raw file
     for run in ("sweeps", "states", "leakage"):
@@ -562,6 +614,13 @@ def test_swapped_setup_senses_fail(project):
     falling = next(line for line in report.split("\n") if line.startswith("| setup, D falling"))
     assert "FAIL, no passing copy above" in rising
     assert "FAIL, every copy passes" in falling
+
+
+@pytest.mark.parametrize("scale", [2, 0.5])
+def test_doubled_or_halved_pulse_fails(project, scale):
+    print(f"running the second check with the CLK high pulse widths scaled by {scale}")
+    write_figures(project, pulse_high=[value * scale for value in FIGURES["pulse_high"]])
+    assert second_check.main(CELL, "tt", project) == 1
 
 
 @pytest.mark.parametrize("scale", [2, 0.5])
@@ -597,7 +656,7 @@ def test_doubled_energy_fails(project):
 @pytest.mark.parametrize("fault, message", [
     ("states:drop", "lacks measure"), ("states:fail", "measure energy_0_node0_0 failed"),
     ("sweeps:garble", "cannot read the measure line"), ("sweeps:fail", "measure before_sweep0_reference failed"),
-    ("sweeps:drop", "lacks measure final_sweep2_12"), ("leakage:crash", "ngspice failed"),
+    ("sweeps:drop", "lacks measure final_sweep4_12"), ("leakage:crash", "ngspice failed"),
 ])
 def test_faulty_runs_fail(project, monkeypatch, fault, message):
     print(f"running the second check with the fault {fault}")

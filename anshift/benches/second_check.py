@@ -20,25 +20,32 @@ CHARACTERIZED = pathlib.Path("build") / "characterize"
 PORTS = schematic_check.FLIP_FLOP_PORTS
 CORNERS = schematic_check.CORNERS
 
-# Table entry of a constraint
+# Table entry of a constraint: setup or hold of a D edge, or the CLK high pulse, whose sweeps take both Q edges
 @dataclasses.dataclass(frozen=True)
 class Entry:
-    kind: str  # setup or hold
-    sense: str  # of the D edge
+    kind: str  # setup, hold or high
+    sense: str  # of the D edge, None for a pulse
     clock_slew: float  # ns
-    data_slew: float  # ns
+    data_slew: float = None  # ns, None for a pulse
 
     @property
     def figure(self):
+        if self.kind == "high":
+            return f"CLK high pulse, CLK {self.clock_slew * 1e3:g} ps"
         word = "rising" if self.sense == "rise" else "falling"
         return f"{self.kind}, D {word}, CLK {self.clock_slew * 1e3:g} ps, D {self.data_slew * 1e3:g} ps"
+
+    @property
+    def senses(self):
+        """The sense of each sweep: the D edge of a setup or hold, each Q edge of a pulse."""
+        return ("rise", "fall") if self.kind == "high" else (self.sense,)
 
 
 # Entries that a constraint sweep takes again, by cell and corner
 SWEPT = {
     ("anshift_tspcdff_1", "tt"): (Entry("setup", "rise", 0.01, 0.5), Entry("setup", "fall", 0.01, 0.5),
                                   Entry("setup", "rise", 1.5, 1.5)),
-    ("anshift_tspcdff_2", "ss"): (Entry("hold", "rise", 1.5, 1.5),),
+    ("anshift_tspcdff_2", "ss"): (Entry("hold", "rise", 1.5, 1.5), Entry("high", None, 0.01)),
 }
 
 # Cells and corners whose pin capacitance, clock energy and leakage are calculated again
@@ -62,6 +69,10 @@ CAPTURE_FALL = 0.5
 DATA_SWITCH = 1.0
 SETTLED = 3.0
 BEFORE = 0.05
+
+# CLK stays low 10 ns before a measured high pulse, five times the characteriser's phase, so that the phase before it
+# does not limit the width
+PULSE_LOW_BEFORE = 10.0
 
 # Clock energy: CLK slew in ns, clock edges (rise, fall, rise, fall), the measured cycle and the settling time
 ENERGY_SLEW = 0.01
@@ -149,6 +160,11 @@ def planned(cell, corner):
     return entries, calculated
 
 
+def figure_key(entry):
+    """The key of figures.json that holds an entry's table."""
+    return "pulse_high" if entry.kind == "high" else f"{entry.kind}_{entry.sense}"
+
+
 def read_figures(path, cell, corner, root):
     """Read the characteriser's figures.json and return the figures that the second check compares."""
     name = shown(path, root)
@@ -162,7 +178,7 @@ def read_figures(path, cell, corner, root):
     if not isinstance(figures, dict):
         raise SecondCheckError(f"{name} is not a JSON object")
     needed = ["cell", "corner", "vdd", "slews", "loads", "constraint_slews"]
-    needed += sorted({f"{entry.kind}_{entry.sense}" for entry in entries})
+    needed += sorted({figure_key(entry) for entry in entries})
     if calculated:
         needed += ["clock_rise_capacitance", "clock_fall_capacitance", "data_rise_capacitance",
                    "data_fall_capacitance", "clock_rise_energy", "clock_fall_energy", "leakage"]
@@ -184,8 +200,11 @@ def read_figures(path, cell, corner, root):
     # Pick the swept entries
     for entry in entries:
         clock = table_index(figures["constraint_slews"], entry.clock_slew, "constraint_slews")
+        if entry.kind == "high":
+            chosen["entries"][entry] = number_at(figures, figure_key(entry), clock)
+            continue
         data = table_index(figures["constraint_slews"], entry.data_slew, "constraint_slews")
-        chosen["entries"][entry] = number_at(figures, f"{entry.kind}_{entry.sense}", clock, data)
+        chosen["entries"][entry] = number_at(figures, figure_key(entry), clock, data)
     if not calculated:
         return chosen
 
@@ -580,25 +599,30 @@ def candidates(value):
             for index in range(-SWEEP_BELOW * SWEEP_DIVISIONS, SWEEP_ABOVE * SWEEP_DIVISIONS + 1)]
 
 
-def entry_copies(number, entry, value, vdd):
+@dataclasses.dataclass
+class Sweep:
+    entry: Entry
+    sense: str  # of the D edge, or of the Q edge of a pulse
+    copies: list  # the reference copy first
+
+
+def entry_copies(number, entry, sense, value, vdd):
     """The copies of one sweep, the reference first, and the end of their window in ns.
 
     Every copy captures the old value at a fast pulse. A setup copy moves D to the new value at the candidate before
     the measured edge. A hold copy and the reference copy move D early and keep it SETTLED or more before the edge,
     and a hold copy turns D back at the candidate after it.
     """
-    new, old = characterize.captured({"kind": entry.kind, "sense": entry.sense})
+    new, old = characterize.captured({"kind": entry.kind, "sense": sense})
     clock_ramp, data_ramp = ramp(entry.clock_slew), ramp(entry.data_slew)
     values = candidates(value)
     reach = max(values) if entry.kind == "setup" else -min(values)
     edge = DATA_SWITCH + SETTLED + clock_ramp / 2 + data_ramp / 2 + max(reach, 0.0)
-    fast = FAST_RAMP / 2
     high = characterize.HIGH_PLATEAU
-    clock = [(0, 0), (CAPTURE_RISE - fast, 0), (CAPTURE_RISE + fast, vdd), (CAPTURE_FALL - fast, vdd),
-             (CAPTURE_FALL + fast, 0), (edge - clock_ramp / 2, 0), (edge + clock_ramp / 2, vdd),
-             (edge + clock_ramp / 2 + high, vdd), (edge + 1.5 * clock_ramp + high, 0)]
+    clock = captured_clock(vdd) + [(edge - clock_ramp / 2, 0), (edge + clock_ramp / 2, vdd),
+                                   (edge + clock_ramp / 2 + high, vdd), (edge + 1.5 * clock_ramp + high, 0)]
     end = edge + 1.5 * clock_ramp + high + characterize.SETTLE
-    switched = [(0, old * vdd), (DATA_SWITCH - fast, old * vdd), (DATA_SWITCH + fast, new * vdd)]
+    switched = switched_data(old, new, vdd)
     copies = [Copy(f"sweep{number}_reference", None, clock, switched, edge, clock_ramp)]
     for index, candidate in enumerate(values):
         if entry.kind == "setup":
@@ -611,18 +635,60 @@ def entry_copies(number, entry, value, vdd):
     return copies, end
 
 
+def pulse_copies(number, entry, sense, value, vdd):
+    """The copies of one pulse-width sweep of a Q edge, the reference first, and the end of their window in ns.
+
+    Every copy captures the old value at a fast pulse, takes D to the new value early in the low phase and keeps CLK
+    low PULSE_LOW_BEFORE before the measured high pulse. The reference pulse lasts as long as CLK stays high in the
+    setup and hold copies.
+    """
+    new, old = characterize.captured({"kind": "high", "sense": sense})
+    clock_ramp = ramp(entry.clock_slew)
+    values = candidates(value)
+    if values[0] < clock_ramp:
+        raise SecondCheckError(f"{entry.figure}: the sweep reaches {values[0] * 1e3:.4g} ps, under the full-swing "
+                               f"pulse of {clock_ramp * 1e3:.4g} ps")
+    edge = CAPTURE_FALL + PULSE_LOW_BEFORE + clock_ramp / 2
+    reference = characterize.HIGH_PLATEAU
+    end = edge + reference + clock_ramp / 2 + characterize.SETTLE
+    data = switched_data(old, new, vdd)
+    copies = []
+    for index, width in [("reference", reference)] + [(f"{index:02d}", width) for index, width in enumerate(values)]:
+        clock = captured_clock(vdd) + [(edge - clock_ramp / 2, 0), (edge + clock_ramp / 2, vdd),
+                                       (edge + width - clock_ramp / 2, vdd), (edge + width + clock_ramp / 2, 0)]
+        copies.append(Copy(f"sweep{number}_{index}", None if index == "reference" else width, clock, data, edge,
+                           clock_ramp))
+    return copies, end
+
+
+def captured_clock(vdd):
+    """The CLK points of the fast pulse that captures the old value."""
+    fast = FAST_RAMP / 2
+    return [(0, 0), (CAPTURE_RISE - fast, 0), (CAPTURE_RISE + fast, vdd), (CAPTURE_FALL - fast, vdd),
+            (CAPTURE_FALL + fast, 0)]
+
+
+def switched_data(old, new, vdd):
+    """The D points that hold the old value and take the new one at DATA_SWITCH."""
+    fast = FAST_RAMP / 2
+    return [(0, old * vdd), (DATA_SWITCH - fast, old * vdd), (DATA_SWITCH + fast, new * vdd)]
+
+
 def sweep_copies(figures, vdd):
-    """The copies of every sweep as {entry: [copy, ...]}, and the end of the transient in ns."""
-    sweeps, end = {}, 0.0
-    for number, (entry, value) in enumerate(figures["entries"].items()):
-        sweeps[entry], ending = entry_copies(number, entry, value, vdd)
-        end = max(end, ending)
+    """Every sweep, numbered in order, and the end of the transient in ns."""
+    sweeps, end = [], 0.0
+    for entry, value in figures["entries"].items():
+        for sense in entry.senses:
+            make = pulse_copies if entry.kind == "high" else entry_copies
+            copies, ending = make(len(sweeps), entry, sense, value, vdd)
+            sweeps.append(Sweep(entry, sense, copies))
+            end = max(end, ending)
     return sweeps, end
 
 
 def sweep_names(sweeps):
     """The measures of every sweep copy."""
-    return [f"{kind}_{copy.name}" for copies in sweeps.values() for copy in copies
+    return [f"{kind}_{copy.name}" for sweep in sweeps for copy in sweep.copies
             for kind in ("before", "delay", "second", "final")]
 
 
@@ -631,10 +697,10 @@ def sweep_deck(cell, corner, subckt, figures):
     vdd, temperature = CORNERS[corner]
     sweeps, end = sweep_copies(figures, vdd)
     lines, saves = [f"Vpwr vpwr 0 {vdd}"], []
-    for entry, copies in sweeps.items():
-        for copy in copies:
+    for sweep in sweeps:
+        for copy in sweep.copies:
             shown_value = "reference" if copy.value is None else f"{copy.value * 1e3:g} ps"
-            lines += [f"* {copy.name}: {entry.kind} {entry.sense} {shown_value}",
+            lines += [f"* {copy.name}: {sweep.entry.kind} {sweep.sense} {shown_value}",
                       f"Vclk_{copy.name} clk_{copy.name} 0 pwl({pwl(copy.clock)})",
                       f"Vd_{copy.name} d_{copy.name} 0 pwl({pwl(copy.data)})",
                       f"X{copy.name} clk_{copy.name} d_{copy.name} 0 0 vpwr vpwr q_{copy.name} {cell}",
@@ -645,8 +711,8 @@ def sweep_deck(cell, corner, subckt, figures):
     half = vdd / 2
     control = [".control", "set num_threads=1", f"tran {FIRST_STEP:g}n {end:.6g}n 0 {MAX_STEP:g}n",
                f"write {schematic_check.RAW}"]
-    for copies in sweeps.values():
-        for copy in copies:
+    for sweep in sweeps:
+        for copy in sweep.copies:
             start = f"{copy.edge - copy.clock_ramp / 2 - BEFORE:.6g}n"
             control += [f"meas tran before_{copy.name} find v(q_{copy.name}) at={start}",
                         f"meas tran delay_{copy.name} trig v(clk_{copy.name}) val={half:g} td={start} rise=1 "
@@ -817,36 +883,53 @@ def captures(values, copy, new, vdd):
             and final is not None and abs(final - new * vdd) <= LEVEL_SHARE * vdd)
 
 
-def sweep_value(values, entry, copies, vdd, name):
-    """The least passing value of a sweep above its greatest failing one, in ns, or None, and a note.
+def sweep_value(values, sweep, vdd, name):
+    """The least passing value of a sweep above its greatest failing one, in ns, or None, a note, and where the value
+    lies outside the sweep: "below" where every copy passes, "above" where none passes above a failure, else "".
 
     A copy passes where it captures the new value once and keeps it, with clock to Q at most PUSH_OUT over the
     reference copy's.
     """
-    new, old = characterize.captured({"kind": entry.kind, "sense": entry.sense})
+    new, old = characterize.captured({"kind": sweep.entry.kind, "sense": sweep.sense})
 
     # Check that every copy held the old value before the edge, and that the reference captured the new one
-    for copy in copies:
+    for copy in sweep.copies:
         before = required(values, f"before_{copy.name}", name)
         if abs(before - old * vdd) > LEVEL_SHARE * vdd:
             raise SecondCheckError(f"{name}: copy {copy.name} holds Q at {before:.3f} V before the edge, not {old}")
-    reference = copies[0]
+    reference = sweep.copies[0]
     if not captures(values, reference, new, vdd):
         raise SecondCheckError(f"{name}: the reference copy {reference.name} does not capture {new}")
     bound = (1 + PUSH_OUT) * values[f"delay_{reference.name}"]
 
     # Judge each candidate
     passing = {copy.value: captures(values, copy, new, vdd) and values[f"delay_{copy.name}"] <= bound
-               for copy in copies[1:]}
+               for copy in sweep.copies[1:]}
     failing = [value for value, passed in passing.items() if not passed]
     if not failing:
-        return None, f"every copy passes, down to {min(passing) * 1e3:.4g} ps"
+        return None, f"every copy passes, down to {min(passing) * 1e3:.4g} ps", "below"
     above = [value for value, passed in passing.items() if passed and value > max(failing)]
     if not above:
-        return None, f"no passing copy above the failing one at {max(failing) * 1e3:.4g} ps"
+        return None, f"no passing copy above the failing one at {max(failing) * 1e3:.4g} ps", "above"
     note = "passes below a failing copy" if any(passed and value < max(failing)
                                                for value, passed in passing.items()) else ""
-    return min(above), note
+    return min(above), note, ""
+
+
+def widest(results):
+    """The value of an entry from the results of its sweeps, the widest of the Q edges of a pulse, and a note.
+
+    A sweep that passes at every copy lies below the others and gives way to them. A sweep with no passing copy
+    above a failure, or all sweeps passing at every copy, leave the entry without a value.
+    """
+    for sense, (_, note, outside) in results.items():
+        if outside == "above":
+            return None, f"Q {sense}: {note}" if len(results) > 1 else note
+    found = {sense: value for sense, (value, _, _) in results.items() if value is not None}
+    notes = [f"Q {sense}: {note}" if len(results) > 1 else note for sense, (_, note, _) in results.items() if note]
+    if not found:
+        return None, ", ".join(notes)
+    return max(found.values()), ", ".join(notes)
 
 
 def constraint_row(entry, first, second, note):
@@ -857,12 +940,13 @@ def constraint_row(entry, first, second, note):
 
 
 def constraint_rows(figures, values, vdd, name):
-    """A row per swept entry: the Liberty value against the sweep's."""
+    """A row per swept entry: the Liberty value against the sweep's, the widest Q edge for a pulse."""
     sweeps, _ = sweep_copies(figures, vdd)
     rows = []
-    for entry, copies in sweeps.items():
-        second, note = sweep_value(values, entry, copies, vdd, name)
-        rows.append(constraint_row(entry, figures["entries"][entry], second, note))
+    for entry, value in figures["entries"].items():
+        results = {sweep.sense: sweep_value(values, sweep, vdd, name) for sweep in sweeps if sweep.entry == entry}
+        second, note = widest(results)
+        rows.append(constraint_row(entry, value, second, note))
     return rows
 
 
@@ -1146,8 +1230,10 @@ def write_report(path, cell, corner, figures, rows, parts, cards, files, scans, 
                   f"entry to {SWEEP_ABOVE} above it, and takes the least value above the greatest failing one. A copy "
                   f"fails where clock to Q grows by more than {PUSH_OUT * 100:g} % over the reference copy, whose D "
                   f"takes its new value {SETTLED:g} ns or more before the edge, or where Q crosses half supply again "
-                  f"or ends away from the new value. CLK stays high {characterize.HIGH_PLATEAU:g} ns after the edge.",
-                  "", "| entry | Liberty ps | lowest ps | step ps | copies |", "|---|---|---|---|---|"]
+                  f"or ends away from the new value. CLK stays high {characterize.HIGH_PLATEAU:g} ns after the edge. "
+                  f"A pulse-width sweep keeps CLK low {PULSE_LOW_BEFORE:g} ns before the pulse, sweeps each Q edge "
+                  "and takes the wider, and its reference pulse is as long as that high time.",
+                  "", "| entry | Liberty ps | lowest ps | step ps | copies per sweep |", "|---|---|---|---|---|"]
         for entry, value in figures["entries"].items():
             tried = candidates(value)
             lines.append(f"| {entry.figure} | {value * 1e3:.4g} | {tried[0] * 1e3:.4g} | "

@@ -10,7 +10,8 @@ import os
 import re
 import sys
 
-LEAST = {("setup", "rise"): 100, ("setup", "fall"): 60, ("hold", "rise"): 199}
+LEAST = {("setup", "rise"): 100, ("setup", "fall"): 60, ("hold", "rise"): 199, ("high", "rise"): 150,
+         ("high", "fall"): 199}
 
 
 def sweeps(deck):
@@ -26,7 +27,8 @@ def value(name, vdd, copies):
     match = re.fullmatch(r"(before|delay|second|final)_(sweep\d+_\w+)", name)
     if match:
         kind, sense, tried = copies[match[2]]
-        new = {("setup", "rise"): 1, ("setup", "fall"): 0, ("hold", "rise"): 0}[(kind, sense)]
+        new = {("setup", "rise"): 1, ("setup", "fall"): 0, ("hold", "rise"): 0, ("high", "rise"): 1,
+               ("high", "fall"): 0}[(kind, sense)]
         passes = tried is None or tried >= LEAST[(kind, sense)] - 1e-6
         if match[1] == "before":
             return (1 - new) * vdd

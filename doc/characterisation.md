@@ -99,18 +99,19 @@ The schematic checks, the extracted checks, the characterisation and the second 
 
 ## Second simulations
 
-signoff simulates delays and slews again within 5 %, but it checks a constraint only for working at the stated value and failing 30 % short of it, and pin capacitance, energy and leakage only within a factor of 1.35. The race deck compares hold, and `anshift second-check CELL --corner CORNER` compares the other kinds with a second simulation or a hand calculation. `make checks` runs it on anshift_tspcdff_1 at tt and anshift_tspcdff_2 at ss. Pulse width has no second value.
+signoff simulates delays and slews again within 5 %, but it checks a constraint only for working at the stated value and failing 30 % short of it, and pin capacitance, energy and leakage only within a factor of 1.35. The race deck compares hold, and `anshift second-check CELL --corner CORNER` compares the other kinds with a second simulation or a hand calculation. `make checks` runs it on anshift_tspcdff_1 at tt and anshift_tspcdff_2 at ss.
 
 | figure | cell and corner | second value | bound |
 |---|---|---|---|
 | hold | every drawn cell, tt and ss | the race deck's lone cells, whose D turns back at the Liberty hold and must keep the captured value, and the race pairs, whose margin must be 20 ps or more | kept, and 20 ps |
 | setup, both D edges, at CLK 10 ps and D 500 ps, and D rising at CLK and D 1.5 ns | anshift_tspcdff_1, tt | a sweep of the data edge round the Liberty value, one copy per candidate | within 2 ps or 5 % |
 | hold, D rising, at CLK and D 1.5 ns | anshift_tspcdff_2, ss | the same sweep | within 2 ps or 5 % |
+| CLK high pulse at 10 ps, the wider Q edge | anshift_tspcdff_2, ss | a sweep of the pulse width of each Q edge, with CLK low 10 ns before the pulse | within 2 ps or 5 % |
 | CLK and D capacitance | anshift_tspcdff_1, tt | gate and wiring capacitance on the pin from the extracted netlist and the corner's model cards | within 30 % |
 | CLK internal energy, rise plus fall, at 10 ps | anshift_tspcdff_1, tt | C V squared of the nodes that swing more than half the supply in one clock cycle, D held at each level | within 40 % |
 | leakage of each state | anshift_tspcdff_1, tt | a separate transient and operating point at ngspice's default tolerances | within 35 % |
 
-A sweep re-simulates a constraint by the rule of section "Setup, hold and pulse width", with a reference copy of its own, whose D takes its new value 3 ns or more before the clock edge, in place of the table copy. Its copies span the Liberty value's allowance, 5 % of it or 2 ps, in quarter steps from two allowances below the value to one above it, and the sweep takes the least passing value above the greatest failing one. A sweep that passes at every copy, or fails at the top one, gives no value, and its row fails.
+A sweep re-simulates a constraint by the rule of section "Setup, hold and pulse width", with a reference copy of its own, whose D takes its new value 3 ns or more before the clock edge, in place of the table copy. Its copies span the Liberty value's allowance, 5 % of it or 2 ps, in quarter steps from two allowances below the value to one above it, and the sweep takes the least passing value above the greatest failing one. A pulse-width sweep takes the wider of the two Q edges, as the Liberty does, and its reference pulse stays high for 3 ns. A sweep that passes at every copy, or fails at the top one, gives no value, and its row fails.
 
 A row that misses fails `make checks` unless signoff/pending lists it as `misses:second-check:CELL/CORNER/FIGURE`, and a listed row that passes fails too. The report goes to build/second_check/CELL_CORNER.md with the parts of each hand calculation.
 
@@ -160,6 +161,7 @@ The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty C
 | anshift_tspcdff_1, tt | setup, D falling, CLK 10 ps, D 500 ps | 480.9 ps | 480.9 ps | within 24 ps | pass |
 | anshift_tspcdff_1, tt | setup, D rising, CLK and D 1.5 ns | 6.2 ps | 5.7 ps | within 2 ps | pass |
 | anshift_tspcdff_2, ss | hold, D rising, CLK and D 1.5 ns | 305.6 ps | 305.6 ps | within 15.3 ps | pass |
+| anshift_tspcdff_2, ss | CLK high pulse, CLK 10 ps | 291.2 ps | none, every copy of both Q edges passes down to 262.1 ps | within 2 ps or 5 % | miss, listed in signoff/pending |
 | anshift_tspcdff_1, tt | CLK capacitance, rise and fall | 2.75 and 2.76 fF | 3.55 fF | within 30 % | pass, ratio 0.78 |
 | anshift_tspcdff_1, tt | D capacitance, rise and fall | 1.73 and 1.67 fF | 2.05 fF | within 30 % | pass, ratio 0.84 and 0.81 |
 | anshift_tspcdff_1, tt | CLK energy, rise plus fall, D held | 14.96 fJ | 11.63 fJ | within 40 % | pass, ratio 1.29 |
