@@ -193,3 +193,7 @@ Characterisation findings
      - Searches stopped within 3 % of the ramps, so setup and hold at 1.5 ns slews lay up to 84 ps safe.
      - Stop within 1 ps or 2.5 %, at a 10 ps step.
      - second-check sweeps at 1.5 ns slews
+   * - L2
+     - High-pulse copies kept CLK low 0.5 ns before the pulse, so widths at ss lay up to 67 ps wide.
+     - 2 ns of the other phase before each pulse.
+     - second-check sweep after 10 ns low

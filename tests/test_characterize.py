@@ -284,3 +284,21 @@ def test_every_leakage_state_lost_fails():
     flipped = {state: (1 - state[2]) * VDD for state in characterize.leakage_states()}
     with pytest.raises(CharacterizeError, match="loses every leakage state"):
         characterize.leakage_figures(leakage_measures(flipped), VDD)
+
+
+def test_pulse_copies_keep_the_phase_before_the_pulse():
+    print(f"checking that every pulse-width copy spends {characterize.PULSE_BEFORE} ns in the phase before its pulse")
+    for search in characterize.searches():
+        if search["kind"] not in ("high", "low"):
+            continue
+        clock, data = characterize.search_source(search)
+        edge, _ = characterize.search_timeline(search)
+        start = edge - characterize.ramp(search["clock_slew"]) / 2
+
+        # Find where CLK last turned before the measured pulse, and the level it kept since
+        fixed = [(time, level) for time, share, level in clock if share == 0 and time <= start + 1e-9]
+        turns = [(after, level) for (_, before), (after, level) in zip(fixed, fixed[1:]) if level != before]
+        turned, level = turns[-1]
+        assert level == (0 if search["kind"] == "high" else 1), search
+        assert start - turned >= characterize.PULSE_BEFORE - characterize.FAST_RAMP / 2, search
+        assert start - data[-1][0] >= characterize.PULSE_BEFORE, search

@@ -67,9 +67,12 @@ RANGE_SHARES = {"setup": (-0.5, 1.5), "hold": (-1.5, 0.75)}
 PULSE_REACH = 0.8
 INIT_RISE = 0.5
 INIT_FALL = 1.5
-# D of a pulse-width copy turns 0.5 ns after the first capture and 1 ns before the measured edge, clear of both
-# the hold of the one and the setup of the other, since D falling needs about 0.3 ns of setup at tt
+# D of a pulse-width copy turns 0.5 ns after the first capture, clear of its hold. CLK then stays 2 ns in the phase
+# before the measured pulse, low before a high pulse and high before a low one, so that the phase does not limit the
+# width: at ss the high pulse of anshift_tspcdff_2 needed 292 ps after 0.5 ns of low phase, and 225 to 230 ps after
+# 1 to 14 ns.
 PULSE_DATA = INIT_RISE + 0.5
+PULSE_BEFORE = 2.0
 SETTLE = 1.0
 # CLK stays high 3 ns after the measured edge, as in the race deck. A marginal capture can turn back while CLK is
 # high: anshift_tspcdff_2 at tt captured 1 with D falling 199 ps before the edge and lost it 1.2 ns after the edge.
@@ -345,7 +348,7 @@ def search_timeline(search):
     clock_ramp, data_ramp = ramp(search["clock_slew"]), ramp(search["data_slew"])
     lowest, highest = search_range(search)
     if search["kind"] in ("high", "low"):
-        edge = INIT_FALL + 0.5 + clock_ramp / 2
+        edge = INIT_FALL + PULSE_BEFORE + clock_ramp / 2
         return edge, edge + highest + clock_ramp + SETTLE + (clock_ramp / 2 if search["kind"] == "low" else 0)
     edge = INIT_FALL + 0.5 + max(highest, -lowest) + data_ramp / 2 + clock_ramp / 2
     fall = edge + clock_ramp + HIGH_PLATEAU

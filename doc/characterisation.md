@@ -70,7 +70,7 @@ The last two rows carry case 1 of "Cases from a second review of the plan", "hol
 | hold | -1.5 R to 0.75 R |
 | pulse width, high and low, for Q rising and for Q falling | one clock ramp plus 1 ps to 0.8 ns plus 1.5 clock ramps |
 
-Each search takes the bottom of its bracket to fail and the top to pass, and halves the bracket each round. The Liberty value is the least passing candidate above the greatest failing one, so it lies on the safe side of the boundary that the search's own transient finds. A pulse-width search tries the narrowest full-swing pulse first, and a cell that passes there gets that width, since no narrower pulse reaches the rail at that slew. The Liberty pulse width is the wider of the two Q edges.
+Each search takes the bottom of its bracket to fail and the top to pass, and halves the bracket each round. The Liberty value is the least passing candidate above the greatest failing one, so it lies on the safe side of the boundary that the search's own transient finds. A pulse-width copy keeps CLK 2 ns in the phase before its measured pulse, low before a high pulse and high before a low one, so that this phase does not limit the width, and its D takes the new value 2.5 ns before the pulse. A pulse-width search tries the narrowest full-swing pulse first, and a cell that passes there gets that width, since no narrower pulse reaches the rail at that slew. The Liberty pulse width is the wider of the two Q edges.
 
 | search | stops once the bracket is no wider than |
 |---|---|
@@ -127,8 +127,8 @@ The tables give each cell's figures at the first entry of each table, 10 ps inpu
 | setup, D falling (ps) | 292.3 | 292.3 | 103.3 | 314.5 | 282.8 | 105.8 |
 | hold, D rising (ps) | 26.7 | 25.3 | -28.5 | 26.2 | 23.5 | -28.5 |
 | hold, D falling (ps) | -186.5 | -182.9 | -46.8 | -193.6 | -179.3 | -39.5 |
-| CLK high pulse (ps) | 135.9 | 142.2 | 168.7 | 131.2 | 131.2 | 178.6 |
-| CLK low pulse (ps) | 266.0 | 266.8 | 208.2 | 284.9 | 256.6 | 209.3 |
+| CLK high pulse (ps) | 137.5 | 142.2 | 168.7 | 132.0 | 132.0 | 178.6 |
+| CLK low pulse (ps) | 265.2 | 266.8 | 208.2 | 284.2 | 255.8 | 209.3 |
 | CLK capacitance (fF) | 2.76 | 3.11 | 1.79 | 2.76 | 2.74 | 1.79 |
 | D capacitance (fF) | 1.7 | 1.71 | 1.68 | 1.83 | 1.75 | 1.68 |
 | CLK energy, rise plus fall (fJ) | 15.0 | 15.4 | 40.5 | 14.9 | 14.4 | 40.5 |
@@ -138,12 +138,12 @@ The tables give each cell's figures at the first entry of each table, 10 ps inpu
 |---|---|---|---|---|---|---|
 | clock to Q, Q rising (ps) | 174.6 | 188.0 | 565.7 | 206.5 | 222.2 | 584.9 |
 | clock to Q, Q falling (ps) | 385.5 | 403.7 | 523.4 | 341.7 | 342.5 | 550.4 |
-| setup, D rising (ps) | 7.55 | 13.1 | 122.8 | 64.3 | 32.6 | 135.7 |
+| setup, D rising (ps) | 7.55 | 13.1 | 122.8 | 64.3 | 34.2 | 135.7 |
 | setup, D falling (ps) | 498.8 | 495.6 | 260.2 | 533.8 | 482.9 | 265.7 |
 | hold, D rising (ps) | 44.1 | 41.9 | -67.6 | 42.3 | 37.8 | -67.6 |
-| hold, D falling (ps) | -331.2 | -327.6 | -96.9 | -341.9 | -316.9 | -82.2 |
-| CLK high pulse (ps) | 287.3 | 303.9 | 375.2 | 291.2 | 249.5 | 395.0 |
-| CLK low pulse (ps) | 456.8 | 460.0 | 454.3 | 489.9 | 441.0 | 460.9 |
+| hold, D falling (ps) | -327.6 | -327.6 | -96.9 | -338.4 | -316.9 | -82.2 |
+| CLK high pulse (ps) | 255.0 | 266.8 | 375.2 | 227.4 | 226.6 | 395.0 |
+| CLK low pulse (ps) | 454.4 | 457.6 | 454.3 | 489.9 | 441.0 | 460.9 |
 | CLK capacitance (fF) | 2.69 | 3.05 | 1.66 | 2.7 | 2.68 | 1.66 |
 | D capacitance (fF) | 1.65 | 1.66 | 1.58 | 1.78 | 1.7 | 1.56 |
 | CLK energy, rise plus fall (fJ) | 11.7 | 12.1 | 32.5 | 11.7 | 11.4 | 32.5 |
@@ -161,7 +161,7 @@ The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty C
 | anshift_tspcdff_1, tt | setup, D falling, CLK 10 ps, D 500 ps | 480.9 ps | 480.9 ps | within 24 ps | pass |
 | anshift_tspcdff_1, tt | setup, D rising, CLK and D 1.5 ns | 6.2 ps | 5.7 ps | within 2 ps | pass |
 | anshift_tspcdff_2, ss | hold, D rising, CLK and D 1.5 ns | 305.6 ps | 305.6 ps | within 15.3 ps | pass |
-| anshift_tspcdff_2, ss | CLK high pulse, CLK 10 ps | 291.2 ps | none, every copy of both Q edges passes down to 262.1 ps | within 2 ps or 5 % | miss, listed in signoff/pending |
+| anshift_tspcdff_2, ss | CLK high pulse, CLK 10 ps | 227.4 ps | 227.4 ps, Q falling | within 11.4 ps | pass |
 | anshift_tspcdff_1, tt | CLK capacitance, rise and fall | 2.75 and 2.76 fF | 3.55 fF | within 30 % | pass, ratio 0.78 |
 | anshift_tspcdff_1, tt | D capacitance, rise and fall | 1.73 and 1.67 fF | 2.05 fF | within 30 % | pass, ratio 0.84 and 0.81 |
 | anshift_tspcdff_1, tt | CLK energy, rise plus fall, D held | 14.96 fJ | 11.63 fJ | within 40 % | pass, ratio 1.29 |
