@@ -121,7 +121,7 @@ Each case names the part that must follow the rule and the pending row that stan
    * - 1
      - hold overwritten by the pulsed latch
      - anshift_plat4_1 stays open for its whole internal pulse (100 to 500 ps after CLK), so a D edge at 300 ps passes the clock-to-Q test and is then written through, and the bank keeps the old value. The true hold time is near 500 ps.
-     - built for the flip-flops
+     - built for the flip-flops, which fail it once CLK stays high past the searches' window
 
        The characteriser's searches fail a candidate whose clock-to-Q grows by more than 10 %, whose Q crosses half supply a second time after the measured edge, or whose Q ends more than 10 % of the supply from the captured value, through 3 ns of CLK high, the falling clock edge and at least 1 ns after it. The copy has no next rising edge, so the window stops short of the one the rule names. tests/test_characterize.py judges the push-out bound, the second crossing and the capture band in the Python judgement of the search lines, which every run applies after the ngspice loop. The race deck's lone cells turn D back at the Liberty hold and must keep the captured value. The pulsed latch, whose pulse closes after the clock edge, is not drawn yet.
      - In the characteriser, a hold or setup candidate passes only if clock-to-Q grows by less than 10 % and Q keeps the captured value, with no second transition, from the close of the pulse to the next active clock edge. Pending row ``review:hold_overwrite``.
@@ -197,3 +197,7 @@ Characterisation findings
      - High-pulse copies kept CLK low 0.5 ns before the pulse, so widths at ss lay up to 67 ps wide.
      - 2 ns of the other phase before each pulse.
      - second-check sweep after 10 ns low
+   * - L3
+     - Every flip-flop loses a 1 held from the Liberty hold of D falling past 3 ns of CLK high, tspcdff_1 fails its dfxtp_1 rows, and the kit columns used other models.
+     - The documents say so.
+     - pending rows

@@ -62,7 +62,7 @@ A setup or hold candidate passes only if all of these hold, after the cell captu
 | Q at the end of the window | within 10 % of the supply of the captured value |
 | window | from the measured edge through 3 ns of CLK high, the falling clock edge and at least 1 ns after it, to the end of the group's transient |
 
-The last two rows carry case 1 of "Cases from a second review of the plan", "hold overwritten by the pulsed latch". A candidate that captures the value and then loses it fails. CLK stays high for 3 ns, as in the race deck, because a marginal capture can turn back while CLK is high. The copy has no second rising edge, so the window stops short of the next active edge that the case names, and a capture that turns back later than the window is not seen.
+The last two rows carry case 1 of "Cases from a second review of the plan", "hold overwritten by the pulsed latch". A candidate that captures the value and then loses it fails. CLK stays high for 3 ns, as in the race deck, because a marginal capture can turn back while CLK is high. The copy has no second rising edge, so the window stops short of the next active edge that the case names, and captures do turn back later than the window. With CLK high well past it, as at the specification's lowest clock of 10 MHz, every drawn cell at tt and ss loses a 1 captured at the Liberty hold of D falling, so for such clocks that hold is optimistic.
 
 | search | bracket, with reach R = 0.4 ns plus 20 % of the clock and data ramps |
 |---|---|
@@ -149,7 +149,7 @@ The tables give each cell's figures at the first entry of each table, 10 ps inpu
 | CLK energy, rise plus fall (fJ) | 11.7 | 12.1 | 32.5 | 11.7 | 11.4 | 32.5 |
 | leakage, mean of the states given (pW) | 84.1 | 84.1 | 14652 | 17.6 | 17.6 | 15388 |
 
-The TSPC cells launch Q rising about twice as fast as dfxtp, and their Liberty CLK internal energy is under half the kit's, at the price of a CLK pin about twice as large and a long setup for D falling. For D falling the window in which D must be stable, setup plus hold, is 106 ps at tt against 57 ps for dfxtp_1, and for D rising it is 28 ps against 22 ps.
+The TSPC cells launch Q rising about twice as fast as dfxtp, at the price of a CLK pin about twice as large and a long setup for D falling. For D falling the window in which D must be stable, setup plus hold, is 106 ps at tt against 57 ps for dfxtp_1, and for D rising it is 28 ps against 22 ps. The kit's columns are its own Liberty values, made with other models than the installed ones, so they do not rank energy or leakage. On the installed models anshift_tspcdff_1 and anshift_tspcdff_1_dh fail the specification's clock-energy and D-to-Q rows against dfxtp_1 at tt and ss.
 
 ## Second checks
 
