@@ -77,7 +77,7 @@ Each search takes the bottom of its bracket to fail and the top to pass, and hal
 | setup, hold | 1 ps or 2.5 % of the bracket's end nearer zero, half the allowance of 2 ps or 5 % within which the Liberty must re-simulate |
 | pulse width | 3 ps or 3 % of the clock ramp |
 
-The other half of the allowance leaves room for a second simulation with another step or reference copy. Where clock to Q grows slowly with the setup, a step changes the boundary by more than that: the setup of D rising of anshift_tspcdff_2 at ss and 10 ps slews is 64.3 ps at the 10 ps step, and a search of the same copy at a 1 ps step gives 77.0 ps, since there clock to Q grows only 0.13 ps for each ps less of setup. A sweep of that entry with the second check's own reference copy at a 5 ps step gives 65.9 ps, within the allowance, since a fraction of a ps in the reference clock to Q moves that entry as far, so the second check has no row there. signoff/pending lists the step as misses:characterize:time_step.
+The other half of the allowance leaves room for a second simulation with another step or reference copy. Where clock to Q grows slowly with the setup, a step changes the boundary by more than that: the setup of D rising of anshift_tspcdff_2 at ss and 10 ps slews is 64.3 ps at the 10 ps step, and a search of the same copy at a 1 ps step gives 77.0 ps, since there clock to Q grows only 0.13 ps for each ps less of setup. A sweep of that entry with the second check's own reference copy at a 5 ps step gives 65.9 ps, within the allowance, since a fraction of a ps in the reference clock to Q moves that entry as far, so the second check has no row there. Against searches of the same copies at a 2 ps step, 2 of the 36 setup and hold entries of anshift_tspcdff_1 at tt, and 2 of anshift_tspcdff_2 at ss, lie past the allowance, each a setup of D rising on the unsafe side. signoff/pending lists the step as misses:characterize:time_step.
 
 ## Energy, capacitance and leakage
 
@@ -117,7 +117,7 @@ A row that misses fails `make checks` unless signoff/pending lists it as `misses
 
 ## Figures
 
-The tables give each cell's figures at the first entry of each table, 10 ps input slews and 0.5 fF on Q, beside the kit's sky130_fd_sc_hd Liberty value of dfxtp_1 or dfxtp_2 at the same corner and entry. A dh cell is listed beside its hd cell. The figures come from views/lib as committed with this page, made by `make characterize` on eight cores. Leakage is the mean over the states whose Q holds at the operating point, against the kit's cell_leakage_power. At tt the four states with Q high are lost in every cell. At ss the _1 cells lose the two with CLK and Q high, and the _2 cells all four with Q high.
+The tables give each cell's figures at the first entry of each table, 10 ps input slews and 0.5 fF on Q, beside the kit's sky130_fd_sc_hd Liberty value of dfxtp_1 or dfxtp_2 at the same corner and entry. A dh cell is listed beside its hd cell. The figures come from views/lib as committed with this page, made by `make characterize` on eight cores, which run Q rebuilt from a clean clone (see "CI times"). Leakage is the mean over the states whose Q holds at the operating point, against the kit's cell_leakage_power. At tt the four states with Q high are lost in every cell. At ss the _1 cells lose the two with CLK and Q high, and the _2 cells all four with Q high.
 
 | tt, 10 ps slews, 0.5 fF | tspcdff_1 | tspcdff_1_dh | dfxtp_1 | tspcdff_2 | tspcdff_2_dh | dfxtp_2 |
 |---|---|---|---|---|---|---|
